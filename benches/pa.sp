@@ -1,0 +1,48 @@
+* pa: the whole PA (pa_top) in its settled on state, carrier and rail tone present
+*
+* BIAS_EN and DRV_EN are held at VDDB through 1 kohm (pa_ctrl's settled on state; no logic acts
+* in this run). The carrier is a 2.4 GHz trapezoid with 40 ps edges from a 50 ohm source whose
+* available power at f0 is 0 dBm: EMF fundamental 0.632 V = (4 A / pi) sin(x)/x, x = pi f0 tr,
+* so A = 0.505 V. VDDB carries a 20 mV, 20 MHz tone. Rails through 0.2 ohm (VDDPA) and 0.5 ohm
+* (VDDB) of source resistance. The run settles for 400 ns (over 5 tau of G1's bias, 10 ns, and of
+* the feed's L/R; the reference's nodes start at their operating point), then one 100 ns window
+* (2 periods of the tone, 240 of the carrier) is written for meas/pameas.py (post).
+.include $ROOT/cells/pa_core.spice
+.include $ROOT/cells/pa_top.spice
+.param amp=0.505 tsettle=400n twin=100n
+VPA pa_src 0 {vdd}
+RPA pa_src vddpa 0.2
+VB b_src 0 dc {vddb} sin({vddb} 0.02 20meg 0 0 0)
+RB b_src vddb 0.5
+VRF rf_src 0 pulse({-amp} {amp} 0 40p 40p 168.33p 416.67p)
+RS rf_src rf_r 50
+VIN rf_r rfin 0
+RBE vddb bias_en 1k
+RDE vddb drv_en 1k
+XPA rfin rfout vddpa vddb 0 bias_en drv_en bias_ok pa_top
+RL rfout 0 50
+* BIAS_OK's next stage: pa_ctrl's synchroniser input, a minimum inverter
+XIN1 bok_n bias_ok vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN2 bok_n bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+.save v(rfout) v(rfin) i(VIN) i(VPA) i(VB) v(vddpa) v(vddb) v(xpa.d)
+.control
+set num_threads=1
+tran 1p 500n 0 4p
+let ipa = -i(VPA)
+let ib = -i(VB)
+let iin = i(VIN)
+meas tran vd_pk max v(xpa.d) from=400n to=500n
+meas tran vd_avg avg v(xpa.d) from=400n to=500n
+meas tran vpa_avg avg v(vddpa) from=400n to=500n
+if (vd_pk > 0) & (vpa_avg > 0)
+  let drop = vpa_avg - vd_avg
+  echo "vd_pk_v = $&vd_pk"
+  echo "load_dc_drop_v = $&drop"
+else
+  echo "pa: a measure failed"
+end
+set wr_singlescale
+set wr_vecnames
+wrdata pa.dat v(rfout) v(rfin) iin v(vddpa) ipa v(vddb) ib
+.endc
+.end

@@ -1,0 +1,15 @@
+* pa_decap: decoupling of the bias nodes and the reference's rail (first cut).
+* cap_mim_m3_1 in 30 x 30 um cells (~1.8 pF each at 2 fF/um2); every plate pair sits between
+* VSS and a node of at most 1.92 V, well inside the MIM's 0-5 V rating. No wire loads of its own:
+* the caps sit on the nets whose wires pa_ref_wires already counts.
+.subckt pa_decap VG1 VG2 VDDB VSS
+* VG2: 14 cells, ~25 pF: against M2's Cgd (~0.3 pF) a drain swing of ~4 V leaves ~50 mV on VG2;
+* tau with the divider's 2.66 kohm: 73 ns (tt), 89 ns (ss_cold).
+XCVG2 VG2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
+* VG1: 10 cells, ~18 pF: tau with the replica's ~2.5 kohm and Rg's ~5 pF: 41 ns (tt), 71 ns
+* (ss_cold); the +-0.6 V at G1 that Rg lets back leaves ~1 mV at 2.4 GHz; sets the rejection of
+* VDDB from ~1 to 20 MHz with the core current (see pa_ref_core).
+XCVG1 VG1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10
+* VDDB: 16 cells, ~29 pF local decoupling of the reference's rail.
+XCVDDB VDDB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
+.ends pa_decap

@@ -1,0 +1,145 @@
+* pa_ref_core: the circuit of pa_ref (cells/pa_ref.spice describes it), with the PMOS mirror's
+* diode node VP and MP1's gate VPG as two ports; pa_ref joins them, the refloop bench opens them.
+* Figures in the comments are from the tt/ss_cold/ff_hot operating points at VDDB 1.62 V.
+.subckt pa_ref_core BIAS_EN VG1 VG2 BIAS_OK DBIAS VDDB VDDPA VSS VP VPG
+
+* ---- Beta multiplier core, I = 20 uA a branch at tt ----
+* The core current sets the rejection of VDDB from ~1 to 20 MHz: there the VG1 ripple is about
+* (I_VG1 / I_core) * C(VP to VSS) / C(VG1), since VP's diode conductance grows with I_core.
+* PMOS mirror unit: pfet_01v8_lvt 40/1 (8 x 5 um fingers) at 20 uA: lvt and a low current density
+* for headroom and compliance (VSG 0.59/0.76/0.44 V, Vdsat 0.15/0.10/0.20 V); every leg is its own
+* instance (a unit, or a half unit for the I/2 legs) so that each draws its own mismatch.
+* Branch A: MP1 -> MPC1 -> VN (the NMOS diode side).
+XMP1 PA1 VPG VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* PMOS cascodes: lvt 80/1 (half the unit's density, Vdsat ~0.1 V), gate at VCP: the mirror drains
+* sit at VDDB - 0.19/0.16/0.23 V, above their Vdsat, whatever the output does.
+XMPC1 VN VCP PA1 VDDB sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* NMOS pair: nfet_01v8 40/1 units (8 x 5 um fingers), weak inversion at 20 uA (gm/ID ~20).
+* MN1: the diode (gate VN, drain through the cascode MNC1).
+* NMOS cascodes: nfet_01v8 20/1, gate at VCN: MN1 and MN2 drains at ~0.22 V; half width keeps
+* their capacitance off VP.
+XMNC1 VN VCN NA1 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMN1 NA1 VN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* Branch B: MP2 diode (through MPC2) on VP; MN2 = K = 8 units, separate instances for mismatch.
+XMP2 PB2 VP VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMPC2 VP VCP PB2 VDDB sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XMNC2 VP VCN NB2 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMN2A NB2 VN NS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMN2B NB2 VN NS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMN2C NB2 VN NS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMN2D NB2 VN NS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMN2E NB2 VN NS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMN2F NB2 VN NS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMN2G NB2 VN NS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMN2H NB2 VN NS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* Rs: res_high_po w=2, l 22 (~3.7 kohm); I = n Vt ln 8 / Rs ~ 20 uA at tt (~77 mV across it).
+XRS NS VSS VSS sky130_fd_pr__res_high_po w=2 l=22
+
+* ---- Cascode bias legs at I/2 (no current of their own until VP moves: started with the core) ----
+* VCN = VGS + I/2*Rcn: MP3 (half unit) feeds an nfet 20/1 diode over Rcn = 20 kohm (w 0.69,
+* ~41 um).
+XMP3 VCN VP VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMND VCN VCN NCN VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XRCN NCN VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+* VCP = VDDB - I/2*Rcp - VSG: MN4 copies MND's current (same size, same degeneration) out of a
+* PMOS diode at the cascodes' density (lvt 40/1 at I/2) under Rcp = 15 kohm (w 0.69, ~31 um).
+XMN4 VCP VCN NC4 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XRCN4 NC4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+XMPD VCP VCP NCP VDDB sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XRCP VDDB NCP VSS sky130_fd_pr__res_high_po w=0.69 l=30.7
+
+* ---- Gate-line bypass: each line held to its own rail (no series R in any supply path) ----
+* VP to VDDB, 30 x 30 um MIM (~1.8 pF): VP tracks VDDB above VP's diode pole, and the pole it sets
+* lies under the frequency where MN2's capacitance bypasses Rs, so the loop gain keeps its peak
+* within ~2 dB of its DC value.
+XCVP VP VDDB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* VCP to VDDB and VCN to VSS (~1.8 pF each): the bias legs sit on ~25 kohm (diode + Rc) and turn
+* the loop's ripple into cascode-gate ripple; held above ~3 MHz, the cascodes keep rejecting.
+XCVCP VCP VDDB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCVCN VCN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ---- VG1: I into a diode replica of M1 ----
+XMPR PR VP VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMPCR VG1 VCP PR VDDB sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* Replica: nfet_01v8 10/0.15 in M1's 5 um fingers = M1/60; 20 uA -> M1 ~1.2 mA at VG1 0.67 V (tt);
+* VG1's output resistance ~2.5 kohm.
+XMREP VG1 VG1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* ---- DBIAS: I sourced into the pre-driver through the cascoded pair ----
+* At VDDB - 0.35 V within 1.2/0.9/2.2% of its 1 V value (VDDB 1.62 V; 2.7% at ff_hot, 1.92 V).
+XMPB PB VP VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMPCB DBIAS VCP PB VDDB sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+
+* ---- BIAS_OK: I/2 against a fixed res_high_po sink ----
+* VOK = I/2*ROK ~ 1.2 V at tt (ROK and Rs both res_high_po: VOK is PTAT, 1.0-1.36 V); INV1 trips
+* near 0.55-0.6 V (strong NMOS, weak long PMOS), i.e. at 45% (tt), 55-60% (ss_cold) and 35-40%
+* (ff_hot) of the corner's own current; INV2 restores a full VDDB-level output.
+XMPK PK VP VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMPCK VOK VCP PK VDDB sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* ROK: ~120 kohm res_high_po (w 0.69, ~253 um, folded).
+XROK VOK VSS VSS sky130_fd_pr__res_high_po w=0.69 l=253
+* INV1: nfet 2/0.5 against pfet 0.42/2: trip ~ Vth_n + 0.1 V.
+XMI1N OKB VOK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI1P OKB VOK VDDB VDDB sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* INV2: logic-sized output inverter.
+XMI2N BIAS_OK OKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMI2P BIAS_OK OKB VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- Start-up ----
+* MK: kick, nfet 2/0.5 (~0.1-0.3 mA at full gate drive): pulls VP and its ~3 pF down in tens
+* of ns; in series with MEN.
+XMK VP S KS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MEN: opens the kick path while BIAS_EN is low, so the preset S draws nothing then.
+XMEN KS BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MPRE: presets S to VDDB while BIAS_EN is low (re-arms the start-up on every enable).
+XMPRE S BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* CS: 5 x 5 um MIM (~55 fF) from VDDB: S follows the rail on a supply ramp with BIAS_EN high.
+XCS VDDB S sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* MSNS: discharges S once VG1 nears its level (gate on VG1, ~0.45 V of its 0.61-0.73 V): the kick
+* holds every mirror leg at several I until then, so VG1's ~23 pF is not charged at I alone.
+XMSNS S VG1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- Power-down ----
+* ENB = not BIAS_EN (logic-sized inverter on VDDB).
+XMENN ENB BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMENP ENB BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Mirror gate lines to VDDB (PMOS, on while BIAS_EN is low).
+XMDVP VP BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDVPG VPG BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDVCP VCP BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NMOS gate lines to VSS.
+XMDVN VN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDVCN VCN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VG1 to VSS: 3/0.15 discharges VG1's ~23 pF in tens of ns; M1 off.
+XMDVG1 VG1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* ---- VG2: res_high_po divider from VDDPA, ratio 19/20 = 0.95 from 20 equal units ----
+* Unit: w 1.41, l 10.93 -> ~2.8 kohm; 56 kohm in all (~32 uA at 1.8 V); Thevenin 2.66 kohm,
+* tau 73 ns (tt), 89 ns (ss_cold, high res and cap) with VG2's ~27 pF.
+XRT VDDPA VG2 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB1 VG2 D1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB2 D1 D2 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB3 D2 D3 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB4 D3 D4 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB5 D4 D5 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB6 D5 D6 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB7 D6 D7 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB8 D7 D8 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB9 D8 D9 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB10 D9 D10 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB11 D10 D11 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB12 D11 D12 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB13 D12 D13 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB14 D13 D14 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB15 D14 D15 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB16 D15 D16 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB17 D16 D17 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB18 D17 D18 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+XRB19 D18 NDIV VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+* Foot switch: nfet_01v8 5/0.15 (~0.1 kohm, 0.2% of the bottom leg); gate at VDDB logic level.
+* Off, VG2 rises to VDDPA and the switch holds <= 1.92 V, within its rating; a PMOS at the top
+* gated from VDDB logic could leak when VDDPA exceeds VDDB.
+XMDIV NDIV BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+XW VP VPG VN VCP VCN S VG1 VG2 DBIAS VOK BIAS_OK BIAS_EN ENB VSS pa_ref_wires
+.ends pa_ref_core
