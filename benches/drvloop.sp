@@ -5,8 +5,9 @@
 * matrix of the whole circuit at (rb, IN); the known body conductance G is removed from its
 * admittance, and Middlebrook's voltage and current injection ratios Tv, Ti at the body's IN end
 * are solved from what is left: T = (Tv Ti - 1)/(Tv + Ti + 2) (exact for a linear circuit).
-* Prints pm_deg, the least phase margin over every unity crossing of |T| (180 if there is none),
-* and the loop gain at 1 Hz.
+* The deck writes the four impedances and the body resistance to drvloop.dat (full precision);
+* that algebra and the figures are meas/pameas.py's (`loop --inject --pm`): pm_deg, the least
+* phase margin over every unity crossing of |T| (180 if there is none), and ncross.
 .param vdb={vddb}
 VDDB vddb 0 {vdb}
 VDD vdd 0 {vdd}
@@ -32,57 +33,20 @@ set num_threads=1
 save v(in) v(xpd.xrfc.rb)
 op
 let rbody = @r.xpd.xrfc.rbody[resistance]
-print rbody
 ac dec 40 1 10e9
 alter @i1[acmag] = 0
 alter @i2[acmag] = 1
 ac dec 40 1 10e9
 setplot ac1
+* zij: voltage at port i (1 = rb, 2 = IN) with 1 A at port j
 let z11 = ac1.v(xpd.xrfc.rb)
 let z21 = ac1.v(in)
 let z12 = ac2.v(xpd.xrfc.rb)
 let z22 = ac2.v(in)
-let det = z11*z22 - z12*z21
-let g = 1/op1.rbody
-* admittance at (rb, IN) without the body conductance
-let n11 = z22/det - g
-let n12 = -z12/det + g
-let n21 = -z21/det + g
-let n22 = z11/det - g
-* voltage injection (1 V in series at the body's IN end): vy at the body's end, IN at vy + 1
-let vy = (-n22*(n11+g) + (n21-g)*n12)/((n21-g)*(g-n12) + (g+n22)*(n11+g))
-let tv = -vy/(vy+1)
-* current injection (1 A into IN): split into the rest (ix) and into the body (iy)
-let v1 = (g - n12)/(n11+g)
-let ix = n21*v1 + n22
-let iy = g*(1 - v1)
-let ti = iy/ix
-let t = (tv*ti - 1)/(tv + ti + 2)
-let mt = mag(t)
-let pt = cph(t)*180/pi
-let npts = length(mt)
-let pm_deg = 180
-let ncross = 0
-let i = 1
-while i < npts
-  let m0 = mt[i-1]
-  let m1 = mt[i]
-  if (m0 - 1)*(m1 - 1) <= 0
-    let fr = (1 - m0)/(m1 - m0)
-    let pc = pt[i-1] + fr*(pt[i] - pt[i-1])
-    let pw = pc - 360*floor(pc/360 + 0.5)
-    let pmi = 180 - abs(pw)
-    let fc = frequency[i]
-    echo "unity crossing near $&fc Hz: phase margin $&pmi deg"
-    let ncross = ncross + 1
-    if pmi < pm_deg
-      let pm_deg = pmi
-    end
-  end
-  let i = i + 1
-end
-let loop_gain_1hz = real(t[0])
-let loop_phase_1hz_deg = pt[0]
-print pm_deg ncross loop_gain_1hz loop_phase_1hz_deg
+let rbody = 0*mag(z11) + op1.rbody
+set wr_singlescale
+set wr_vecnames
+set numdgt=16
+wrdata drvloop.dat z11 z21 z12 z22 rbody
 .endc
 .end

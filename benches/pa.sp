@@ -7,6 +7,10 @@
 * (VDDB) of source resistance. The run settles for 400 ns (over 5 tau of G1's bias, 10 ns, and of
 * the feed's L/R; the reference's nodes start at their operating point), then one 100 ns window
 * (2 periods of the tone, 240 of the carrier) is written for meas/pameas.py (post).
+* The operating point is the settled on state that pa_ctrl's sequence leaves: .nodeset guides the
+* reference's self-biased loop into its on state (without it, a mismatch sample at ss_cold found
+* the zero-current state of the beta multiplier at the operating point and the PA gave -21 dBm);
+* the startup and onoff benches show the reference starting from power-down.
 .include $ROOT/cells/pa_core.spice
 .include $ROOT/cells/pa_top.spice
 .param amp=0.505 tsettle=400n twin=100n
@@ -24,7 +28,9 @@ RL rfout 0 50
 * BIAS_OK's next stage: pa_ctrl's synchroniser input, a minimum inverter
 XIN1 bok_n bias_ok vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN2 bok_n bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-.save v(rfout) v(rfin) i(VIN) i(VPA) i(VB) v(vddpa) v(vddb) v(xpa.d)
+.nodeset v(xpa.xcore.xref.vp)={vddb-0.8} v(xpa.xcore.xref.xb.vn)=0.6
++ v(xpa.xcore.xref.xb.vcn)=0.9 v(xpa.xcore.xref.xb.vcp)={vddb-0.85}
+.save v(rfout) v(rfin) i(VIN) i(VPA) i(VB) v(vddpa) v(vddb) v(xpa.d) v(xpa.xcore.xpc.g1)
 .control
 set num_threads=1
 tran 1p 500n 0 4p
@@ -43,6 +49,6 @@ else
 end
 set wr_singlescale
 set wr_vecnames
-wrdata pa.dat v(rfout) v(rfin) iin v(vddpa) ipa v(vddb) ib
+wrdata pa.dat v(rfout) v(rfin) iin v(vddpa) ipa v(vddb) ib v(xpa.d) v(xpa.xcore.xpc.g1)
 .endc
 .end

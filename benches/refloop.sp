@@ -3,7 +3,8 @@
 * 1 GH coil joins them (closed at DC: the on-state operating point) and a 1 F capacitor injects
 * ac 1 at VPG. Loop gain T = v(vp)/v(vpg), 1 Hz to 10 GHz; the positive-feedback loop needs
 * |T| < 1, margin_db = -20 log10 max|T|. At AC, VP no longer carries MP1's gate (~0.3 pF of VP's
-* ~3.5 pF, mostly to VDDB): a small error.
+* ~3.5 pF, mostly to VDDB): a small error. The deck writes T to refloop.dat; the figure is
+* meas/pameas.py's (`loop --margin`).
 VSB vddb_s 0 DC {vddb}
 RSB vddb_s vddb 0.5
 VSPA vdd_s 0 DC {vdd}
@@ -43,9 +44,10 @@ if ion < 10e-6
   quit 1
 end
 ac dec 20 1 10e9
-let t = vdb(vp) - vdb(vpg)
-meas ac t_max max t from=1 to=10e9
-let margin_db = -t_max
-print margin_db
+let t = v(vp)/v(vpg)
+set wr_singlescale
+set wr_vecnames
+set numdgt=16
+wrdata refloop.dat t
 .endc
 .end

@@ -105,9 +105,17 @@ def header_lines(corner):
     return [f".lib {lib_path()} {proc}", f".temp {temp}", ".option scale=1e-6"]
 
 
+def deck_head(name, corner, what, bulk):
+    """Title, kit and corner, and the device X1 between nodes d g s and its bulk."""
+    kit, l, w, nf = DEVICES[name][:4]
+    ad, as_, pd, ps = junctions(w, nf)
+    return ([f"* {what} of {name} at {corner} (written by design/gmid.py)"] + header_lines(corner)
+            + [f"X1 d g s {bulk} {kit} w={w} l={l} nf={nf} ad={ad:.4f} as={as_:.4f} pd={pd:.4f} "
+               f"ps={ps:.4f}"])
+
+
 def device_deck(name, corner):
     kit, l, w, nf, pol, vds, _, vmax = DEVICES[name]
-    ad, as_, pd, ps = junctions(w, nf)
     inst = f"m.x1.m{kit}"
     bulk = "0" if pol > 0 else "vdd"
     # nfet: source and bulk at 0, drain at +vds, gate swept up
@@ -120,10 +128,8 @@ def device_deck(name, corner):
         src = "Vdd vdd 0 1.8\nVs s vdd 0\nVd d 0 {d}\nVg g 0 1.8".format(d=1.8 - vds)
         sweep = "dc Vg 1.8 0 -0.01"
         vgs = "(1.8 - v(g))"
-    lines = [f"* gm/ID sweep of {name} at {corner} (written by design/gmid.py)"]
-    lines += header_lines(corner)
+    lines = deck_head(name, corner, "gm/ID sweep", bulk)
     lines += [
-        f"X1 d g s {bulk} {kit} w={w} l={l} nf={nf} ad={ad:.4f} as={as_:.4f} pd={pd:.4f} ps={ps:.4f}",
         src,
         ".control",
         "set num_threads=1",
@@ -146,7 +152,6 @@ def device_deck(name, corner):
 
 def ron_deck(name, corner):
     kit, l, w, nf, pol, _, vgs_on, _ = DEVICES[name]
-    ad, as_, pd, ps = junctions(w, nf)
     inst = f"m.x1.m{kit}"
     if pol > 0:
         src = f"Vd d 0 0.05\nVg g 0 {vgs_on}\nVs s 0 0"
@@ -154,10 +159,8 @@ def ron_deck(name, corner):
     else:
         src = f"Vdd vdd 0 {vgs_on}\nVs s vdd 0\nVd d 0 {vgs_on - 0.05}\nVg g 0 0"
         bulk = "vdd"
-    lines = [f"* Ron of {name} at {corner} (written by design/gmid.py)"]
-    lines += header_lines(corner)
+    lines = deck_head(name, corner, "Ron", bulk)
     lines += [
-        f"X1 d g s {bulk} {kit} w={w} l={l} nf={nf} ad={ad:.4f} as={as_:.4f} pd={pd:.4f} ps={ps:.4f}",
         src,
         ".control",
         "set num_threads=1",

@@ -17,6 +17,10 @@ Definitions (the bench table of the architecture, section 5):
                 and signals
   peak          the largest |v| over the run
   PAE           (Pout - Pin) / Pdc, Pin the average power into RFIN (mean of v i at the port)
+  loop gain     T such that the closed loop is 1 / (1 + T) (negative feedback: T > 0 at DC);
+                phase margin PM = 180 - |phase(T)| at |T| = 1, phase wrapped to -180..180, the
+                least over every unity crossing (180 if |T| never crosses 1); peak margin
+                -20 log10 max|T| over the sweep
 """
 import argparse
 import math
@@ -71,7 +75,23 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasError(f"{path}: a value is not finite")
-    out = {name: data[:, k] for k, name in enumerate(names)}
+    # ngspice writes a complex vector (an .ac plot) as two columns under the same name, its real
+    # then its imaginary part; the scale (frequency) is written once, real. Any other repeated
+    # name (e.g. a scale written again for each vector without wr_singlescale) is an error.
+    out = {}
+    k = 0
+    while k < len(names):
+        name = names[k]
+        if name in out:
+            raise MeasError(f"{path}: column {name!r} appears again at column {k + 1}")
+        if k + 1 < len(names) and names[k + 1] == name:
+            if k == 0:
+                raise MeasError(f"{path}: the scale {name} is complex")
+            out[name] = data[:, k] + 1j * data[:, k + 1]
+            k += 2
+        else:
+            out[name] = data[:, k]
+            k += 1
     scale = out[names[0]]
     if np.any(np.diff(scale) < 0):
         raise MeasError(f"{path}: the scale {names[0]} is not ascending")
@@ -223,6 +243,117 @@ def worst(values, larger_is_worse=True):
     return max(vals) if larger_is_worse else min(vals)
 
 
+# ---------------------------------------------------------------- loop gain
+
+def loop_gain_injection(z11, z21, z12, z22, g):
+    """Loop gain T of a loop broken inside a resistor body of conductance g, nothing cut.
+
+    Port 1 is the body's inner node (x, e.g. rb of a kit res_high_po), port 2 the body's loop end
+    (y, e.g. IN). zij is the voltage at port i with 1 A AC injected at port j (two .ac runs); the
+    2x2 impedance matrix of the whole circuit. Its inverse less the body's admittance
+    g [[1, -1], [-1, 1]] is the rest N of the circuit, and Middlebrook's ratios at the body's y end
+    follow from N and g:
+      voltage injection, 1 V in series, y at v_b + 1 with v_b the body's end:
+        (N11 + g) v_x + (N12 - g) v_b = -N12
+        (N21 - g) v_x + (N22 + g) v_b = -N22,       Tv = -v_b / (v_b + 1)
+      current injection, 1 A into y (y at 1 V after scaling), i_x into N at y, i_b into the body:
+        v_x = (g - N12) / (N11 + g),  i_x = N21 v_x + N22,  i_b = g (1 - v_x),  Ti = i_b / i_x
+      T = (Tv Ti - 1) / (Tv + Ti + 2)   (exact for a linear circuit)
+    T is the loop gain with the closed loop 1 / (1 + T) (negative feedback: T > 0 at DC).
+    """
+    z11, z21, z12, z22 = (np.asarray(z, dtype=complex) for z in (z11, z21, z12, z22))
+    g = np.asarray(g, dtype=float)
+    if np.any(g <= 0):
+        raise MeasError("the body conductance is not positive")
+    det = z11 * z22 - z12 * z21
+    if np.any(det == 0):
+        raise MeasError("the injection runs give a singular impedance matrix")
+    n11 = z22 / det - g
+    n12 = -z12 / det + g
+    n21 = -z21 / det + g
+    n22 = z11 / det - g
+    den = (n11 + g) * (n22 + g) - (n12 - g) * (n21 - g)
+    vb = (-n22 * (n11 + g) + (n21 - g) * n12) / den
+    tv = -vb / (vb + 1)
+    vx = (g - n12) / (n11 + g)
+    ix = n21 * vx + n22
+    ib = g * (1 - vx)
+    ti = ib / ix
+    t = (tv * ti - 1) / (tv + ti + 2)
+    if not np.all(np.isfinite(t)):
+        raise MeasError("the injection algebra gives a loop gain that is not finite")
+    return t
+
+
+def unity_crossings(f, t):
+    """Every crossing of |T| through 1: a list of (frequency, phase margin in degrees).
+
+    Between two samples the crossing lies where |T| (linear between them) is 1; the phase,
+    unwrapped along the sweep, is interpolated at the same fraction and then wrapped to
+    -180..180; PM = 180 - |phase|. A sample exactly at 1 counts once, as the end of its step.
+    """
+    f = np.asarray(f, dtype=float)
+    t = np.asarray(t, dtype=complex)
+    if len(f) != len(t) or len(f) < 2:
+        raise MeasError("a loop gain needs at least two frequencies")
+    if np.any(np.diff(f) <= 0):
+        raise MeasError("the frequencies are not strictly ascending")
+    m = np.abs(t)
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    above = m > 1.0
+    out = []
+    for k in np.nonzero(above[1:] != above[:-1])[0]:
+        m0, m1 = m[k], m[k + 1]
+        frac = (1.0 - m0) / (m1 - m0)
+        pc = ph[k] + frac * (ph[k + 1] - ph[k])
+        pw = pc - 360.0 * math.floor(pc / 360.0 + 0.5)
+        fc = f[k] + frac * (f[k + 1] - f[k])
+        out.append((float(fc), 180.0 - abs(pw)))
+    return out
+
+
+def phase_margin(f, t):
+    """(least phase margin over every unity crossing of |T|, number of crossings).
+
+    180 when |T| never crosses 1 in the sweep. A sweep that ends with |T| >= 1 has not seen the
+    loop's last crossing and is an error."""
+    cross = unity_crossings(f, t)
+    if abs(t[-1]) >= 1.0:
+        raise MeasError(f"|T| = {abs(t[-1]):.4g} at the top of the sweep ({f[-1]:g} Hz): "
+                        "the last unity crossing lies beyond it")
+    if not cross:
+        return 180.0, 0
+    return worst([pm for _, pm in cross], larger_is_worse=False), len(cross)
+
+
+def peak_margin_db(t):
+    """-20 log10 of the peak |T| over the samples given."""
+    m = np.abs(np.asarray(t, dtype=complex))
+    if len(m) == 0:
+        raise MeasError("empty loop gain")
+    peak = worst(m)
+    if peak <= 0:
+        raise MeasError("the loop gain is zero everywhere")
+    return -20.0 * math.log10(peak)
+
+
+def _complex_column(data, name):
+    """A complex vector: written by ngspice as NAME NAME (real, imaginary), or as re_NAME im_NAME."""
+    if name in data:
+        v = data[name]
+        if not np.iscomplexobj(v):
+            raise MeasError(f"column {name!r} is real: write the complex vector itself "
+                            "(ngspice writes its real and imaginary parts under its name)")
+        return v
+    if f"re_{name}" in data and f"im_{name}" in data:
+        re, im = data[f"re_{name}"], data[f"im_{name}"]
+        if np.iscomplexobj(re) or np.iscomplexobj(im):
+            raise MeasError(f"re_{name} and im_{name} must be real columns")
+        return re + 1j * im
+    raise MeasError(f"no complex column {name!r} (nor re_{name}, im_{name}); "
+                    f"columns are {sorted(data)}")
+
+
 # ---------------------------------------------------------------- command line
 
 def _windows(text):
@@ -315,6 +446,30 @@ def cmd_peaks(args):
         print(f"{name} = {peak_abs(v[sel]):.4f}")
 
 
+def cmd_loop(args):
+    """Loop figures from an .ac wrdata file: T itself, or the two injection runs (--inject)."""
+    if not (args.pm or args.margin):
+        raise MeasError("choose --pm and/or --margin")
+    data = read_wrdata(args.data)
+    f = column(data, args.scale)
+    if np.iscomplexobj(f) or np.any(f <= 0):
+        raise MeasError(f"the scale {args.scale} is not positive real frequencies")
+    if args.inject:
+        z = [_complex_column(data, n) for n in ("z11", "z21", "z12", "z22")]
+        rbody = column(data, "rbody")
+        if np.iscomplexobj(rbody) or np.any(rbody <= 0) or np.ptp(rbody) > 1e-12 * abs(rbody[0]):
+            raise MeasError("column rbody is not one positive resistance")
+        t = loop_gain_injection(*z, 1.0 / float(rbody[0]))
+    else:
+        t = _complex_column(data, args.t)
+    if args.pm:
+        pm_deg, ncross = phase_margin(f, t)
+        print(f"pm_deg = {pm_deg:.4f}")
+        print(f"ncross = {ncross}")
+    if args.margin:
+        print(f"margin_db = {peak_margin_db(t):.4f}")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -359,6 +514,15 @@ def main(argv=None):
     k.add_argument("--t1", type=float, default=None)
     k.add_argument("pair", nargs="+", help="NAME=A or NAME=A~B for |A - B|")
     k.set_defaults(func=cmd_peaks)
+    lp = sub.add_parser("loop", help="phase margin and peak-gain margin of a loop gain T (.ac)")
+    lp.add_argument("--data", required=True)
+    lp.add_argument("--scale", default="frequency")
+    lp.add_argument("--t", default="t", help="complex column of T (or re_T and im_T)")
+    lp.add_argument("--inject", action="store_true",
+                    help="T from injection runs: complex z11 z21 z12 z22 and column rbody")
+    lp.add_argument("--pm", action="store_true", help="pm_deg and ncross")
+    lp.add_argument("--margin", action="store_true", help="margin_db = -20 log10 max|T|")
+    lp.set_defaults(func=cmd_loop)
     args = p.parse_args(argv)
     try:
         args.func(args)

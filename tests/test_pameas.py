@@ -234,3 +234,209 @@ def test_onoff_leaking_after_reads_failing(offs):
     judged, p_on, least = pm.onoff_pout(t, v, F0, (120e-9, 170e-9), offs)
     assert least == pytest.approx(20 * math.log10(7.5), abs=0.05)
     assert judged == -99.0
+
+
+# ---- loop gain: phase margin over every unity crossing, peak-gain margin, loop-breaking algebra
+# T is the loop gain with the closed loop 1 / (1 + T): PM = 180 - |phase(T)| at |T| = 1.
+
+def _loop_file(name):
+    return os.path.join(CASES, name)
+
+
+def _loop_values(capsys):
+    return {k.strip(): float(v) for k, v in
+            (ln.split("=") for ln in capsys.readouterr().out.strip().splitlines())}
+
+
+def _sweep(per_decade=40, f0=1.0, f1=1e9):
+    n = int(round(math.log10(f1 / f0) * per_decade))
+    return f0 * 10 ** (np.arange(n + 1) / per_decade)
+
+
+def test_loop_two_pole_known_margin(capsys):
+    # loop_two_pole.dat: |T| = 1 at 1.3 MHz between samples, PM = 180 - atan(1300) - atan(1.3)
+    expect = 180 - math.degrees(math.atan(1300) + math.atan(1.3))  # 37.61 deg
+    assert pm.main(["loop", "--data", _loop_file("loop_two_pole.dat"), "--pm"]) == 0
+    out = _loop_values(capsys)
+    assert out["pm_deg"] == pytest.approx(expect, abs=0.05)
+    assert out["ncross"] == 1
+
+
+def test_loop_sign_of_t_is_caught():
+    # the same loop read with T's sign swapped (closed loop 1 / (1 - T)) has 180 - PM
+    data = pm.read_wrdata(_loop_file("loop_two_pole.dat"))
+    f, t = data["frequency"], data["t"]
+    assert np.iscomplexobj(t)
+    good, _ = pm.phase_margin(f, t)
+    swapped, _ = pm.phase_margin(f, -t)
+    assert swapped == pytest.approx(180 - good, abs=1e-9)
+    assert abs(swapped - good) > 100
+
+
+def test_loop_phase_is_unwrapped_at_a_crossing_near_180():
+    # T = A / (1 + jf/p)^3 crossing unity where its phase is -179.5 deg: PM = 0.5 deg. The two
+    # samples around the crossing lie either side of -180 (their wrapped phases differ in sign):
+    # interpolating wrapped phases would read near 180 deg instead.
+    x = math.tan(math.radians(179.5 / 3))
+    p, f = 1e6, _sweep(40)
+    t = (1 + x * x) ** 1.5 / (1 + 1j * f / p) ** 3
+    k = np.nonzero(np.abs(t) < 1)[0][0]
+    assert np.sign(np.angle(t[k - 1])) != np.sign(np.angle(t[k]))
+    pm_deg, n = pm.phase_margin(f, t)
+    assert n == 1
+    assert pm_deg == pytest.approx(0.5, abs=0.1)
+
+
+def _two_cross_answer():
+    # T = 10 (jf/1k) / ((1 + jf/1k)(1 + jf/1M)) exp(-j 2 pi f 10 ns): |T| = 1 where
+    # x = f^2 solves x^2 / (p1 p2)^2 + x (1/p1^2 + 1/p2^2 - A^2/fz^2) + 1 = 0
+    a, fz, p1, p2, tau = 10.0, 1e3, 1e3, 1e6, 10e-9
+    qa, qb = 1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2 - a ** 2 / fz ** 2
+    xs = [(-qb - s * math.sqrt(qb * qb - 4 * qa)) / (2 * qa) for s in (1, -1)]
+    pms = []
+    for fc in sorted(math.sqrt(x) for x in xs):
+        ph = 90 - math.degrees(math.atan(fc / p1) + math.atan(fc / p2)) - 360 * fc * tau
+        pms.append((fc, 180 - abs(ph)))
+    return pms
+
+
+@pytest.mark.parametrize("case", ["loop_two_cross.dat", "loop_two_cross_mirror.dat"])
+def test_loop_two_crossings_least_in_both_orders(case, capsys):
+    (f_lo, pm_lo), (f_hi, pm_hi) = _two_cross_answer()  # 95.75 deg near 100 Hz, 59.92 near 10 MHz
+    assert pm_lo - pm_hi > 30
+    assert pm.main(["loop", "--data", _loop_file(case), "--pm"]) == 0
+    out = _loop_values(capsys)
+    assert out["ncross"] == 2
+    assert out["pm_deg"] == pytest.approx(pm_hi, abs=0.05)
+    data = pm.read_wrdata(_loop_file(case))
+    cross = pm.unity_crossings(data["frequency"], data["re_t"] + 1j * data["im_t"])
+    if case == "loop_two_cross.dat":
+        expect = [(f_lo, pm_lo), (f_hi, pm_hi)]  # the least margin second
+    else:
+        expect = [(1e9 / f_hi, pm_hi), (1e9 / f_lo, pm_lo)]  # mirrored axis: the least first
+    for (fc, m), (fe, me) in zip(cross, expect):
+        assert fc == pytest.approx(fe, rel=0.01)
+        assert m == pytest.approx(me, abs=0.05)
+
+
+def test_loop_never_reaching_unity_reads_180(capsys):
+    assert pm.main(["loop", "--data", _loop_file("loop_below.dat"), "--pm"]) == 0
+    out = _loop_values(capsys)
+    assert out["pm_deg"] == 180 and out["ncross"] == 0
+
+
+def test_loop_still_above_unity_at_the_top_fails():
+    assert pm.main(["loop", "--data", _loop_file("loop_above.dat"), "--pm"]) == 2
+
+
+def test_loop_peak_margin(capsys):
+    # second-order peak: max |T| = K Q / sqrt(1 - 1/(4 Q^2)) = 0.41312 (the DC value 0.2 is lower)
+    expect = -20 * math.log10(0.2 * 2 / math.sqrt(1 - 1 / 16))  # 7.679 dB
+    assert pm.main(["loop", "--data", _loop_file("loop_peak.dat"), "--margin"]) == 0
+    assert _loop_values(capsys)["margin_db"] == pytest.approx(expect, abs=0.01)
+
+
+def test_loop_peak_margin_of_gain_above_unity_is_negative():
+    assert pm.peak_margin_db(np.array([0.5, 2.0 + 0j, 1.0])) == pytest.approx(-6.0206, abs=1e-4)
+
+
+def test_loop_both_figures(capsys):
+    assert pm.main(["loop", "--data", _loop_file("loop_below.dat"), "--pm", "--margin"]) == 0
+    out = _loop_values(capsys)
+    assert set(out) == {"pm_deg", "ncross", "margin_db"}
+    assert out["margin_db"] == pytest.approx(6.0206, abs=1e-3)  # peak 0.5 at the lowest frequency
+
+
+@pytest.mark.parametrize("case,opts", [
+    ("no_such_loop.dat", ["--pm"]),
+    ("loop_garbled.dat", ["--pm"]),
+    ("loop_real_t.dat", ["--pm"]),
+    ("loop_no_singlescale.dat", ["--margin"]),
+    ("loop_two_pole.dat", []),              # no figure chosen
+    ("loop_two_pole.dat", ["--inject", "--pm"]),  # no injection columns
+    ("settle_two_windows.dat", ["--pm"]),   # a transient file: no frequency scale
+])
+def test_loop_bad_input_fails(case, opts):
+    assert pm.main(["loop", "--data", _loop_file(case)] + opts) == 2
+
+
+def test_loop_reads_complex_columns_as_ngspice_writes_them():
+    data = pm.read_wrdata(_loop_file("loop_below.dat"))
+    assert set(data) == {"frequency", "t"}
+    assert data["t"][0] == pytest.approx(0.5 / (1 + 1j / 1e3), rel=1e-12)
+
+
+# the loop-breaking algebra, against a closed form: the rest of the circuit N at the ports
+# (x, y) is Yx to ground at x with a Norton current -gm v(y) into x, and Yin at y (unilateral);
+# the body g joins x and y. Broken at the body's y end with y's load Yin replicated:
+# T = gm g / ((g + Yin) Yx + g Yin).
+
+def _injection_case(gm):
+    f = _sweep(40, 1.0, 1e10)
+    w = 2j * np.pi * f
+    g, yx, yin = 1 / 3e3, 1 / 5e3 + w * 0.5e-12, 1 / 100e3 + w * 1e-12
+    t_true = gm * g / ((g + yin) * yx + g * yin)
+    z = np.empty((len(f), 2, 2), dtype=complex)
+    for k in range(len(f)):
+        y = np.array([[yx[k] + g, gm - g], [-g, yin[k] + g]])
+        z[k] = np.linalg.inv(y)
+    return f, g, z, t_true
+
+
+def test_injection_algebra_known_answer():
+    f, g, z, t_true = _injection_case(50e-3)
+    t = pm.loop_gain_injection(z[:, 0, 0], z[:, 1, 0], z[:, 0, 1], z[:, 1, 1], g)
+    assert np.max(np.abs(t / t_true - 1)) < 1e-9
+    # at DC: 50m (1/3k) / ((1/3k + 1/100k)(1/5k) + (1/3k)(1/100k)) = 231.48
+    assert t[0].real == pytest.approx(231.48, rel=1e-4)
+    # the opposite gm is the opposite loop gain: the sign is carried through
+    _, _, z2, t_true2 = _injection_case(-50e-3)
+    t2 = pm.loop_gain_injection(z2[:, 0, 0], z2[:, 1, 0], z2[:, 0, 1], z2[:, 1, 1], g)
+    assert np.max(np.abs(t2 / t_true2 - 1)) < 1e-9
+    assert t2[0].real < 0 < t[0].real
+
+
+def test_injection_algebra_needs_a_body():
+    f, g, z, _ = _injection_case(50e-3)
+    with pytest.raises(pm.MeasError):
+        pm.loop_gain_injection(z[:, 0, 0], z[:, 1, 0], z[:, 0, 1], z[:, 1, 1], 0.0)
+
+
+def _ngspice(deck, where):
+    """Run a deck of tests/cases in a folder of its own; no ngspice is a failure, not a skip."""
+    r = subprocess.run(["ngspice", "-b", os.path.join(CASES, deck)], cwd=where,
+                       capture_output=True, text=True, timeout=300)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+
+
+def test_injection_matches_a_physical_break(tmp_path, capsys):
+    # loopbreak_inject.sp breaks the made-up loop inside its body resistor as drvloop breaks RFC
+    # (two AC current injections); loopbreak_open.sp cuts it at the body's IN end and loads the
+    # cut with a copy of IN's load. The two loop gains must agree at every frequency.
+    _ngspice("loopbreak_inject.sp", tmp_path)
+    _ngspice("loopbreak_open.sp", tmp_path)
+    inj = pm.read_wrdata(str(tmp_path / "loopbreak_inject.dat"))
+    cut = pm.read_wrdata(str(tmp_path / "loopbreak_open.dat"))
+    f = inj["frequency"]
+    assert np.allclose(f, cut["frequency"], rtol=1e-12)
+    g = 1 / inj["rbody"][0]
+    assert inj["rbody"][0] == pytest.approx(3e3, rel=1e-9)
+    t = pm.loop_gain_injection(inj["z11"], inj["z21"], inj["z12"], inj["z22"], g)
+    t_cut = cut["t"]
+    assert t_cut[0].real == pytest.approx(50 * 100 / 109, rel=1e-6)  # 45.87 at DC
+    assert np.max(np.abs(t / t_cut - 1)) < 1e-6
+    pm_inj, n_inj = pm.phase_margin(f, t)
+    pm_cut, n_cut = pm.phase_margin(f, t_cut)
+    assert n_inj == n_cut == 1 and pm_inj == pytest.approx(pm_cut, abs=1e-4)
+    assert 10 < pm_cut < 60
+    # the second run's injection with its sign swapped does not agree, nor does T's sign swapped
+    t_bad = pm.loop_gain_injection(inj["z11"], inj["z21"], -inj["z12"], -inj["z22"], g)
+    assert np.max(np.abs(t_bad / t_cut - 1)) > 0.5
+    assert abs(pm.phase_margin(f, t_bad)[0] - pm_cut) > 10
+    assert abs(pm.phase_margin(f, -t_cut)[0] - pm_cut) > 10
+    # the command reads the same file to the same figure
+    capsys.readouterr()
+    rc = pm.main(["loop", "--data", str(tmp_path / "loopbreak_inject.dat"), "--inject", "--pm"])
+    assert rc == 0
+    out = _loop_values(capsys)
+    assert out["pm_deg"] == pytest.approx(pm_inj, abs=1e-4) and out["ncross"] == 1

@@ -1,10 +1,11 @@
 # mastcascode: 2.4 GHz cascode inverse class-F power amplifier, SKY130 hard IP
 
 Hard IP for a short-range radio transceiver: a 2.4 GHz cascode inverse class-F power amplifier
-on SKY130 that delivers at least 13 dBm into 50 ohm at 25% PAE at the worst corner, from a PA
-rail VDDPA and a bias and driver rail VDDB (shared with logic), each 1.62-1.92 V, over -40 to
-85 C, with a bias reference that rejects the logic rail. It switches on and off with EN through
-its own sequencing logic (pa_ctrl).
+on SKY130, specified to deliver at least 13 dBm into 50 ohm at 25% PAE at the worst corner, from
+a PA rail VDDPA and a bias and driver rail VDDB (shared with logic), each 1.62-1.92 V, over -40
+to 85 C, with a bias reference that rejects the logic rail. It switches on and off with EN
+through its own sequencing logic (pa_ctrl). This first cut works at typical (14.1 dBm, 35.7%
+PAE, schematic); the slow corners and the rail sidebands are still open (signoff/pending).
 
 ```
  VDDB 1.62-1.92 V (shared with logic)                                  VDDPA 1.62-1.92 V
@@ -21,11 +22,38 @@ RFIN--[pa_inmatch]--IN--[pa_predrv]--DRV--Cc--+--G1               +---------+---
 
 ## Results
 
-RESULTS_TABLE
+Schematic figures (transistor level, kit models; no block is drawn yet). "tt" is VDDPA = VDDB
+= 1.8 V at 25 C (VDDB 1.62 / 1.92 where two are given); "worst" is the worst of the five corners
+and both VDDB ends. Runs: **[full]** `signoff run signoff/pa.toml`, **[make]** `make` (the pa
+bench at tt, VDDB 1.8 V).
 
-Every figure above is from the schematic (transistor level, kit models; no block is drawn
-yet), from the run named beside it. Only `signoff run`'s last line SIGNOFF PASS is a sign-off;
-today it ends SIGNOFF OPEN, with what is not met on the list `signoff/pending`.
+| row | limit | tt | worst (where) | run | state |
+|---|---|---|---|---|---|
+| Pout, 0 dBm drive (function_tt) | >= 13 dBm | **14.08** | 10.67 (ss_hot, VDDB 1.62) | [make], [full] | met at tt; corners pending |
+| PAE, driver and reference counted | >= 25 % | 35.7 | 23.3 (ss_hot, VDDB 1.62) | [make], [full] | met at tt; corners pending |
+| total DC power | <= 140 mW at tt | 68.7 | - | [make] | met |
+| Pout switched on by EN (function) | >= 13 dBm | 13.30 / 14.09 | 8.93 (ss_cold, VDDB 1.62) | [full] onoff | corners pending |
+| EN-low output below on-output | >= 30 dB | 96.6 / 98.1 | 92.1 (ss_cold) | [full] onoff | met |
+| M1 peak abs Vds / Vgs / Vgd | <= 1.95 V | 1.41 / 1.45 / 1.40 | 1.53 / 1.47 / 1.63 (ff) | [full] onoff | met |
+| M2 peak Vdg | <= 5.0 V | 2.55 | 3.05 (ff_cold, VDDB 1.92) | [full] onoff | met |
+| MIM peak voltage (project row) | <= 5.0 V | 3.83 | 4.32 (ff_cold, VDDB 1.92) | [full] onoff | met |
+| reference settled to 1% | <= 2.0 us | 1.145 | 1.212 (ss_hot); 1.199 in 80 mismatch samples | [full] startup | met |
+| sidebands, 20 mV 20 MHz on VDDB | <= -45 dBc | -36.1 | -27.1 (ss_cold, VDDB 1.62) | [make], [full] | open, pending |
+| reference loop, peak gain under unity | >= 3 dB | 7.77 / 7.84 | 7.50 (ff_hot) | [full] refloop | met |
+| pre-driver loop phase margin | >= 45 deg | 89.9 / 93.5 | 84.3 (ss_hot) | [full] drvloop | met |
+| S11 (stretch) | <= -10 dB | -17.2 | -16.5 (ss_hot) | [make], [full] | met |
+| bias rejection of VDDB, DC-20 MHz (stretch) | >= 40 dB | 47.9 / 48.7 | 47.0 (ff_hot, VDDB 1.62) | [full] psrr | met |
+| drain Z(2f0) / Ropt (project row, R3) | >= 3 | 2.91 | 1.66 (ff_cold) | [full] loadz | open, pending |
+| drain Z(3f0) / Ropt (project row, R3) | <= 0.1 | 0.142 | 0.50 (ss_hot) | [full] loadz | open, pending |
+| pre-driver delay against VDDB (project row, R2) | within +-20 ps/V | -111 / -72 | -124 (ff_cold) | [full] predrv_delay | open, pending |
+| model, logic bench, flow | see pa.limits.toml | - | - | - | not built yet, pending |
+
+![pa bench at tt: drain, gate and output waveforms, and the output spectrum with the rail tone's sidebands](docs/pa_tt.png)
+
+The plot is from the pa bench at tt, VDDB 1.8 V (schematic; `make` then `make plots`).
+
+Only `signoff run`'s last line SIGNOFF PASS is a sign-off; with the rows above on the list
+`signoff/pending` it ends SIGNOFF OPEN.
 
 ## Use
 
@@ -68,7 +96,8 @@ drain capacitance form a parallel tank at 2f0 while LX carries only the load's f
 feed enters at P and is the f0 match's shunt coil. A shunt 2f0 coil would carry about four times
 the drain capacitance's susceptance at f0 and, with Q 15, take a fifth to a third of the
 fundamental (docs/notes/load-topology.md); here the load network keeps 77% of it in the network
-model (design/loadnet.py).
+model (design/loadnet.py, drain capacitance 0.75 pF; LX was then retuned in the loadz bench for
+M2 at 2000 um).
 
 ## Layout of the repository
 
