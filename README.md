@@ -62,6 +62,8 @@ make          # builds pa_ctrl's Icarus image and runs the whole PA at typical; 
 make test     # the measurement module's, the tables script's and pa_ctrl's tests
 ```
 
+`make` exits non-zero while a row of its run misses (today the sideband row, on the pending list).
+
 Also: `make tables` (gm/ID, fT, Ron x W, Cgg/W, Cdd/W of the three devices at tt, ss_cold and
 ff_hot, and an inverter's delay against VDDB, into build/tables), `make signoff` (the whole
 sign-off), and `bash .ci/run` (CI: install, build, tests, then `signoff run` on every

@@ -26,12 +26,12 @@ are from the schematic (transistor level) unless said otherwise, and each names 
 
 ## Second review of the plan, cases 1-4
 
-Cases found by reading the plan and the specification; each held for the plan as written.
+Cases found by reading the plan and the specification; each held for the plan as written (kept here, in the project's one review table, with the runs that show them).
 
 | case | what held | fix | shown by | status |
 |---|---|---|---|---|
 | 1 MIMs at the drain over 5 V | a MIM from D to VSS sees D's whole swing (about 4.3-6 V), and no bench read it | the 3f0 trap's C3 is two MIMs in series with res_high_po balancing resistors; onoff prints mim_v_pk, the peak across every MIM under the drain swing and Cc, held to 5.0 V by the project's row mim_stress | onoff mim_v_pk | met: mim_v_pk 3.83 V at tt, 4.32 V worst (ff_cold, VDDB 1.92), under 5.0 V (full run) |
-| 2 the 2f0 feed coil's f0 loss | a coil resonating Cd at 2f0 carries ~4 w0 Cd at f0 and, with Q 15, takes a fifth to a third of the fundamental | the 2f0 open is LX in series to a node shorted at 2f0 (docs/notes/load-topology.md); the feed coil's f0 loss is in the width rule of M2 (pa_pcell's comments) | design/loadnet.py (model: 77% network efficiency at f0); loadz; pa bench pout_dbm, pae_pct | fixed in the topology; the resulting 2f0 and 3f0 figures are open under R3 |
+| 2 the 2f0 feed coil's f0 loss | a coil resonating Cd at 2f0 carries ~4 w0 Cd at f0 and, with Q 15, takes a fifth to a third of the fundamental | the 2f0 open is LX in series to a node shorted at 2f0 (docs/notes/load-topology.md); the feed coil's f0 loss is in the width rule of M2 (pa_pcell's comments) | design/loadnet.py (model: 77% network efficiency at f0); loadz; pa bench pout_dbm, pae_pct | fixed in the topology (the model's network efficiency rose from 60-74% to 77% at f0); 77% is still 1.1 dB of network loss against the 1 dB budget, and the 2f0 and 3f0 figures are open under R3 |
 | 3 CLK stopped, EN low leaves the bias on | BIAS_EN fell only M cycles after EN, and those cycles never come with CLK stopped | pa_ctrl clears BIAS_EN and DRV_EN asynchronously on EN low or RST_N low; the release is synchronous | tests/rtl/tb_pa_ctrl.sv (CLK stopped before EN falls: both low); benches/ctrl_cosim.sp (off_clear_ns with CLK stopped) | met: off_clear_ns = 0.775 ns at tt with CLK stopped; the Icarus bench passes its stopped-clock checks |
 | 4 short off time leaves the reference stuck | a one-cycle BIAS_EN low could miss the start-up's re-arm | pa_ctrl holds BIAS_EN low for at least OFF_MIN = 32 cycles (1 us, the off time that startup tests) before raising it again, also after reset | tests/rtl/tb_pa_ctrl.sv (short EN pulses at 8 clock phases); benches/ctrl_cosim.sp min_bias_off_us | met: min_bias_off_us = 1.021 after a 4-cycle EN low pulse (ctrl_cosim tt) |
 
