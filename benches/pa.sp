@@ -8,9 +8,9 @@
 * the feed's L/R; the reference's nodes start at their operating point), then one 100 ns window
 * (2 periods of the tone, 240 of the carrier) is written for meas/pameas.py (post).
 * The operating point is the settled on state that pa_ctrl's sequence leaves: .nodeset guides the
-* reference's self-biased loop into its on state (without it, a mismatch sample at ss_cold found
-* the zero-current state of the beta multiplier at the operating point and the PA gave -21 dBm);
-* the startup and onoff benches show the reference starting from power-down.
+* reference's self-biased loop into its on state, so that the operating point never rests on the
+* beta multiplier's zero-current state; the startup and onoff benches show the reference starting
+* from power-down.
 .include $ROOT/cells/pa_core.spice
 .include $ROOT/cells/pa_top.spice
 .param amp=0.505 tsettle=400n twin=100n

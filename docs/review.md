@@ -21,7 +21,7 @@ are from the schematic (transistor level) unless said otherwise, and each names 
 | R8 opposite rails | every locked row with at = {vddb = [1.62, 1.92]} runs at 5 corners x 2 VDDB in `signoff run` | met in structure: the rows carry the VDDB ends and the decks take {vddb} apart from {vdd}; the figures are in the rows above |
 | R9 turn-off | onoff: pout_dbm reads -99 (failing) unless EN low gives >= 30 dB less output before and after (off_isolation_db); tests/rtl/tb_pa_ctrl.sv: CLK stopped before EN falls | met: off_isolation_db 92-98 dB before and after (full run, onoff); pa_ctrl clears DRV_EN and BIAS_EN without a clock (tb_pa_ctrl: CLK stopped before EN falls; ctrl_cosim off_clear_ns 0.775) |
 | R10 reference headroom and settling | startup settle_us at ss_cold with VDDB 1.62; psrr rejection_db | met: settle_us 1.195 at ss_cold VDDB 1.62; psrr rejection_db 47.0-49.3 over every corner and VDDB end (full run); tau of VG1 41-71 ns and VG2 73-89 ns (cells/pa_decap.spice) |
-| R11 CI time | .ci/run prints the minutes of each part and of each configuration; the bench table below | shown: the whole signoff run took 40 minutes on 8 cores while other simulations shared them; onoff is the long bench (17-20 minutes a run there, 10.5 alone); no fault aims at onoff; M1 and M2 are compact devices (m= copies) |
+| R11 CI time | .ci/run prints the minutes of each part and of each configuration; the bench table below | shown: .ci/run took 27 minutes on a clean clone with 8 cores (signoff run 26 of them); onoff is the long bench (11-14 minutes a run, 10 runs); no fault aims at onoff; M1 and M2 are compact devices (m= copies) |
 | R12 logic in the run | onoff with pa_ctrl (rtl/pa_ctrl.sv in Icarus through d_cosim, cells/pa_ctrl_io.spice) at every corner | met: onoff runs pa_ctrl (Icarus through d_cosim) with transistor output buffers at every corner and both VDDB ends; DRV_EN rises 2.44 us into the run, READY with it (full run) |
 
 ## Second review of the plan, cases 1-4
@@ -37,15 +37,15 @@ Cases found by reading the plan and the specification; each held for the plan as
 
 ## Benches and CI minutes
 
-| bench | deck | what runs | figures | minutes a run (full run: 8 cores, shared with other simulations; 40 minutes in all) |
+| bench | deck | what runs | figures | minutes a run (.ci/run on a clean clone, 8 cores; 27 minutes in all) |
 |---|---|---|---|---|
-| pa | benches/pa.sp, post meas/pameas.py pa | whole PA from its operating point, enables held on, carrier and rail tone, 400 ns settle, 100 ns window | pout_dbm, pae_pct, pdc_mw, sideband_dbc, s11_db, load_dc_drop_v | 1.9-2.5 (35 runs) |
-| onoff | benches/onoff.sp, post pameas onoff | pa_top with pa_ctrl (d_cosim) on EN, CLK, RST_N; 3.25 us at 5 ps steps | m1_*_pk, m2_vdg_pk, mim_v_pk, predrv_v_pk, pout_dbm (failing unless off isolation >= 30 dB) | 17-20 (10 runs; 10.5 alone at tt) |
+| pa | benches/pa.sp, post meas/pameas.py pa | whole PA from its operating point, enables held on, carrier and rail tone, 400 ns settle, 100 ns window | pout_dbm, pae_pct, pdc_mw, sideband_dbc, s11_db, load_dc_drop_v | 1.4-1.9 (35 runs) |
+| onoff | benches/onoff.sp, post pameas onoff | pa_top with pa_ctrl (d_cosim) on EN, CLK, RST_N; 3.25 us at 5 ps steps | m1_*_pk, m2_vdg_pk, mim_v_pk, predrv_v_pk, pout_dbm (failing unless off isolation >= 30 dB) | 11.1-13.6 (10 runs) |
 | startup | benches/startup.sp, post pameas settle | pa_ref with pa_decap and its loads: ramp, disable 1 us, enable, 10 us | settle_us | < 0.1 (90 runs) |
 | psrr | benches/psrr.sp | .ac from VDDB to VG1 and VG2 | rejection_db | < 0.2 |
 | refloop | benches/refloop.sp, post pameas loop | .ac loop gain of the beta multiplier, broken at MP1's gate | margin_db | < 0.2 |
 | drvloop | benches/drvloop.sp, post pameas loop | .ac loop gain of the self-biased stage by two injections in RFC's body | pm_deg | < 0.2 |
 | loadz | benches/loadz.sp | .ac impedance at D with pa_pcell in place | z2_over_ropt, z3_over_ropt | < 0.2 |
-| predrv_delay | benches/predrv_delay.sp | the input chain at VDDB -+ 50 mV | dtau_dv_ps_per_v, g1_pp_v, peaks | 2.8-3.1 |
-| ctrl_cosim | benches/ctrl_cosim.sp | pa_ctrl_io alone, tt | ctrl_checks_failed and its timings | 1.4 |
+| predrv_delay | benches/predrv_delay.sp | the input chain at VDDB -+ 50 mV | dtau_dv_ps_per_v, g1_pp_v, peaks | 1.9-2.2 |
+| ctrl_cosim | benches/ctrl_cosim.sp | pa_ctrl_io alone, tt | ctrl_checks_failed and its timings | 0.9 |
 | model, logic, flow | - | not built yet | - | - |
