@@ -13,7 +13,7 @@
 * from power-down.
 .include $ROOT/cells/pa_core.spice
 .include $ROOT/cells/pa_top.spice
-.param amp=0.505 tsettle=400n twin=100n
+.param amp=0.505
 VPA pa_src 0 {vdd}
 RPA pa_src vddpa 0.2
 VB b_src 0 dc {vddb} sin({vddb} 0.02 20meg 0 0 0)

@@ -5,7 +5,7 @@ on SKY130, specified to deliver at least 13 dBm into 50 ohm at 25% PAE at the wo
 a PA rail VDDPA and a bias and driver rail VDDB (shared with logic), each 1.62-1.92 V, over -40
 to 85 C, with a bias reference that rejects the logic rail. It switches on and off with EN
 through its own sequencing logic (pa_ctrl). This first cut works at typical (14.1 dBm, 35.7%
-PAE, schematic); the slow corners and the rail sidebands are still open (signoff/pending).
+PAE: schematic, `make`); the slow corners and the rail sidebands are still open (signoff/pending).
 
 ```
  VDDB 1.62-1.92 V (shared with logic)                                  VDDPA 1.62-1.92 V

@@ -15,7 +15,7 @@ are from the schematic (transistor level) unless said otherwise, and each names 
 | R2 ripple sidebands | pa bench sideband_dbc at every corner and both VDDB ends; benches/predrv_delay.sp (delay against VDDB, a block figure) | open: sideband_dbc -36.1 at tt VDDB 1.8, -27.1 at ss_cold VDDB 1.62; predrv_delay dtau_dv -49 to -124 ps/V against 20 (full run); 12 recorded remedies (docs/notes/predrv-vddb-delay.md, predrv-r2-attempts.md); on signoff/pending |
 | R3 drain capacitance and the 2f0 open | loadz bench (pa_load with pa_pcell's drain capacitance): z2_over_ropt >= 3, z3_over_ropt <= 0.1 (project rows load_2f0_open, load_3f0_short); pa bench PAE at ss_cold | open: loadz z2_over_ropt 2.91, z3_over_ropt 0.142 at tt (1.66 and 0.50 at the worst corners, full run); pa bench PAE at ss_cold 27.1% (VDDB 1.62); the topology that keeps the f0 loss down is in docs/notes/load-topology.md |
 | R4 cascode node charge | pa bench: the loss split (drain, M2, X) at ss_cold | not yet run: the loss split is not printed by any bench yet (pending key `loss-split`) |
-| R5 input overdrive | pa bench s11_db; pre-driver peak stresses (benches/predrv_delay.sp prints predrv_vgs_pk, predrv_vds_pk) | met at tt for S11: s11_db -17.2 (pa tt), worst -16.5 (full run); the pre-driver's peaks: predrv_delay prints 1.81-1.94 V, onoff's predrv_v_pk reads 2.0 V at VDDB 1.92 (DRV's overshoot), over 1.95 V: open, pending key predrv-stress |
+| R5 input overdrive | pa bench s11_db; pre-driver peak stresses (benches/predrv_delay.sp prints predrv_vgs_pk, predrv_vds_pk) | met at tt for S11: s11_db -17.2 (pa tt), worst -16.5 (full run); the pre-driver's peaks: predrv_delay prints 1.63-1.94 V at tt, ss_cold and ff_hot (first-cut runs of the pre-driver with pa_pcell), onoff's predrv_v_pk reads 2.0 V at VDDB 1.92 (DRV's overshoot), over 1.95 V: open, pending key predrv-stress |
 | R6 enable kick through Cc | onoff: m1_vgs_pk, m1_vgd_pk across the enable edges, both VDDB ends | met: onoff m1_vgs_pk <= 1.47 V and m1_vgd_pk <= 1.63 V over every corner and both VDDB ends, enable and disable edges included (full run) |
 | R7 start-up proof | startup bench at every corner, both VDDB ends, 20 mismatch samples at ss_cold and ff_hot; the planted fault tests/faults/ref_startup_dead.patch must fail ref_settle | met: settle_us 1.09-1.21 us at every corner and both VDDB ends, 1.20 us worst over 80 mismatch samples at ss_cold and ff_hot; the planted fault (start-up kick gated by the wrong net) reads 5 us at every corner and is caught by ref_settle (full run, faults check) |
 | R8 opposite rails | every locked row with at = {vddb = [1.62, 1.92]} runs at 5 corners x 2 VDDB in `signoff run` | met in structure: the rows carry the VDDB ends and the decks take {vddb} apart from {vdd}; the figures are in the rows above |
