@@ -1,7 +1,7 @@
 # mastcascode: 2.4 GHz cascode inverse class-F PA on SKY130.
 #   make          builds the logic's image and runs the whole PA at typical; prints its figures
 #   make test     the project's own tests: measurements, sizing tables' script, pa_ctrl in Icarus
-#   make plots    the pa run's waveforms and spectrum as docs/pa_tt.png
+#   make plots    the pa run's waveforms and spectrum as doc/pa_tt.png
 #   make tables   the gm/ID, fT, Ron and capacitance tables and the inverter delay (build/tables)
 #   make signoff  the whole sign-off (signoff run signoff/pa.toml); only SIGNOFF PASS signs off
 PYTHON ?= python3
@@ -16,10 +16,10 @@ include rtl/build.mk
 pa: rtl
 	signoff sim signoff/pa.toml pa --corner tt --samples 0 --at vddb=1.8
 
-# the plot of the last `make pa` run's waveforms and spectrum (docs/pa_tt.png; needs matplotlib)
+# the plot of the last `make pa` run's waveforms and spectrum (doc/pa_tt.png; needs matplotlib)
 plots:
 	$(PYTHON) design/plot_pa.py build/signoff/pa.sim.pa/spec/pa/tt_vddb_1.8/pa.dat \
-	  docs/pa_tt.png "pa bench, tt, VDDPA 1.8 V, VDDB 1.8 V: schematic (make plots)"
+	  doc/pa_tt.png "pa bench, tt, VDDPA 1.8 V, VDDB 1.8 V: schematic (make plots)"
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

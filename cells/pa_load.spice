@@ -1,6 +1,6 @@
 * pa_load: inverse class-F load at M2's drain, and the match to 50 ohm (first cut).
 *
-* Topology (R1, R3; design note docs/notes/load-topology.md):
+* Topology (R1, R3; design note doc/notes/load-topology.md):
 *   D --LX-- P : LX resonates the drain capacitance Cd (~0.75 pF with pa_pcell's M2 and wiring)
 *                at 2f0 while P is shorted at 2f0, so D is open at 2f0; LX also carries DC.
 *   P --LPT--Q--CPT-- VSS : series trap at 2f0 that shorts P at 2f0.

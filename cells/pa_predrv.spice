@@ -7,7 +7,7 @@
 *   (MPSB), so AN's rising edge (MND turning on) is reference-set and its falling edge fast.
 * The fast turn-off and slow turn-on edges keep MPD and MND from conducting together. The starved
 * edges are meant to compensate the driving stage's delay against VDDB (R2); as sized here they do
-* not yet (net -50 to -110 ps/V measured, docs/notes/predrv-vddb-delay.md).
+* not yet (net -50 to -110 ps/V measured, doc/notes/predrv-vddb-delay.md).
 * One driving stage (MPD/MND) swings DRV rail to rail into Cc of pa_pcell.
 * DRV_EN low: the starving mirrors are cut, AP is pulled to VDDB and AN to VSS (driving
 * stage tri-stated), and the res_high_po divider RD1/RD2 holds DRV at VDDB/2, the running

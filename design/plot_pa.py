@@ -2,7 +2,7 @@
 """Plots of one pa bench run (generated figures): drain, gate and output waveforms over four
 carrier periods, and the output spectrum around f0 with the rail tone's sidebands.
 
-    python3 design/plot_pa.py RUN_FOLDER/pa.dat docs/pa_tt.png "pa tt vddb 1.8, schematic"
+    python3 design/plot_pa.py RUN_FOLDER/pa.dat doc/pa_tt.png "pa tt vddb 1.8, schematic"
 
 The data is the pa bench's wrdata file (benches/pa.sp); its window is 400-500 ns.
 """

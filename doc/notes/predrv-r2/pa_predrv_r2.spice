@@ -16,7 +16,7 @@
 * res_high_po divider RD1/RD2 holds DRV at VDDB/2, the running average of DRV, so that Cc already
 * holds the running offset at enable (R6).
 * DBIAS: 20 uA sourced by pa_ref, terminated here in RR + MNR (VR ~1.2 V at tt).
-* Status (docs/notes/predrv-r2-attempts.md, attempt 11): -0.5 ps/V and G1 1.56 V pp at tt, but
+* Status (doc/notes/predrv-r2-attempts.md, attempt 11): -0.5 ps/V and G1 1.56 V pp at tt, but
 * -26.5 and -20.5 ps/V at tt and ff_hot with VDDB 1.62; at ss_cold AN does not reach VQ (~1.17 V)
 * within the half period and G1 swings 0.22 V pp; DRV overshoots to peak |Vds| 1.96-2.02 V at
 * VDDB 1.92: open.

@@ -48,7 +48,7 @@ bench at tt, VDDB 1.8 V).
 | pre-driver delay against VDDB (project row, R2) | within +-20 ps/V | -111 / -72 | -124 (ff_cold) | [full] predrv_delay | open, pending |
 | model, logic bench, flow | see pa.limits.toml | - | - | - | not built yet, pending |
 
-![pa bench at tt: drain, gate and output waveforms, and the output spectrum with the rail tone's sidebands](docs/pa_tt.png)
+![pa bench at tt: drain, gate and output waveforms, and the output spectrum with the rail tone's sidebands](doc/pa_tt.png)
 
 The plot is from the pa bench at tt, VDDB 1.8 V (schematic; `make` then `make plots`).
 
@@ -97,7 +97,7 @@ A series coil LX runs from the drain to a node P that a series trap shorts at 2f
 drain capacitance form a parallel tank at 2f0 while LX carries only the load's f0 current; the DC
 feed enters at P and is the f0 match's shunt coil. A shunt 2f0 coil would carry about four times
 the drain capacitance's susceptance at f0 and, with Q 15, take a fifth to a third of the
-fundamental (docs/notes/load-topology.md); here the load network keeps 77% of it in the network
+fundamental (doc/notes/load-topology.md); here the load network keeps 77% of it in the network
 model (design/loadnet.py, drain capacitance 0.75 pF; LX was then retuned in the loadz bench for
 M2 at 2000 um).
 
@@ -112,4 +112,4 @@ M2 at 2000 um).
 | design/ | gmid.py (device tables), loadnet.py (load network model) |
 | signoff/ | pa.limits.toml (locked copy), pa.toml (configuration), pending (what is not met yet) |
 | tests/ | tests of the measurements, the tables script and pa_ctrl; cases/, faults/ |
-| docs/ | review.md (design review R1-R12 and the second review's cases), notes/ (design failures) |
+| doc/ | review.md (design review R1-R12 and the second review's cases), notes/ (design failures) |

@@ -1,6 +1,6 @@
 # pa_predrv second cut (R2): attempts at a delay that does not follow VDDB - open
 
-**Where it stands.** The candidate in docs/notes/predrv-r2/pa_predrv_r2.spice (attempt 11) meets the 20 ps/V
+**Where it stands.** The candidate in doc/notes/predrv-r2/pa_predrv_r2.spice (attempt 11) meets the 20 ps/V
 budget at tt VDDB 1.8 and 1.92 (-0.5, +2 ps/V) and at ff_hot VDDB 1.92 (+1 ps/V), is over it at
 VDDB 1.62 (tt -26.5, ff_hot -20.5 ps/V, where its rail sits lowest and follows VDDB most), and does
 not work at ss_cold: its nfet path runs from a ~1.2 V rail on which INV_N cannot lift the driving
@@ -10,13 +10,13 @@ at VDDB 1.92, over 1.95 V). Whole PA at tt: sideband -42.4 dBc against the first
 still short of -45 dBc though the delay's phase term is now below -75 dBc: what is left is not the
 delay (the amplitude term was not measured apart). Not for adoption as it stands.
 
-Candidate: docs/notes/predrv-r2/pa_predrv_r2.spice (subcircuit pa_predrv, same ports) with
-docs/notes/predrv-r2/pa_predrv_r2_wires.spice, bench docs/notes/predrv-r2/predrv_delay_r2.sp (benches/predrv_delay.sp with the
+Candidate: doc/notes/predrv-r2/pa_predrv_r2.spice (subcircuit pa_predrv, same ports) with
+doc/notes/predrv-r2/pa_predrv_r2_wires.spice, bench doc/notes/predrv-r2/predrv_delay_r2.sp (benches/predrv_delay.sp with the
 second cut's inner nets in its probes and device peaks, plus the top of AN and its change with
 VDDB), configuration signoff/scratch_r2.toml (not kept: signoff/pa.toml with [[cell]] overrides of pa_predrv and its wires
 overridden, benches pa and predrv_delay_r2). The first cut (cells/pa_predrv.spice) is unchanged.
 
-Figures are from docs/notes/predrv-r2/predrv_delay_r2.sp (`signoff sim signoff/scratch_r2.toml predrv_delay_r2
+Figures are from doc/notes/predrv-r2/predrv_delay_r2.sp (`signoff sim signoff/scratch_r2.toml predrv_delay_r2
 --corner C --samples 0`): dtau/dV is the delay difference of the runs at VDDB -+ 0.05 V over 0.1 V,
 at tt (VDDB 1.8) and ss_cold (VDDB 1.62). "void" means a measure failed (G1 too small for its edge
 measures), so the bench printed no figures; the run-1 line of its log is quoted instead. The bench's
@@ -59,10 +59,10 @@ What was seen:
   the half period, so it moves 0.84 V/V with VDDB and the figure stays near the first cut's
   (-90.5 against -111 ps/V at ss_cold; -56.5 ps/V and 15 mW at tt).
 
-## Attempt 11 at every corner (the candidate in docs/notes/predrv-r2/pa_predrv_r2.spice)
+## Attempt 11 at every corner (the candidate in doc/notes/predrv-r2/pa_predrv_r2.spice)
 
-docs/notes/predrv-r2/predrv_delay_r2.sp, `--at vddb=V` (runs at V -+ 0.05 V); first cut's dtau/dV from
-docs/notes/predrv-vddb-delay.md. Peaks are the mean of the two runs, as the bench prints them.
+doc/notes/predrv-r2/predrv_delay_r2.sp, `--at vddb=V` (runs at V -+ 0.05 V); first cut's dtau/dV from
+doc/notes/predrv-vddb-delay.md. Peaks are the mean of the two runs, as the bench prints them.
 
 | corner, VDDB | dtau/dV (first cut) | G1 pp | predrv DC | VQ, dVQ/dVDDB | peak Vgs / Vds / Vgd |
 |---|---|---|---|---|---|
@@ -105,8 +105,8 @@ probed). The pre-driver bench, with its stand-in mirror's 20 uA into DBIAS, alre
 
 ## Attempt 8 at every corner
 
-docs/notes/predrv-r2/predrv_delay_r2.sp, `--at vddb=V` (runs at V -+ 0.05 V). First cut's dtau/dV from
-docs/notes/predrv-vddb-delay.md for comparison. Peaks are the mean of the two runs, as the bench
+doc/notes/predrv-r2/predrv_delay_r2.sp, `--at vddb=V` (runs at V -+ 0.05 V). First cut's dtau/dV from
+doc/notes/predrv-vddb-delay.md for comparison. Peaks are the mean of the two runs, as the bench
 prints them; the rating is 1.95 V.
 
 | corner, VDDB | dtau/dV (first cut) | G1 pp | predrv DC | VQ, dVQ/dVDDB | peak Vgs / Vds / Vgd |
@@ -125,5 +125,5 @@ Whole PA (bench pa, signoff/scratch_r2.toml): tt, VDDB 1.8: pout 14.07 dBm, PAE 
 
 G1's swing falls as VDDB rises at tt (1.48 -> 1.45 V pp between 1.75 and 1.85 V; 1.42 -> 1.26 V
 between 1.87 and 1.97 V): MND's fixed gate drive no longer completes DRV's fall at the top of the
-range. DRV's overshoot past the rails (the first cut's fix in docs/notes/predrv-drv-overshoot.md)
+range. DRV's overshoot past the rails (the first cut's fix in doc/notes/predrv-drv-overshoot.md)
 is back with the 160 um low-Vt MND: peak |Vds| 1.97-2.02 V at VDDB 1.92.
