@@ -17,10 +17,27 @@ Definitions (the bench table of the architecture, section 5):
                 and signals
   peak          the largest |v| over the run
   PAE           (Pout - Pin) / Pdc, Pin the average power into RFIN (mean of v i at the port)
+  AM/PM         of a carrier v at f0 under a rail tone r at fm: with C, U, L the phasors of v at
+                f0, f0 + fm, f0 - fm and R that of r at fm, the amplitude's modulation
+                M = U/C + conj(L/C) and the phase's B = -j (U/C - conj(L/C)); per volt of the
+                rail, k = 8.686 |M/R| dB/V and p = |B/R| rad/V, each signed by its part in phase
+                with the rail; the delay's sensitivity is -p / (2 pi f0); a sideband is at most
+                (p + k/8.686) |R| / 2 of the carrier
+  rejection     20 log10 of the rail's over the node's amplitude at fm
+  ring-down     after a step: d = v - final (final the mean of the window's last tenth); the
+                first peak d1 is the largest |d|; the ring ratio is the largest deviation of the
+                opposite sign after it over |d1| (0 if under 1%); settling is to 10% of |d1|
+  device stress the largest |Vgs|, |Vgd|, |Vds| over the listed devices and the window
   loop gain     T such that the closed loop is 1 / (1 + T) (negative feedback: T > 0 at DC);
                 phase margin PM = 180 - |phase(T)| at |T| = 1, phase wrapped to -180..180, the
                 least over every unity crossing (180 if |T| never crosses 1); peak margin
-                -20 log10 max|T| over the sweep
+                -20 log10 max|T| over the sweep; encirclements of -1, twice the turns of
+                1 + T over the sweep (T real at both ends), 0 for a stable loop whose open
+                loop is stable
+  drain         P(f0) into the load at D is Re(V1 conj(I1)) / 2 with I the current from D into
+                the load; drain efficiency is that over VDDPA's DC power; M2's loss is the mean
+                of (v_D - v_X) i_D and M1's with node X's that of v_X i_D, i_D = -I (the wire
+                capacitance's current at D is left out)
 """
 import argparse
 import math
@@ -52,27 +69,27 @@ def read_wrdata(path):
     path = _in_run(path)
     try:
         with open(path) as fh:
-            lines = [ln for ln in fh.read().splitlines() if ln.strip()]
+            header = fh.readline()
+            while header and not header.strip():
+                header = fh.readline()
+            names = header.split()
+            if not names:
+                raise MeasError(f"{path}: empty file")
+            try:
+                float(names[0])
+                raise MeasError(f"{path}: no header line of vector names (set wr_vecnames)")
+            except ValueError:
+                pass
+            try:
+                data = np.loadtxt(fh, ndmin=2)
+            except ValueError as exc:
+                raise MeasError(f"{path}: unparsed data: {exc}") from exc
     except OSError as exc:
         raise MeasError(f"cannot read {path}: {exc}") from exc
-    if len(lines) < 3:
+    if data.shape[0] < 2:
         raise MeasError(f"{path}: fewer than two data rows")
-    names = lines[0].split()
-    try:
-        float(names[0])
-        raise MeasError(f"{path}: no header line of vector names (set wr_vecnames)")
-    except ValueError:
-        pass
-    rows = []
-    for num, ln in enumerate(lines[1:], start=2):
-        parts = ln.split()
-        if len(parts) != len(names):
-            raise MeasError(f"{path}:{num}: {len(parts)} columns, header has {len(names)}")
-        try:
-            rows.append([float(p) for p in parts])
-        except ValueError as exc:
-            raise MeasError(f"{path}:{num}: unparsed value: {exc}") from exc
-    data = np.array(rows)
+    if data.shape[1] != len(names):
+        raise MeasError(f"{path}: {data.shape[1]} columns, header has {len(names)}")
     if not np.all(np.isfinite(data)):
         raise MeasError(f"{path}: a value is not finite")
     # ngspice writes a complex vector (an .ac plot) as two columns under the same name, its real
@@ -171,6 +188,63 @@ def sideband_dbc(t, v, f0, fm, t0, t1):
     return 20 * math.log10(max(lo, hi, 1e-30) / c)
 
 
+def am_pm(t, v, rail, f0, fm, t0, t1):
+    """Amplitude and phase modulation of the carrier v by a rail tone at fm, per volt of the rail.
+
+    Returns a dict: f0_v (carrier amplitude), amp_db_per_v, phase_deg_per_v, dtau_ps_per_v,
+    sens_per_v (p + k/8.686 in 1/V), sb_pm_dbc and sb_am_dbc (the sideband that the phase or
+    the amplitude part alone gives)."""
+    c = phasor(t, v, f0, t0, t1)
+    if abs(c) <= 0:
+        raise MeasError("no carrier")
+    r = phasor(t, rail, fm, t0, t1)
+    if abs(r) < 1e-6:
+        raise MeasError(f"no tone on the rail ({abs(r):.3g} V at {fm:g} Hz)")
+    u = phasor(t, v, f0 + fm, t0, t1) / c
+    lo = phasor(t, v, f0 - fm, t0, t1) / c
+    m = u + np.conj(lo)
+    b = -1j * (u - np.conj(lo))
+    k_rel = m / r
+    p_rel = b / r
+    k = abs(k_rel) * (1.0 if k_rel.real >= 0 else -1.0)
+    p = abs(p_rel) * (1.0 if p_rel.real >= 0 else -1.0)
+    return {
+        "f0_v": abs(c),
+        "amp_db_per_v": 20 * math.log10(math.e) * k,
+        "phase_deg_per_v": math.degrees(p),
+        "dtau_ps_per_v": -p / (2 * math.pi * f0) * 1e12,
+        "sens_per_v": abs(k_rel) + abs(p_rel),
+        "sb_pm_dbc": 20 * math.log10(max(abs(b) / 2, 1e-30)),
+        "sb_am_dbc": 20 * math.log10(max(abs(m) / 2, 1e-30)),
+    }
+
+
+def rejection_db(t, rail, node, fm, t0, t1):
+    """How far a node lies under the rail's tone at fm, in dB."""
+    a_rail = abs(phasor(t, rail, fm, t0, t1))
+    a_node = abs(phasor(t, node, fm, t0, t1))
+    if a_rail < 1e-6:
+        raise MeasError(f"no tone on the rail ({a_rail:.3g} V at {fm:g} Hz)")
+    return 20 * math.log10(a_rail / max(a_node, 1e-30))
+
+
+def drain_figures(t, vd, i_load, vx, pdc_w, pout_w, f0, t0, t1):
+    """Drain-side figures at D: P(f0) into the load, drain efficiency, the loss split (W)."""
+    p_d = 0.5 * (phasor(t, vd, f0, t0, t1) * np.conj(phasor(t, i_load, f0, t0, t1))).real
+    if p_d <= 0:
+        raise MeasError(f"no power at f0 flows from D into the load ({p_d:g} W)")
+    if pdc_w <= 0 or pout_w <= 0:
+        raise MeasError("DC power and output power must be positive")
+    i_d = -np.asarray(i_load)
+    return {
+        "p_d_f0_mw": 1e3 * p_d,
+        "drain_eff_pct": 100.0 * p_d / pdc_w,
+        "loss_network_db": 10 * math.log10(p_d / pout_w),
+        "loss_m2_mw": 1e3 * mean_power(t, np.asarray(vd) - np.asarray(vx), i_d, t0, t1),
+        "loss_m1x_mw": 1e3 * mean_power(t, vx, i_d, t0, t1),
+    }
+
+
 def s11_db(t, v, i, f0, t0, t1, z0=50.0):
     """Reflection at a port from its voltage and the current flowing into it."""
     a = phasor(t, (v + z0 * i) / 2, f0, t0, t1)
@@ -233,6 +307,74 @@ def peak_abs(v):
     if len(v) == 0:
         raise MeasError("empty signal")
     return float(np.max(np.abs(v)))
+
+
+def _smooth(t, v, t0, t1, span):
+    """v on a uniform grid over [t0, t1), averaged over a running window of span seconds."""
+    grid, vv = _window(t, v, t0, t1)
+    if span and span > 0:
+        n = max(1, int(round(span / (grid[1] - grid[0]))))
+        if n >= len(vv):
+            raise MeasError(f"the smoothing span {span:g} s is not shorter than the window")
+        kern = np.ones(n) / n
+        vv = np.convolve(vv, kern, mode="same")
+        # the ends see a part of the kernel only: keep the part where it is whole
+        half = n // 2
+        grid, vv = grid[half:len(grid) - half], vv[half:len(vv) - half]
+    return grid, vv
+
+
+def ringdown(t, v, t0, t1, smooth=0.0):
+    """Ring-down after a step at t0: (ring ratio, settling time in s to 10% of the first peak,
+    first peak's deviation in V)."""
+    grid, vv = _smooth(t, v, t0, t1, smooth)
+    tail = vv[int(0.9 * len(vv)):]
+    final = float(np.mean(tail))
+    d = vv - final
+    k1 = int(np.argmax(np.abs(d)))
+    d1 = float(d[k1])
+    if d1 == 0:
+        raise MeasError("the signal does not move after the step")
+    if np.ptp(tail) > 0.2 * abs(d1):
+        raise MeasError("the signal has not settled in the window's last tenth")
+    after = -np.sign(d1) * d[k1:]
+    ratio = max(0.0, float(np.max(after))) / abs(d1)
+    if ratio < 0.01:
+        ratio = 0.0
+    out = np.nonzero(np.abs(d) > 0.1 * abs(d1))[0]
+    settle = float(grid[out[-1]] - t0)
+    return ratio, settle, d1
+
+
+def device_stress(data, devices, t0=None, t1=None, scale="time"):
+    """Largest |Vgs|, |Vgd|, |Vds| over devices NAME -> (drain, gate, source) columns.
+
+    Returns (value, device name, pair). A node named 0 is ground; a node without a column of
+    its own name is looked up as v(NODE)."""
+    t = column(data, scale)
+    lo = t[0] if t0 is None else t0
+    hi = t[-1] if t1 is None else t1
+    sel = (t >= lo) & (t <= hi)
+    if np.count_nonzero(sel) < 2:
+        raise MeasError("fewer than two samples in the stress window")
+
+    def node(name):
+        if name == "0":
+            return np.zeros(np.count_nonzero(sel))
+        if name in data:
+            return data[name][sel]
+        return column(data, f"v({name})")[sel]
+
+    if not devices:
+        raise MeasError("no devices to read")
+    best = None
+    for dev, (dn, gn, sn) in devices.items():
+        vd, vg, vs = node(dn), node(gn), node(sn)
+        for pair, v in (("vgs", vg - vs), ("vgd", vg - vd), ("vds", vd - vs)):
+            pk = peak_abs(v)
+            if best is None or pk > best[0]:
+                best = (pk, dev, pair)
+    return best
 
 
 def worst(values, larger_is_worse=True):
@@ -337,6 +479,21 @@ def peak_margin_db(t):
     return -20.0 * math.log10(peak)
 
 
+def encirclements(t):
+    """Net encirclements of -1 by T over the whole Nyquist contour (both signs of frequency),
+    counter-clockwise positive: twice the turns of 1 + T along the sweep. T must be real at the
+    sweep's ends (the count is then a whole number), or the sweep is too short."""
+    t = np.asarray(t, dtype=complex)
+    if len(t) < 2:
+        raise MeasError("a loop gain needs at least two frequencies")
+    ang = np.unwrap(np.angle(1.0 + t))
+    turns = 2.0 * (ang[-1] - ang[0]) / (2 * math.pi)
+    if abs(turns - round(turns)) > 0.1:
+        raise MeasError(f"1 + T is not real at the sweep's ends ({turns:.3f} turns counted "
+                        "with the mirror): widen the sweep")
+    return int(round(turns))
+
+
 def _complex_column(data, name):
     """A complex vector: written by ngspice as NAME NAME (real, imaginary), or as re_NAME im_NAME."""
     if name in data:
@@ -370,6 +527,12 @@ def _windows(text):
 def cmd_settle(args):
     data = read_wrdata(args.data)
     intended = read_values(args.intended)
+    for spec in args.require or []:
+        name, least = spec.split(">=", 1) if ">=" in spec else (spec, None)
+        if least is None or name not in intended:
+            raise MeasError(f"--require {spec!r}: not NAME>=VALUE of the intended file")
+        if intended.pop(name) < float(least):
+            raise MeasError(f"the intended state is not the on state ({name} < {least})")
     t = column(data, args.scale)
     results = []
     for name, target in intended.items():
@@ -400,6 +563,31 @@ def cmd_pa(args):
     print(f"s11_db = {s11_db(t, vin, iin, args.f0, t0, t1, args.z0):.3f}")
     if args.fm:
         print(f"sideband_dbc = {sideband_dbc(t, vout, args.f0, args.fm, t0, t1):.3f}")
+    if args.rail:
+        if not args.fm:
+            raise MeasError("--rail needs --fm")
+        split = am_pm(t, vout, column(data, args.rail), args.f0, args.fm, t0, t1)
+        print(f"sideband_pm_dbc = {split['sb_pm_dbc']:.3f}")
+        print(f"sideband_am_dbc = {split['sb_am_dbc']:.3f}")
+        print(f"out_phase_deg_per_v = {split['phase_deg_per_v']:.4f}")
+        print(f"out_amp_db_per_v = {split['amp_db_per_v']:.4f}")
+        print(f"out_sens_per_v = {split['sens_per_v']:.4f}")
+    if args.drain:
+        if not (args.iload and args.vx and args.drain_supply):
+            raise MeasError("--drain needs --iload, --vx and --drain-supply")
+        i_load = sum(column(data, name) for name in args.iload)
+        vname, iname = args.drain_supply.split(":")
+        pdc_pa = mean_power(t, column(data, vname), column(data, iname), t0, t1)
+        vd = column(data, args.drain)
+        figs = drain_figures(t, vd, i_load, column(data, args.vx), pdc_pa, pout_w,
+                             args.f0, t0, t1)
+        for name, val in figs.items():
+            print(f"{name} = {val:.3f}")
+        print(f"vd_f0_v = {abs(phasor(t, vd, args.f0, t0, t1)):.4f}")
+        if args.gate:
+            a_d = phasor(t, vd, args.f0, t0, t1)
+            a_g = phasor(t, column(data, args.gate), args.f0, t0, t1)
+            print(f"d_g1_angle_deg = {abs(math.degrees(np.angle(a_d / a_g))):.2f}")
 
 
 def onoff_pout(t, v, f0, on, offs, r_load=50.0, isolation_db=30.0, failing=-99.0):
@@ -427,6 +615,14 @@ def cmd_onoff(args):
     print(f"pout_on_window_dbm = {p_on:.3f}")
     print(f"off_isolation_db = {least:.2f}")
     print(f"pout_dbm = {judged:.3f}")
+    for spec in args.idle or []:
+        name, col = spec.split("=", 1)
+        i = column(data, col)
+        means = []
+        for t0, t1 in _windows(args.off):
+            grid, ii = _window(t, i, t0, t1)
+            means.append(float(np.mean(ii)))
+        print(f"{name} = {worst(means) * 1e6:.3f}")
 
 
 def cmd_peaks(args):
@@ -436,20 +632,25 @@ def cmd_peaks(args):
     sel = (t >= args.t0) & (t <= (args.t1 if args.t1 is not None else t[-1]))
     if np.count_nonzero(sel) < 2:
         raise MeasError("fewer than two samples in the peak window")
+    peaks = {}
     for spec in args.pair:
+        if "=" not in spec:
+            raise MeasError(f"{spec!r} is not NAME=A or NAME=A~B")
         name, expr = spec.split("=", 1)
         if "~" in expr:
             a, b = expr.split("~")
             v = column(data, a) - column(data, b)
         else:
             v = column(data, expr)
-        print(f"{name} = {peak_abs(v[sel]):.4f}")
+        peaks.setdefault(name, []).append(peak_abs(v[sel]))
+    for name, vals in peaks.items():
+        print(f"{name} = {worst(vals):.4f}")
 
 
 def cmd_loop(args):
     """Loop figures from an .ac wrdata file: T itself, or the two injection runs (--inject)."""
-    if not (args.pm or args.margin):
-        raise MeasError("choose --pm and/or --margin")
+    if not (args.pm or args.margin or args.nyquist):
+        raise MeasError("choose --pm, --margin or --nyquist")
     data = read_wrdata(args.data)
     f = column(data, args.scale)
     if np.iscomplexobj(f) or np.any(f <= 0):
@@ -468,6 +669,62 @@ def cmd_loop(args):
         print(f"ncross = {ncross}")
     if args.margin:
         print(f"margin_db = {peak_margin_db(t):.4f}")
+    if args.nyquist:
+        print(f"encirclements = {encirclements(t)}")
+
+
+def cmd_ampm(args):
+    data = read_wrdata(args.data)
+    t = column(data, args.scale)
+    figs = am_pm(t, column(data, args.sig), column(data, args.rail), args.f0, args.fm,
+                 args.t0, args.t1)
+    for name in ("f0_v", "amp_db_per_v", "phase_deg_per_v", "dtau_ps_per_v", "sens_per_v"):
+        print(f"{args.prefix}_{name} = {figs[name]:.4f}")
+
+
+def cmd_reject(args):
+    data = read_wrdata(args.data)
+    t = column(data, args.scale)
+    val = rejection_db(t, column(data, args.rail), column(data, args.node), args.fm,
+                       args.t0, args.t1)
+    print(f"{args.name} = {val:.3f}")
+
+
+def cmd_ringdown(args):
+    data = read_wrdata(args.data)
+    t = column(data, args.scale)
+    ratio, settle, d1 = ringdown(t, column(data, args.sig), args.t0, args.t1, args.smooth)
+    print(f"{args.prefix}_ring_ratio = {ratio:.4f}")
+    print(f"{args.prefix}_settle_ns = {settle * 1e9:.3f}")
+    print(f"{args.prefix}_dev_mv = {d1 * 1e3:.3f}")
+
+
+def cmd_stress(args):
+    data = read_wrdata(args.data)
+    devices = {}
+    for spec in args.device:
+        try:
+            name, nodes = spec.split("=", 1)
+            dn, gn, sn = nodes.split(",")
+        except ValueError as exc:
+            raise MeasError(f"{spec!r} is not NAME=D,G,S") from exc
+        if name in devices:
+            raise MeasError(f"device {name} is listed twice")
+        devices[name] = (dn, gn, sn)
+    val, dev, pair = device_stress(data, devices, args.t0, args.t1, args.scale)
+    print(f"{args.name} = {val:.4f}")
+    print(f"{args.name} is {pair} of {dev}")
+
+
+def cmd_level(args):
+    data = read_wrdata(args.data)
+    t = column(data, args.scale)
+    for spec in args.pair:
+        if "=" not in spec:
+            raise MeasError(f"{spec!r} is not NAME=COLUMN")
+        name, col = spec.split("=", 1)
+        grid, vv = _window(t, column(data, col), args.t0, args.t1)
+        print(f"{name} = {float(np.mean(vv)):.6g}")
 
 
 def main(argv=None):
@@ -481,6 +738,8 @@ def main(argv=None):
     s.add_argument("--off-tol", type=float, default=0.02)
     s.add_argument("--scale", default="time")
     s.add_argument("--name", default="settle_us")
+    s.add_argument("--require", action="append", default=None,
+                   help="NAME>=VALUE: a value of the intended file that shows the on state")
     s.set_defaults(func=cmd_settle)
     a = sub.add_parser("pa", help="Pout, PAE, DC power, S11, sideband")
     a.add_argument("--data", required=True)
@@ -496,6 +755,13 @@ def main(argv=None):
     a.add_argument("--iin", required=True, help="current flowing into RFIN")
     a.add_argument("--supply", action="append", required=True,
                    help="V:I with I the current flowing out of the supply into the IP")
+    a.add_argument("--rail", default=None, help="the toned rail: the sideband's AM/PM split")
+    a.add_argument("--drain", default=None, help="v(D): drain efficiency and loss split")
+    a.add_argument("--iload", action="append", default=None,
+                   help="a current from D into the load (given again to add branches)")
+    a.add_argument("--vx", default=None, help="v(X), the cascode node")
+    a.add_argument("--gate", default=None, help="v(G1): D's fundamental against G1's")
+    a.add_argument("--drain-supply", default=None, help="V:I of VDDPA")
     a.set_defaults(func=cmd_pa)
     o = sub.add_parser("onoff", help="on-window Pout, failing unless EN low isolates 30 dB")
     o.add_argument("--data", required=True)
@@ -506,6 +772,8 @@ def main(argv=None):
     o.add_argument("--f0", type=float, default=2.4e9)
     o.add_argument("--rload", type=float, default=50.0)
     o.add_argument("--isolation", type=float, default=30.0)
+    o.add_argument("--idle", action="append", default=None,
+                   help="NAME=COLUMN: a supply current's mean over the EN-low windows (uA)")
     o.set_defaults(func=cmd_onoff)
     k = sub.add_parser("peaks", help="peak |v| of named signals or differences")
     k.add_argument("--data", required=True)
@@ -522,7 +790,53 @@ def main(argv=None):
                     help="T from injection runs: complex z11 z21 z12 z22 and column rbody")
     lp.add_argument("--pm", action="store_true", help="pm_deg and ncross")
     lp.add_argument("--margin", action="store_true", help="margin_db = -20 log10 max|T|")
+    lp.add_argument("--nyquist", action="store_true", help="encirclements of -1 by T")
     lp.set_defaults(func=cmd_loop)
+    m = sub.add_parser("ampm", help="amplitude and phase of a carrier against a rail tone")
+    m.add_argument("--data", required=True)
+    m.add_argument("--scale", default="time")
+    m.add_argument("--t0", type=float, required=True)
+    m.add_argument("--t1", type=float, required=True)
+    m.add_argument("--f0", type=float, default=2.4e9)
+    m.add_argument("--fm", type=float, required=True)
+    m.add_argument("--sig", required=True)
+    m.add_argument("--rail", required=True)
+    m.add_argument("--prefix", required=True)
+    m.set_defaults(func=cmd_ampm)
+    r = sub.add_parser("reject", help="a node's rejection of a rail tone")
+    r.add_argument("--data", required=True)
+    r.add_argument("--scale", default="time")
+    r.add_argument("--t0", type=float, required=True)
+    r.add_argument("--t1", type=float, required=True)
+    r.add_argument("--fm", type=float, required=True)
+    r.add_argument("--rail", required=True)
+    r.add_argument("--node", required=True)
+    r.add_argument("--name", required=True)
+    r.set_defaults(func=cmd_reject)
+    g = sub.add_parser("ringdown", help="ring ratio and settling after a step")
+    g.add_argument("--data", required=True)
+    g.add_argument("--scale", default="time")
+    g.add_argument("--t0", type=float, required=True, help="the step's time")
+    g.add_argument("--t1", type=float, required=True)
+    g.add_argument("--sig", required=True)
+    g.add_argument("--prefix", required=True)
+    g.add_argument("--smooth", type=float, default=0.0, help="running mean over this span (s)")
+    g.set_defaults(func=cmd_ringdown)
+    st = sub.add_parser("stress", help="largest terminal voltage over a list of devices")
+    st.add_argument("--data", required=True)
+    st.add_argument("--scale", default="time")
+    st.add_argument("--t0", type=float, default=None)
+    st.add_argument("--t1", type=float, default=None)
+    st.add_argument("--name", required=True)
+    st.add_argument("device", nargs="+", help="NAME=D,G,S (columns, or v(NODE); 0 is ground)")
+    st.set_defaults(func=cmd_stress)
+    lv = sub.add_parser("level", help="mean of columns over a window")
+    lv.add_argument("--data", required=True)
+    lv.add_argument("--scale", default="time")
+    lv.add_argument("--t0", type=float, required=True)
+    lv.add_argument("--t1", type=float, required=True)
+    lv.add_argument("pair", nargs="+", help="NAME=COLUMN")
+    lv.set_defaults(func=cmd_level)
     args = p.parse_args(argv)
     try:
         args.func(args)

@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "meas"))
 import pameas as pm  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+PAMEAS = os.path.join(os.path.dirname(__file__), "..", "meas", "pameas.py")
 F0 = 2.4e9
 
 
@@ -440,3 +441,203 @@ def test_injection_matches_a_physical_break(tmp_path, capsys):
     assert rc == 0
     out = _loop_values(capsys)
     assert out["pm_deg"] == pytest.approx(pm_inj, abs=1e-4) and out["ncross"] == 1
+
+
+# ---- AM/PM split of a carrier under a rail tone
+
+FM = 20e6
+
+
+def _modulated(m, beta, a=0.02, lag=0.0, n=400000, t1=100e-9):
+    """Carrier 1 V with amplitude index m and phase index beta against a rail tone of a volts;
+    the modulation lags the rail by `lag` radians."""
+    t = np.linspace(0.0, t1, n + 1)
+    wm = 2 * np.pi * FM * t - lag
+    v = (1 + m * np.cos(wm)) * np.cos(2 * np.pi * F0 * t + beta * np.cos(wm))
+    rail = 1.8 + a * np.cos(2 * np.pi * FM * t)
+    return t, v, rail
+
+
+def test_ampm_known_phase_and_amplitude():
+    t, v, rail = _modulated(m=0.01, beta=0.02)
+    f = pm.am_pm(t, v, rail, F0, FM, 0.0, 100e-9)
+    assert f["amp_db_per_v"] == pytest.approx(8.686 * 0.5, rel=0.01)
+    assert f["phase_deg_per_v"] == pytest.approx(math.degrees(1.0), rel=0.01)
+    assert f["dtau_ps_per_v"] == pytest.approx(-1e12 / (2 * math.pi * F0), rel=0.01)
+    assert f["sens_per_v"] == pytest.approx(1.5, rel=0.01)
+    assert f["sb_pm_dbc"] == pytest.approx(20 * math.log10(0.01), abs=0.1)
+    assert f["sb_am_dbc"] == pytest.approx(20 * math.log10(0.005), abs=0.1)
+    assert f["f0_v"] == pytest.approx(1.0, rel=0.001)
+
+
+def test_ampm_signs_follow_the_rail():
+    t, v, rail = _modulated(m=-0.01, beta=-0.02)
+    f = pm.am_pm(t, v, rail, F0, FM, 0.0, 100e-9)
+    assert f["amp_db_per_v"] == pytest.approx(-8.686 * 0.5, rel=0.01)
+    assert f["dtau_ps_per_v"] == pytest.approx(1e12 / (2 * math.pi * F0), rel=0.01)
+
+
+def test_ampm_lagging_modulation_keeps_its_size():
+    t, v, rail = _modulated(m=0.0, beta=0.02, lag=math.radians(60))
+    f = pm.am_pm(t, v, rail, F0, FM, 0.0, 100e-9)
+    assert abs(f["phase_deg_per_v"]) == pytest.approx(math.degrees(1.0), rel=0.01)
+    assert abs(f["amp_db_per_v"]) < 0.05
+
+
+def test_ampm_sideband_bound_holds():
+    t, v, rail = _modulated(m=0.01, beta=0.02)
+    f = pm.am_pm(t, v, rail, F0, FM, 0.0, 100e-9)
+    sb = pm.sideband_dbc(t, v, F0, FM, 0.0, 100e-9)
+    assert sb <= 20 * math.log10(f["sens_per_v"] * 0.02 / 2) + 0.05
+
+
+def test_ampm_no_tone_fails():
+    t, v, _ = _modulated(m=0.01, beta=0.0)
+    with pytest.raises(pm.MeasError):
+        pm.am_pm(t, v, np.full_like(t, 1.8), F0, FM, 0.0, 100e-9)
+
+
+def test_rejection_known_ratio():
+    t = np.linspace(0.0, 100e-9, 100001)
+    rail = 1.8 + 0.02 * np.sin(2 * np.pi * FM * t)
+    node = 1.5 + 0.001 * np.sin(2 * np.pi * FM * t + 1.0)
+    assert pm.rejection_db(t, rail, node, FM, 0.0, 100e-9) == pytest.approx(26.02, abs=0.02)
+    # swapped, the node is louder than the rail: negative
+    assert pm.rejection_db(t, node, rail, FM, 0.0, 100e-9) == pytest.approx(-26.02, abs=0.02)
+
+
+# ---- drain figures
+
+def test_drain_figures_known_load():
+    t = np.linspace(0.0, 10e-9, 200001)
+    w = 2 * np.pi * F0 * t
+    vd = 1.8 + 2.0 * np.cos(w)           # 2 V at f0 into 50 ohm: 40 mW
+    i_load = 0.04 * np.cos(w) - 0.05     # 50 mA of DC drawn from the load into D
+    vx = 0.2 + 0.0 * t
+    f = pm.drain_figures(t, vd, i_load, vx, pdc_w=0.09, pout_w=0.02, f0=F0, t0=0.0, t1=10e-9)
+    assert f["p_d_f0_mw"] == pytest.approx(40.0, rel=0.001)
+    assert f["drain_eff_pct"] == pytest.approx(100 * 0.04 / 0.09, rel=0.001)
+    assert f["loss_network_db"] == pytest.approx(10 * math.log10(2.0), abs=0.01)
+    # M1 and X: 0.2 V times 50 mA; M2: (1.8 - 0.2) V times 50 mA less the f0 power
+    assert f["loss_m1x_mw"] == pytest.approx(10.0, rel=0.001)
+    assert f["loss_m2_mw"] == pytest.approx(1.6 * 50 - 40.0, rel=0.001)
+
+
+def test_drain_figures_reversed_current_fails():
+    t = np.linspace(0.0, 10e-9, 200001)
+    w = 2 * np.pi * F0 * t
+    with pytest.raises(pm.MeasError):
+        pm.drain_figures(t, np.cos(w), -0.04 * np.cos(w), 0 * t, 0.09, 0.02, F0, 0.0, 10e-9)
+
+
+# ---- ring-down
+
+def _second_order(zeta, t1=2e-6, n=200001, w=2 * np.pi * 5e6):
+    t = np.linspace(0.0, t1, n)
+    wd = w * math.sqrt(1 - zeta ** 2)
+    env = np.exp(-zeta * w * t)
+    d = -0.05 * env * (np.cos(wd * t) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * t))
+    return t, 1.4 + d
+
+
+@pytest.mark.parametrize("zeta", [0.2, 0.5])
+def test_ringdown_ratio_of_second_order(zeta):
+    t, v = _second_order(zeta)
+    ratio, settle, d1 = pm.ringdown(t, v, 0.0, 2e-6)
+    assert ratio == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), rel=0.02)
+    assert d1 == pytest.approx(-0.05, rel=0.01)
+    assert 0 < settle < 2e-6
+
+
+def test_ringdown_of_a_plain_exponential_is_zero():
+    t = np.linspace(0.0, 2e-6, 20001)
+    v = 1.4 + 0.03 * np.exp(-t / 100e-9)
+    ratio, settle, d1 = pm.ringdown(t, v, 0.0, 2e-6)
+    assert ratio == 0.0
+    assert settle == pytest.approx(100e-9 * math.log(10), rel=0.01)
+    assert d1 == pytest.approx(0.03, rel=0.01)
+
+
+def test_ringdown_unsettled_fails():
+    t = np.linspace(0.0, 2e-6, 20001)
+    with pytest.raises(pm.MeasError):
+        pm.ringdown(t, 1.4 + 0.03 * np.sin(2 * np.pi * 3e6 * t), 0.0, 2e-6)
+
+
+def test_ringdown_smoothing_removes_the_carrier():
+    t, v = _second_order(0.5)
+    ripple = 0.01 * np.sin(2 * np.pi * F0 * t)
+    ratio, _, _ = pm.ringdown(t, v + ripple, 0.0, 2e-6, smooth=1 / F0)
+    assert ratio == pytest.approx(math.exp(-math.pi * 0.5 / math.sqrt(0.75)), rel=0.05)
+
+
+# ---- device stress and levels
+
+def _stress_data():
+    t = np.linspace(0.0, 1e-9, 1001)
+    return {"time": t, "v(d1)": 1.0 + 0.9 * np.sin(2 * np.pi * 2.4e9 * t),
+            "v(g1)": 1.2 + 0 * t, "v(s1)": 0 * t, "v(g2)": -0.3 + 0 * t}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_stress_picks_the_worst_device_in_both_orders(order):
+    devs = [("MA", ("d1", "g1", "0")), ("MB", ("d1", "g2", "s1"))]
+    if order:
+        devs.reverse()
+    val, dev, pair = pm.device_stress(_stress_data(), dict(devs))
+    # MA: vds up to 1.9; MB: vgd down to -0.3 - 1.9 = -2.2
+    assert (dev, pair) == ("MB", "vgd")
+    assert val == pytest.approx(2.2, abs=0.002)
+
+
+def test_stress_missing_node_fails():
+    with pytest.raises(pm.MeasError):
+        pm.device_stress(_stress_data(), {"MA": ("d1", "nowhere", "0")})
+
+
+def test_stress_command_line(tmp_path):
+    d = _stress_data()
+    path = tmp_path / "s.dat"
+    with open(path, "w") as fh:
+        fh.write(" ".join(d) + "\n")
+        for row in zip(*d.values()):
+            fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    out = subprocess.run([sys.executable, PAMEAS, "stress", "--data", str(path), "--name", "pk",
+                          "MA=d1,g1,0"], capture_output=True, text=True)
+    assert out.returncode == 0
+    assert "pk = 1.900" in out.stdout
+    bad = subprocess.run([sys.executable, PAMEAS, "stress", "--data", str(path), "--name", "pk",
+                          "MA=d1,g1"], capture_output=True, text=True)
+    assert bad.returncode == 2
+
+
+def test_peaks_same_name_reads_the_largest(tmp_path, capsys):
+    d = _stress_data()
+    path = tmp_path / "p.dat"
+    with open(path, "w") as fh:
+        fh.write(" ".join(d) + "\n")
+        for row in zip(*d.values()):
+            fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    for order in (["a=v(g1)", "a=v(d1)~v(s1)"], ["a=v(d1)~v(s1)", "a=v(g1)"]):
+        assert pm.main(["peaks", "--data", str(path)] + order) == 0
+        assert "a = 1.9000" in capsys.readouterr().out
+
+
+# ---- Nyquist count
+
+def test_encirclements_stable_and_unstable():
+    f = np.logspace(0, 10, 2001)
+    s = 2j * np.pi * f
+    p = 2 * np.pi * 1e6
+    stable = 10 / (1 + s / p) ** 2
+    assert pm.encirclements(stable) == 0
+    # three poles and a gain of 20 encircle -1 twice (two right-half-plane closed-loop poles)
+    three = 20 / (1 + s / p) ** 3
+    assert pm.encirclements(three) == -2
+
+
+def test_encirclements_short_sweep_fails():
+    f = np.logspace(0, 6, 601)
+    s = 2j * np.pi * f
+    with pytest.raises(pm.MeasError):
+        pm.encirclements(10 / (1 + s / (2 * np.pi * 1e6)) ** 2)
