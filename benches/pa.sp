@@ -31,6 +31,7 @@ XIN2 bok_n bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=
 .nodeset v(xpa.xcore.xref.vp)={vddb-0.8} v(xpa.xcore.xref.xb.vn)=0.6
 + v(xpa.xcore.xref.xb.vcn)=0.9 v(xpa.xcore.xref.xb.vcp)={vddb-0.85}
 .save v(rfout) v(rfin) i(VIN) i(VPA) i(VB) v(vddpa) v(vddb) v(xpa.d) v(xpa.xcore.xpc.g1)
++ v(xpa.xcore.xpc.x) i(l.xpa.xload.xlx.l1) i(l.xpa.xload.xl3.l1)
 .control
 set num_threads=1
 tran 1p 500n 0 4p
@@ -49,6 +50,10 @@ else
 end
 set wr_singlescale
 set wr_vecnames
+* the load's two branches at D: LX towards P and L3 into the 3f0 trap (current from D)
+let ilx = i(l.xpa.xload.xlx.l1)
+let il3 = i(l.xpa.xload.xl3.l1)
 wrdata pa.dat v(rfout) v(rfin) iin v(vddpa) ipa v(vddb) ib v(xpa.d) v(xpa.xcore.xpc.g1)
++ v(xpa.xcore.xpc.x) ilx il3
 .endc
 .end
