@@ -23,7 +23,8 @@ Definitions (the bench table of the architecture, section 5):
                 rail, k = 8.686 |M/R| dB/V and p = |B/R| rad/V, each signed by its part in phase
                 with the rail; the delay's sensitivity is -p / (2 pi f0); a sideband is at most
                 (p + k/8.686) |R| / 2 of the carrier
-  rejection     20 log10 of the rail's over the node's amplitude at fm
+  rejection     20 log10 of the rail's over the node's amplitude at fm; over an .ac band, the
+                least such figure at any frequency and node
   ring-down     after a step: d = v - final (final the mean of the window's last tenth); the
                 first peak d1 is the largest |d|; the ring ratio is the largest deviation of the
                 opposite sign after it over |d1| (0 if under 1%); settling is to 10% of |d1|
@@ -226,6 +227,20 @@ def rejection_db(t, rail, node, fm, t0, t1):
     if a_rail < 1e-6:
         raise MeasError(f"no tone on the rail ({a_rail:.3g} V at {fm:g} Hz)")
     return 20 * math.log10(a_rail / max(a_node, 1e-30))
+
+
+def ac_rejection_db(f, rail, nodes, f_lo, f_hi):
+    """Least rejection of a rail over [f_lo, f_hi] at any of the nodes (an .ac sweep):
+    -20 log10 max |node / rail|."""
+    f = np.asarray(f, dtype=float)
+    sel = (f >= f_lo) & (f <= f_hi)
+    if np.count_nonzero(sel) < 2:
+        raise MeasError(f"fewer than two frequencies in {f_lo:g}..{f_hi:g} Hz")
+    rail = np.asarray(rail, dtype=complex)[sel]
+    if np.any(np.abs(rail) <= 0):
+        raise MeasError("the rail carries no signal at some frequency")
+    gains = [worst(np.abs(np.asarray(n, dtype=complex)[sel] / rail)) for n in nodes]
+    return -20 * math.log10(max(worst(gains), 1e-30))
 
 
 def drain_figures(t, vd, i_load, vx, pdc_w, pout_w, f0, t0, t1):
@@ -531,7 +546,7 @@ def cmd_settle(args):
         name, least = spec.split(">=", 1) if ">=" in spec else (spec, None)
         if least is None or name not in intended:
             raise MeasError(f"--require {spec!r}: not NAME>=VALUE of the intended file")
-        if intended.pop(name) < float(least):
+        if intended[name] < float(least):
             raise MeasError(f"the intended state is not the on state ({name} < {least})")
     t = column(data, args.scale)
     results = []
@@ -727,6 +742,16 @@ def cmd_level(args):
         print(f"{name} = {float(np.mean(vv)):.6g}")
 
 
+def cmd_acreject(args):
+    data = read_wrdata(args.data)
+    f = column(data, args.scale)
+    if np.iscomplexobj(f):
+        raise MeasError(f"the scale {args.scale} is complex")
+    nodes = [_complex_column(data, n) for n in args.node]
+    val = ac_rejection_db(f, _complex_column(data, args.rail), nodes, args.f_lo, args.f_hi)
+    print(f"{args.name} = {val:.3f}")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -830,6 +855,15 @@ def main(argv=None):
     st.add_argument("--name", required=True)
     st.add_argument("device", nargs="+", help="NAME=D,G,S (columns, or v(NODE); 0 is ground)")
     st.set_defaults(func=cmd_stress)
+    ar = sub.add_parser("acreject", help="least rejection of a rail at nodes over an .ac band")
+    ar.add_argument("--data", required=True)
+    ar.add_argument("--scale", default="frequency")
+    ar.add_argument("--rail", required=True)
+    ar.add_argument("--node", action="append", required=True)
+    ar.add_argument("--f-lo", type=float, default=0.0)
+    ar.add_argument("--f-hi", type=float, default=float("inf"))
+    ar.add_argument("--name", required=True)
+    ar.set_defaults(func=cmd_acreject)
     lv = sub.add_parser("level", help="mean of columns over a window")
     lv.add_argument("--data", required=True)
     lv.add_argument("--scale", default="time")

@@ -160,6 +160,21 @@ def test_settle_command_on_case_file(capsys):
     assert float(val) == pytest.approx(0.8, abs=0.02)
 
 
+@pytest.mark.parametrize("least, rc", [("0.3", 0), ("0.7", 2)])
+def test_settle_requires_the_on_state(least, rc):
+    args = ["settle", "--data", os.path.join(CASES, "settle_two_windows.dat"),
+            "--intended", os.path.join(CASES, "settle_intended.txt"),
+            "--windows", "0:1.9e-6,3e-6:5e-6", "--require", f"v(vg1)>={least}"]
+    assert pm.main(args) == rc
+
+
+def test_settle_require_of_a_missing_name_fails():
+    args = ["settle", "--data", os.path.join(CASES, "settle_two_windows.dat"),
+            "--intended", os.path.join(CASES, "settle_intended.txt"),
+            "--windows", "0:1.9e-6", "--require", "v(nowhere)>=0.3"]
+    assert pm.main(args) == 2
+
+
 def test_missing_file_fails():
     rc = pm.main(["settle", "--data", os.path.join(CASES, "no_such_file.dat"),
                   "--intended", os.path.join(CASES, "settle_intended.txt"), "--windows", "0:1e-6"])
@@ -641,3 +656,29 @@ def test_encirclements_short_sweep_fails():
     s = 2j * np.pi * f
     with pytest.raises(pm.MeasError):
         pm.encirclements(10 / (1 + s / (2 * np.pi * 1e6)) ** 2)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_ac_rejection_least_over_band_and_nodes(order):
+    f = np.logspace(0, 8, 161)
+    rail = np.ones_like(f, dtype=complex)
+    quiet = 0.001 * np.ones_like(rail)                      # 60 dB
+    peaking = 0.001 * (1 + 9 * (f > 1e6)) + 0j             # 40 dB above 1 MHz
+    nodes = [quiet, peaking] if order == 0 else [peaking, quiet]
+    assert pm.ac_rejection_db(f, rail, nodes, 1, 20e6) == pytest.approx(40.0, abs=0.01)
+    # the band stops under 1 MHz: only the 60 dB part counts
+    assert pm.ac_rejection_db(f, rail, nodes, 1, 0.9e6) == pytest.approx(60.0, abs=0.01)
+
+
+def test_ac_rejection_command_reads_complex_columns(tmp_path, capsys):
+    path = tmp_path / "psrr.dat"
+    f = np.logspace(0, 7, 8)
+    with open(path, "w") as fh:
+        fh.write("frequency v(vddb) v(vddb) v(vg1) v(vg1)\n")
+        for fk in f:
+            fh.write(f"{fk:.6e} 1 0 0 {-0.01:.6e}\n")
+    assert pm.main(["acreject", "--data", str(path), "--rail", "v(vddb)", "--node", "v(vg1)",
+                    "--name", "rejection_db"]) == 0
+    assert capsys.readouterr().out.strip() == "rejection_db = 40.000"
+    assert pm.main(["acreject", "--data", str(path), "--rail", "v(vddb)", "--node", "v(vg2)",
+                    "--name", "rejection_db"]) == 2
