@@ -112,4 +112,4 @@ M2 at 2000 um).
 | design/ | gmid.py (device tables), loadnet.py (load network model) |
 | signoff/ | pa.limits.toml (locked copy), pa.toml (configuration), pending (what is not met yet) |
 | tests/ | tests of the measurements, the tables script and pa_ctrl; cases/, faults/ |
-| doc/ | review.md (design review R1-R12 and the second review's cases), notes/ (design failures) |
+| doc/ | design_review.rst (the review table, R1-R23 and the second read's cases), notes/ (design failures) |
