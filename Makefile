@@ -4,9 +4,12 @@
 #   make plots    the pa run's waveforms and spectrum as doc/pa_tt.png
 #   make tables   the gm/ID, fT, Ron and capacitance tables and the inverter delay (build/tables)
 #   make signoff  the whole sign-off (signoff run signoff/pa.toml); only SIGNOFF PASS signs off
+#   make layout   the drawn core's GDS (build/gds), which signoff/pa_ref.toml reads
+#   make layout-plot  the picture of pa_ref's layout as doc/pa_ref_layout.png (KLayout's Python)
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all pa plots test tables signoff clean
+.PHONY: all pa plots test tables signoff layout layout-plot clean
 all: pa
 
 include rtl/build.mk
@@ -30,6 +33,12 @@ tables:
 
 signoff: rtl
 	signoff run signoff/pa.toml
+
+layout:
+	$(PYTHON) layout/core.py build/gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/pa_ref.gds doc/pa_ref_layout.png
 
 clean:
 	rm -rf build

@@ -141,5 +141,4 @@ XRB19 D18 NDIV VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
 * gated from VDDB logic could leak when VDDPA exceeds VDDB.
 XMDIV NDIV BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-XW VP VPG VN VCP VCN S VG1 VG2 DBIAS VOK BIAS_OK BIAS_EN ENB VSS pa_ref_wires
 .ends pa_ref_core

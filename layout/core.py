@@ -121,10 +121,12 @@ def ring(b, x0, y0, x1, y1, net, well):
         b.square(LICON, x1 + t / 2, y, 0.17)
     if well == "n":
         b.rect(NWELL, x0 - t - 0.18, y0 - t - 0.18, x1 + t + 0.18, y1 + t + 0.18)
-    cx, cy = x0 - t / 2, y0 + 0.4
-    b.square(MCON, cx, cy, 0.17)
-    b.rect(M1, cx - 0.13, cy - 0.2, cx + 0.13, cy + 0.2)
-    b.stub(cx, cy, net, "dn")
+    # the sides carry m1 (no stub crosses them); one drop from each lower corner
+    for cx in (x0 - t / 2, x1 + t / 2):
+        for y in spread(y0 + 0.2, y1 - 0.2, 0.17, 0.5):
+            b.square(MCON, cx, y, 0.17)
+        b.rect(M1, cx - 0.13, y0 + 0.05, cx + 0.13, y1 - 0.05)
+        b.stub(cx, y0 + 0.3, net, "dn")
 
 
 def resistor(b, x, y, w, l, top, bottom):
@@ -139,7 +141,7 @@ def resistor(b, x, y, w, l, top, bottom):
         for sx in slots:
             b.rect(LICON, sx - 0.095, slot0, sx + 0.095, slot0 + 2.0)
         b.rect(LI, x, slot0 - 0.08, x + w, slot0 + 2.08)
-        for vx in spread(x, x + w, 0.17, 0.36):
+        for vx in spread(x + 0.06, x + w - 0.06, 0.17, 0.36):
             for vy in spread(slot0, slot0 + 2.0, 0.17, 0.36):
                 b.square(MCON, vx, vy, 0.17)
         b.rect(M1, x, slot0 - 0.05, x + w, slot0 + 2.05)

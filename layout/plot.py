@@ -11,7 +11,6 @@ view.load_layout(gds)
 view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 view.max_hier()
 view.zoom_fit()
-# the via3 arrays of the MIM plates would hide their plates
 view.set_config("background-color", "#ffffff")
 bbox = view.active_cellview().cell.dbbox()
 height = int(width * bbox.height() / bbox.width())
