@@ -12,8 +12,8 @@ TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
 
 GRID = 0.005
-TRACK_PITCH = 0.5
-SPINE_PITCH = 1.0
+TRACK_PITCH = 0.8
+SPINE_PITCH = 1.5
 
 
 def snap(v):
@@ -226,9 +226,9 @@ def wire(b, rows, spine_order, caps, spine_x0, ports):
         downs = [s for s in above if s[3] == "dn"]
         lower_nets = sorted({s[2] for s in ups}, key=spine_order.index)
         upper_nets = sorted({s[2] for s in downs}, key=spine_order.index)
-        floor = boxes[k - 1][3] + 0.6 if k > 0 else boxes[0][1] - 0.6 - TRACK_PITCH * (len(lower_nets) + len(upper_nets)) - 0.6
+        floor = boxes[k - 1][3] if k > 0 else boxes[0][1] - 1.6 - TRACK_PITCH * (len(lower_nets) + len(upper_nets))
         track = {}
-        y = floor + 0.16
+        y = floor + 0.6 + TRACK_PITCH / 2
         for net in lower_nets:
             track[("up", net)] = y
             y += TRACK_PITCH
@@ -246,20 +246,20 @@ def wire(b, rows, spine_order, caps, spine_x0, ports):
             b.square(VIA2, spine[net], ty, 0.2)
             reach[net].append(ty)
         if k < len(rows):
-            assert y + 0.6 <= boxes[k][1] + 1e-6, f"channel {k} does not fit under row {k}"
+            assert y - TRACK_PITCH + 0.6 <= boxes[k][1] + 1e-6, f"channel {k} does not fit under row {k}"
 
     for (top_net, bottom_net), (x, y, w, l) in caps:
         mim(b, x, y, w, l)
-        # bottom plate: met3 tab right of the plate, via3 up to a met4 line
-        b.rect(M3, x + w, y - 0.2, x + w + 3.2, y + 1.4)
-        for vx in spread(x + w + 1.4, x + w + 3.0, 0.2, 0.4):
+        # bottom plate: met3 tab left of the plate, via3 up to a met4 line
+        b.rect(M3, x - 3.2, y - 0.2, x, y + 1.4)
+        for vx in spread(x - 3.0, x - 1.4, 0.2, 0.4):
             for vy in spread(y, y + 1.2, 0.2, 0.4):
                 b.square(VIA3, vx, vy, 0.2)
         ty_bot = y + 0.6
-        b.rect(M4, x + w + 1.3, y - 0.1, spine[bottom_net] + 0.3, y + 1.3)
-        # top plate: met4 line from its right edge
+        b.rect(M4, spine[bottom_net] - 0.3, y - 0.1, x - 1.3, y + 1.3)
+        # top plate: met4 line into its left edge
         ty_top = y + l - 1.4
-        b.rect(M4, x + w - 1.0, ty_top - 0.6, spine[top_net] + 0.3, ty_top + 0.6)
+        b.rect(M4, spine[top_net] - 0.3, ty_top - 0.6, x + 1.0, ty_top + 0.6)
         for net, ty in ((bottom_net, ty_bot), (top_net, ty_top)):
             for vy in (ty - 0.2, ty + 0.2):
                 b.square(VIA3, spine[net], vy, 0.2)
@@ -360,28 +360,43 @@ def pa_ref():
 
     top = Block("pa_ref")
     order = ["res", "pair", "nmos", "cascodes", "mirror"]
-    channel = 9.0
-    y, rows = channel + 8.0, []
-    for name in order:
-        block, (bx0, by0, bx1, by1) = cells[name]
-        dy = y - by0
-        place(top, block, dy)
-        rows.append({"box": (bx0, by0 + dy, bx1, by1 + dy),
-                     "stubs": [(x, snap(yy + dy), net, way) for x, yy, net, way in block.stubs]})
-        y = by1 + dy + channel + 4.0
+    y, rows = 0.0, []
+    for k, name in enumerate(order + [None]):
+        below = cells[order[k - 1]][0].stubs if k else []
+        above = cells[name][0].stubs if name else []
+        nets = len({s[2] for s in below if s[3] == "up"}) + len({s[2] for s in above if s[3] == "dn"})
+        y += 1.6 + nets * TRACK_PITCH
+        if name:
+            block, (bx0, by0, bx1, by1) = cells[name]
+            dy = y - by0
+            place(top, block, dy)
+            rows.append({"box": (bx0, by0 + dy, bx1, by1 + dy),
+                         "stubs": [(x, snap(yy + dy), net, way) for x, yy, net, way in block.stubs]})
+            y = by1 + dy
     top.stubs = []
     right = max(r["box"][2] for r in rows)
-    spine_order = ["VSS", "VDDB", "VDDPA", "VG2", "NDIV", "NS", "NCN", "NC4", "NCP", "VOK",
-                   "VN", "NA1", "NB2", "VCN", "VCP", "VP", "PA1", "PB2", "PR", "PB", "PK",
-                   "VG1", "DBIAS", "OKB", "BIAS_OK", "S", "KS", "ENB", "BIAS_EN"]
-    cap_x = right + 2.0
-    cap_y0 = rows[0]["box"][1]
-    caps = [(("VP", "VDDB"), (cap_x, cap_y0, 30.0, 30.0)),
-            (("VCP", "VDDB"), (cap_x, cap_y0 + 34.0, 30.0, 30.0)),
-            (("VCN", "VSS"), (cap_x, cap_y0 + 68.0, 30.0, 30.0)),
-            (("VDDB", "S"), (cap_x, cap_y0 + 102.0, 5.0, 5.0))]
-    wire(top, rows, spine_order, caps, cap_x + 30.0 + 6.0,
+
+    # VG1 and VP take the edges and the neighbours that they can live with: VG1 beside VSS,
+    # VP between VCP and VDDB, which VP follows above its pole
+    spine_order = ["VG1", "VSS", "VCN", "VN", "NA1", "NB2", "NS", "NCN", "NC4", "NDIV", "VG2",
+                   "VDDPA", "BIAS_EN", "ENB", "KS", "S", "BIAS_OK", "OKB", "VOK", "DBIAS", "PK",
+                   "PB", "PR", "PB2", "PA1", "NCP", "VCP", "VP", "VDDB"]
+    spine_x0 = right + 2.0
+    cap_x = spine_x0 + (len(spine_order) - 1) * SPINE_PITCH + 4.0
+    # CVP at the top, beside the PMOS rows, keeps VP's spine line short
+    cap_top = rows[4]["box"][3]
+    caps = [(("VP", "VDDB"), (cap_x, cap_top - 30.0, 30.0, 30.0)),
+            (("VCP", "VDDB"), (cap_x, cap_top - 64.0, 30.0, 30.0)),
+            (("VCN", "VSS"), (cap_x, cap_top - 98.0, 30.0, 30.0)),
+            (("VDDB", "S"), (cap_x, cap_top - 107.0, 5.0, 5.0))]
+    wire(top, rows, spine_order, caps, spine_x0,
          ["BIAS_EN", "VG1", "VG2", "BIAS_OK", "DBIAS", "VDDB", "VDDPA", "VSS"])
+
+    # one nwell (on VDDB through the rings) under both PMOS rows and their channels, so that VP's
+    # wires there face VDDB rather than the substrate
+    cascodes, mirror = rows[3]["box"], rows[4]["box"]
+    top.rect(NWELL, cascodes[0], cascodes[1], spine_x0 + (len(spine_order) - 1) * SPINE_PITCH + 1.0,
+             mirror[3] + 1.6 + TRACK_PITCH * len({s[2] for s in rows[4]["stubs"] if s[3] == "up"}))
     return top.cell
 
 
