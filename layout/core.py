@@ -400,14 +400,52 @@ def pa_ref():
     return top.cell
 
 
+# ---- pa_decap ----
+
+def pa_decap():
+    """30 x 30 um MIM units on one VSS met3 plate, in a snake of 7 columns: 14 on VG2, 10 on VG1,
+    16 on VDDB. Neighbours on the same net share a met4 bridge."""
+    b = Block("pa_decap")
+    unit, gap, columns = 30.0, 2.4, 7
+    nets = ["VG2"] * 14 + ["VG1"] * 10 + ["VDDB"] * 16
+    rows = (len(nets) + columns - 1) // columns
+    b.rect(M3, -1.0, -1.0, columns * (unit + gap) - gap + 1.0, rows * (unit + gap) - gap + 1.0)
+    slots = []
+    for k, net in enumerate(nets):
+        row, col = divmod(k, columns)
+        col = col if row % 2 == 0 else columns - 1 - col
+        x, y = col * (unit + gap), row * (unit + gap)
+        b.rect(CAPM, x, y, x + unit, y + unit)
+        b.rect(M4, x + 0.195, y + 0.195, x + unit - 0.195, y + unit - 0.195)
+        for vx in spread(x + 0.3, x + unit - 0.3, 0.2, 0.4):
+            for vy in spread(y + 0.3, y + unit - 0.3, 0.2, 0.4):
+                b.square(VIA3, vx, vy, 0.2)
+        slots.append((x, y, net))
+    for (xa, ya, na), (xb, yb, nb) in zip(slots, slots[1:]):
+        if na != nb:
+            continue
+        if ya == yb:
+            left = min(xa, xb) + unit - 1.0
+            b.rect(M4, left, ya + 5.0, left + gap + 2.0, ya + unit - 5.0)
+        else:
+            b.rect(M4, xa + 5.0, ya + unit - 1.0, xa + unit - 5.0, yb + 1.0)
+    labelled = set()
+    for x, y, net in slots:
+        if net not in labelled:
+            labelled.add(net)
+            b.label(M4, net, x + 10.0, y + 10.0, x + 12.0, y + 12.0)
+    b.label(M3, "VSS", -1.0, -1.0, -0.4, 1.0)
+    return b.cell
+
+
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    cell = pa_ref()
-    cell.flatten()
-    lib = gdstk.Library("pa_ref", unit=1e-6, precision=1e-9)
-    lib.add(cell)
-    lib.write_gds(out / "pa_ref.gds")
+    for cell in (pa_ref(), pa_decap()):
+        cell.flatten()
+        lib = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
+        lib.add(cell)
+        lib.write_gds(out / f"{cell.name}.gds")
 
 
 if __name__ == "__main__":
