@@ -316,20 +316,21 @@ def pa_ref():
     # row 2: NMOS cascodes and bias legs (matched pairs between dummies), replica, logic and switches
     half_n = lambda name, nets: (name, 5.0, 1.0, 4, nets)
     n2 = Block("pa_ref_nmos")
+    # the devices on VP (MNC2, MK) sit at the spine's end of the row, which keeps VP's wire short
     cells["nmos"] = (n2, mos_row(n2, 0.0, [{"devices": [
-        dummy_n, half_n("MNC1", ("NA1", "VN", "VCN")), half_n("MNC2", ("NB2", "VP", "VCN")), dummy_n,
-        half_n("MND", ("NCN", "VCN", "VCN")), half_n("MN4", ("NC4", "VCP", "VCN")), dummy_n,
         ("MREP", 5.0, 0.15, 2, ("VSS", "VG1", "VG1")),
         ("MI1N", 2.0, 0.5, 1, ("VSS", "OKB", "VOK")),
         ("MI2N", 0.65, 0.15, 1, ("VSS", "BIAS_OK", "OKB")),
-        ("MK", 2.0, 0.5, 1, ("KS", "VP", "S")),
         ("MEN", 1.0, 0.15, 1, ("VSS", "KS", "BIAS_EN")),
         ("MSNS", 2.0, 0.5, 1, ("VSS", "S", "VG1")),
         ("MENN", 0.65, 0.15, 1, ("VSS", "ENB", "BIAS_EN")),
         ("MDVN", 1.0, 0.15, 1, ("VSS", "VN", "ENB")),
         ("MDVCN", 1.0, 0.15, 1, ("VSS", "VCN", "ENB")),
         ("MDVG1", 3.0, 0.15, 1, ("VSS", "VG1", "ENB")),
-        ("MDIV", 5.0, 0.15, 1, ("VSS", "NDIV", "BIAS_EN"))]}], "n"))
+        ("MDIV", 5.0, 0.15, 1, ("VSS", "NDIV", "BIAS_EN")),
+        dummy_n, half_n("MND", ("NCN", "VCN", "VCN")), half_n("MN4", ("NC4", "VCP", "VCN")), dummy_n,
+        half_n("MNC1", ("NA1", "VN", "VCN")), half_n("MNC2", ("NB2", "VP", "VCN")), dummy_n,
+        ("MK", 2.0, 0.5, 1, ("KS", "VP", "S"))]}], "n"))
 
     # row 3: PMOS cascodes (lvt) between dummies, then the VCP diode
     dummy_p = ("DP", 5.0, 1.0, 2, ("VDDB", "VDDB", "VDDB"))
