@@ -4,7 +4,7 @@
 #   make plots    the pa run's waveforms and spectrum as doc/pa_tt.png
 #   make tables   the gm/ID, fT, Ron and capacitance tables and the inverter delay (build/tables)
 #   make signoff  the whole sign-off (signoff run signoff/pa.toml); only SIGNOFF PASS signs off
-#   make layout   the drawn core's GDS (build/gds), which signoff/pa_ref.toml reads
+#   make layout   the drawn core's GDS (build/gds), which signoff/pa_ref.toml and pa_decap.toml read
 #   make layout-plot  the picture of pa_ref's layout as doc/pa_ref_layout.png (KLayout's Python)
 PYTHON ?= python3
 PYTHON_EXE ?= python3

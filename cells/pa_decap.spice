@@ -1,7 +1,7 @@
 * pa_decap: decoupling of the bias nodes and the reference's rail (first cut).
 * cap_mim_m3_1 in 30 x 30 um cells (~1.8 pF each at 2 fF/um2); every plate pair sits between
 * VSS and a node of at most 1.92 V, well inside the MIM's 0-5 V rating. No wire loads of its own:
-* the caps sit on the nets whose wires pa_ref_wires already counts.
+* it is drawn (layout/core.py), and its extraction carries its plates' and bridges' capacitance.
 .subckt pa_decap VG1 VG2 VDDB VSS
 * VG2: 14 cells, ~25 pF: against M2's Cgd (~0.3 pF) a drain swing of ~4 V leaves ~50 mV on VG2;
 * tau with the divider's 2.66 kohm: 73 ns (tt), 89 ns (ss_cold).

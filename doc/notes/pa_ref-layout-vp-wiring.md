@@ -1,0 +1,24 @@
+# pa_ref layout: rejection of VDDB lost to VP's wiring
+
+**What failed.** The first clean layout of pa_ref gave rejection_db 41.3 dB in the psrr bench at
+tt (VDDB 1.8 V), against 48.6 dB on the schematic with its estimated wire loads and 50.8 dB with
+none. The loss was all above ~300 kHz (at 2 MHz the VG1 ripple was -43.3 dB against -51.9 dB),
+so it came from capacitance, not from the extracted devices (DC figures agree to 0.1%).
+
+**Cause.** Every net ran on met2 tracks at 0.5 um pitch to a met3 spine at the far right, with
+the spine lines in no useful order and the VP bypass MIM at the bottom of the cap column, so
+VP's spine line ran the block's full height over the substrate. VP collected ~100 fF to nodes
+other than VDDB (VSS, VG1, the mirror drains), where the estimate had 17 fF. As the note
+pa_ref-psrr-gate-line.md explains, any capacitance from VP to a node that does not follow VDDB
+turns into VG1 ripple. Removing the extracted capacitors one group at a time in the psrr deck
+showed VP's share at ~2.5 dB, the NMOS gate lines' at ~1.5 dB and VG1's own at ~0.8 dB.
+
+**Fix.** VP's spine line sits between VCP and VDDB (both follow VDDB above VP's pole), and VG1's
+at the edge beside VSS; tracks at 0.8 um and spine lines at 1.5 um pitch; CVP at the top of the
+cap column beside the PMOS rows; one nwell under both PMOS rows, their channels and the top of
+the spine, so VP's wires there face VDDB; MNC2 and MK, the NMOS devices on VP, moved to the
+spine's end of their row. VP to VSS fell from 21 to 10 fF. rejection_db is now 45.9-47.1 dB at
+tt and ss_cold and 44.7-45.7 dB at ff_hot over both VDDB ends (schematic without wire loads
+49.4-51.7 dB), above the 40 dB row but under the 45 dB worst-case budget at ff_hot, VDDB 1.62 V.
+Nwell strips only under VP's own tracks were tried and were worse (45.6 dB): they left more of
+VP over the substrate than they took off VG1.
