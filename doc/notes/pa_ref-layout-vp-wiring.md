@@ -13,12 +13,15 @@ pa_ref-psrr-gate-line.md explains, any capacitance from VP to a node that does n
 turns into VG1 ripple. Removing the extracted capacitors one group at a time in the psrr deck
 showed VP's share at ~2.5 dB, the NMOS gate lines' at ~1.5 dB and VG1's own at ~0.8 dB.
 
-**Fix.** VP's spine line sits between VCP and VDDB (both follow VDDB above VP's pole), and VG1's
-at the edge beside VSS; tracks at 0.8 um and spine lines at 1.5 um pitch; CVP at the top of the
-cap column beside the PMOS rows; one nwell under both PMOS rows, their channels and the top of
-the spine, so VP's wires there face VDDB; MNC2 and MK, the NMOS devices on VP, moved to the
-spine's end of their row. VP to VSS fell from 21 to 10 fF. rejection_db is now 45.9-47.1 dB at
-tt and ss_cold and 44.7-45.7 dB at ff_hot over both VDDB ends (schematic without wire loads
-49.4-51.7 dB), above the 40 dB row but under the 45 dB worst-case budget at ff_hot, VDDB 1.62 V.
-Nwell strips only under VP's own tracks were tried and were worse (45.6 dB): they left more of
-VP over the substrate than they took off VG1.
+**Fix.** VP's wiring was moved where it faces VDDB or nodes that follow it:
+- VP's spine line sits between those of VCP and VDDB (both follow VDDB above VP's pole), and
+  VG1's at the edge beside VSS. Tracks are at 0.8 um pitch and spine lines at 1.5 um.
+- CVP is at the top of the cap column, beside the PMOS rows, so VP's spine line is short.
+- One nwell lies under both PMOS rows, their channels and the top of the spine.
+- MNC2 and MK, the NMOS devices on VP, sit at the spine's end of their row.
+
+VP to VSS fell from 21 to 10 fF. rejection_db is now 46.0-47.3 dB at tt and ss_cold and
+44.8-45.8 dB at ff_hot over both VDDB ends (49.4-51.7 dB on the schematic without wire loads).
+That is above the 40 dB row but under the 45 dB worst-case budget at ff_hot with VDDB at 1.62 V.
+Nwell strips under VP's own tracks alone were tried and were worse (45.6 dB at tt), because
+they left more of VP over the substrate than they took off VG1.
