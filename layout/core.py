@@ -276,9 +276,7 @@ def wire(b, rows, spine_order, caps, spine_x0, ports):
 
 
 def place(top, block, dy):
-    ref = gdstk.Reference(block.cell, (0, dy))
-    top.cell.add(ref)
-    top.stubs += [(x, snap(y + dy), net, way) for x, y, net, way in block.stubs]
+    top.cell.add(gdstk.Reference(block.cell, (0, dy)))
 
 
 # ---- pa_ref ----
@@ -374,7 +372,6 @@ def pa_ref():
             rows.append({"box": (bx0, by0 + dy, bx1, by1 + dy),
                          "stubs": [(x, snap(yy + dy), net, way) for x, yy, net, way in block.stubs]})
             y = by1 + dy
-    top.stubs = []
     right = max(r["box"][2] for r in rows)
 
     # VG1 and VP take the edges and the neighbours that they can live with: VG1 beside VSS,
