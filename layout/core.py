@@ -218,6 +218,7 @@ def wire(b, rows, spine_order, caps, spine_x0, ports):
     stubs_by_row = [r["stubs"] for r in rows]
     spine = {net: spine_x0 + k * SPINE_PITCH for k, net in enumerate(spine_order)}
     reach = {net: [] for net in spine}
+    channels = []
 
     for k in range(len(rows) + 1):
         below = stubs_by_row[k - 1] if k > 0 else []
@@ -245,6 +246,7 @@ def wire(b, rows, spine_order, caps, spine_x0, ports):
             b.rect(M2, left, ty - 0.16, spine[net] + 0.2, ty + 0.16)
             b.square(VIA2, spine[net], ty, 0.2)
             reach[net].append(ty)
+        channels.append(track)
         if k < len(rows):
             assert y - TRACK_PITCH + 0.6 <= boxes[k][1] + 1e-6, f"channel {k} does not fit under row {k}"
 
@@ -265,14 +267,16 @@ def wire(b, rows, spine_order, caps, spine_x0, ports):
                 b.square(VIA3, spine[net], vy, 0.2)
             reach[net].append(ty)
 
-    top = max(max(v) for v in reach.values() if v)
+    # ports are labelled at the spine's foot, away from the PMOS rows' nwell
+    foot = min(min(v) for v in reach.values() if v)
     for net, ys in reach.items():
         assert ys, f"net {net} reaches nothing"
         x = spine[net]
-        y_hi = top + 1.0 if net in ports else max(ys) + 0.6
-        b.rect(M3, x - 0.2, min(ys) - 0.6, x + 0.2, max(y_hi, max(ys) + 0.6))
+        y_lo = foot - 1.0 if net in ports else min(ys) - 0.6
+        b.rect(M3, x - 0.2, min(y_lo, min(ys) - 0.6), x + 0.2, max(ys) + 0.6)
         if net in ports:
-            b.label(M3, net, x - 0.2, top + 0.2, x + 0.2, top + 1.0)
+            b.label(M3, net, x - 0.2, foot - 1.0, x + 0.2, foot - 0.2)
+    return spine, channels, reach
 
 
 def place(top, block, dy):
@@ -387,14 +391,35 @@ def pa_ref():
             (("VCP", "VDDB"), (cap_x, cap_top - 64.0, 30.0, 30.0)),
             (("VCN", "VSS"), (cap_x, cap_top - 98.0, 30.0, 30.0)),
             (("VDDB", "S"), (cap_x, cap_top - 107.0, 5.0, 5.0))]
-    wire(top, rows, spine_order, caps, spine_x0,
-         ["BIAS_EN", "VG1", "VG2", "BIAS_OK", "DBIAS", "VDDB", "VDDPA", "VSS"])
+    spine, channels, reach = wire(top, rows, spine_order, caps, spine_x0,
+                                  ["BIAS_EN", "VG1", "VG2", "BIAS_OK", "DBIAS", "VDDB", "VDDPA", "VSS"])
 
-    # one nwell (on VDDB through the rings) under both PMOS rows and their channels, so that VP's
-    # wires there face VDDB rather than the substrate
+    # VP's wires face VDDB rather than the substrate: one nwell under the mirror row, the upper
+    # part of the channel below it (from VP's and VCP's tracks up, so VG1's and VN's stay over
+    # the substrate), the channel above it, and the spine lines of VCP, VP and VDDB from the
+    # cascode row up. n-taps on VDDB's spine line tie the spine's part.
     cascodes, mirror = rows[3]["box"], rows[4]["box"]
-    top.rect(NWELL, cascodes[0], cascodes[1], spine_x0 + (len(spine_order) - 1) * SPINE_PITCH + 1.0,
-             mirror[3] + 1.6 + TRACK_PITCH * len({s[2] for s in rows[4]["stubs"] if s[3] == "up"}))
+    right_edge = spine["VDDB"] + 1.0
+    lowest = min(y for (way, net), y in channels[4].items() if way == "up" and net in ("VCP", "VP")) - 0.5
+    if lowest - cascodes[3] < 1.27:
+        lowest = cascodes[3]
+    upper = mirror[3] + 1.6 + TRACK_PITCH * len({s[2] for s in rows[4]["stubs"] if s[3] == "up"})
+    top.rect(NWELL, cascodes[0], lowest, right_edge, upper)
+    top.rect(NWELL, spine["VCP"] - 0.7, cascodes[1], right_edge, lowest)
+    x = spine["VDDB"]
+    y = cascodes[1] + 1.0
+    while y < upper - 1.0:
+        if all(abs(y - t) > 1.0 for t in reach["VDDB"]):
+            top.square(TAP, x, y, 0.6)
+            top.square(NSDM, x, y, 0.85)
+            top.square(LICON, x, y, 0.17)
+            top.square(LI, x, y, 0.6)
+            top.square(MCON, x, y, 0.17)
+            top.square(M1, x, y, 0.4)
+            top.square(VIA1, x, y, 0.15)
+            top.square(M2, x, y, 0.4)
+            top.square(VIA2, x, y, 0.2)
+        y += 8.0
     return top.cell
 
 
