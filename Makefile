@@ -5,9 +5,12 @@
 #   make tables   the gm/ID, fT, Ron and capacitance tables and the inverter delay (build/tables)
 #   make signoff  the whole sign-off (signoff run signoff/pa.toml); only SIGNOFF PASS signs off
 #   make crossings each block's short benches at the range crossings (outside CI), doc/crossings.md
+#   make layout   the drawn core's GDS (build/gds), which signoff/pa_ref.toml and pa_decap.toml read
+#   make layout-plot  the picture of pa_ref's layout as doc/pa_ref_layout.png (KLayout's Python)
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all pa plots test tables signoff crossings clean
+.PHONY: all pa plots test tables signoff crossings layout layout-plot clean
 all: pa
 
 include rtl/build.mk
@@ -43,6 +46,12 @@ crossings: rtl
 	  echo "Schematic figures from \`signoff sim design/crossings.toml ... --corner $(CROSSINGS)\`,"; \
 	  echo "run outside CI. Corners are defined in design/crossings.toml."; echo; \
 	  cat build/signoff/crossings/spec/table.md; } > doc/crossings.md
+
+layout:
+	$(PYTHON) layout/core.py build/gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/pa_ref.gds doc/pa_ref_layout.png
 
 clean:
 	rm -rf build
