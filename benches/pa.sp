@@ -28,8 +28,7 @@ RL rfout 0 50
 * BIAS_OK's next stage: pa_ctrl's synchroniser input, a minimum inverter
 XIN1 bok_n bias_ok vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN2 bok_n bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-.nodeset v(xpa.xcore.xref.vp)={vddb-0.8} v(xpa.xcore.xref.xb.vn)=0.6
-+ v(xpa.xcore.xref.xb.vcn)=0.9 v(xpa.xcore.xref.xb.vcp)={vddb-0.85}
+.nodeset v(xpa.xcore.xref.vp)={vddb-0.8}
 .save v(rfout) v(rfin) i(VIN) i(VPA) i(VB) v(vddpa) v(vddb) v(xpa.d) v(xpa.xcore.xpc.g1)
 + v(xpa.xcore.xpc.x) i(l.xpa.xload.xlx.l1) i(l.xpa.xload.xl3.l1)
 .control

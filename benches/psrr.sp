@@ -23,8 +23,7 @@ XLN okb bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.18
 XLP okb bias_ok vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * the loop's on state for the operating point (the start-up circuit is not run in .ac)
-.nodeset v(xpa.xcore.xref.vp)={vddb-0.8} v(xpa.xcore.xref.xb.vn)=0.6
-+ v(xpa.xcore.xref.xb.vcn)=0.9 v(xpa.xcore.xref.xb.vcp)={vddb-0.85} v(xpa.xcore.xref.xb.s)=0
+.nodeset v(xpa.xcore.xref.vp)={vddb-0.8}
 
 .save v(xpa.xcore.vg1) v(xpa.xcore.vg2) v(vddb)
 
