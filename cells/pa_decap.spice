@@ -1,8 +1,8 @@
-* pa_decap: decoupling of the bias nodes and the reference's rail (first cut).
+* pa_decap: decoupling of the bias nodes, the reference's rail and the pre-driver's rail VDR.
 * cap_mim_m3_1 in 30 x 30 um cells (~1.8 pF each at 2 fF/um2); every plate pair sits between
 * VSS and a node of at most 1.92 V, well inside the MIM's 0-5 V rating. No wire loads of its own:
-* the caps sit on the nets whose wires pa_ref_wires already counts.
-.subckt pa_decap VG1 VG2 VDDB VSS
+* the caps sit on the nets whose wires pa_ref_wires and pa_predrv_wires already count.
+.subckt pa_decap VG1 VG2 VDR VDDB VSS
 * VG2: 14 cells, ~25 pF: against M2's Cgd (~0.3 pF) a drain swing of ~4 V leaves ~50 mV on VG2;
 * tau with the divider's 2.66 kohm: 73 ns (tt), 89 ns (ss_cold).
 XCVG2 VG2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
@@ -12,4 +12,11 @@ XCVG2 VG2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
 XCVG1 VG1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10
 * VDDB: 16 cells, ~29 pF local decoupling of the reference's rail.
 XCVDDB VDDB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
+
+* VDR: thin-oxide nfet MOS caps, gate on VDR, source, drain and body on VSS (VDR 1.4-1.7 V keeps
+* the channel inverted at every corner). 2 um channels in 5 um fingers: each finger's channel
+* resistance against its ~80 fF stays near 15 ps, so the decap still holds VDR at 2.4 GHz.
+* 1450 x 100 um x 2 um = 0.29 mm2 of gate, ~2.4 nF at tt: the pass device's gds against this
+* sets the rejection of VDDB's tone above the regulator's band.
+XCVDR VSS VDR VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 m=1450
 .ends pa_decap

@@ -4,7 +4,7 @@
 * the core).
 .subckt pa_top RFIN RFOUT VDDPA VDDB VSS BIAS_EN DRV_EN BIAS_OK
 XIM RFIN IN VSS pa_inmatch
-XDRV IN DRV DRV_EN DBIAS VDDB VSS pa_predrv
-XCORE DRV D BIAS_EN BIAS_OK DBIAS VDDB VDDPA VSS pa_core
+XDRV IN DRV DRV_EN BIAS_EN DBIAS VDR VDDB VSS pa_predrv
+XCORE DRV D BIAS_EN BIAS_OK DBIAS VDR VDDB VDDPA VSS pa_core
 XLOAD VDDPA D RFOUT VSS pa_load
 .ends pa_top
