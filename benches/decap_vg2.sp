@@ -14,7 +14,10 @@ XRT vdda vg2 0 sky130_fd_pr__res_high_po w=1.41 l=10.93
 XRB vg2 0 0 sky130_fd_pr__res_high_po w=1.41 l=207.67
 
 * ---- the block ----
-XDEC vg1 vg2 vddb 0 pa_decap
+* VDR from a bench source at its running level (the pre-driver is not in this bench)
+VVDR vdr_s 0 DC {0.875*vddb}
+RVDR vdr_s vdr 1
+XDEC vg1 vg2 vdr vddb 0 pa_decap
 * VG1 held near its level through the replica's ~2.5 kohm
 VG1S vg1_s 0 DC 0.67
 RG1 vg1_s vg1 2.5k
