@@ -1,16 +1,20 @@
-* pa: the whole PA (pa_top) in its settled on state, carrier and rail tone present
+* pa: the whole PA (pa_top) from its settled bias, carrier and rail tone present
 *
-* BIAS_EN and DRV_EN are held at VDDB through 1 kohm (pa_ctrl's settled on state; no logic acts
-* in this run). The carrier is a 2.4 GHz trapezoid with 40 ps edges from a 50 ohm source whose
-* available power at f0 is 0 dBm: EMF fundamental 0.632 V = (4 A / pi) sin(x)/x, x = pi f0 tr,
-* so A = 0.505 V. VDDB carries a 20 mV, 20 MHz tone. Rails through 0.2 ohm (VDDPA) and 0.5 ohm
-* (VDDB) of source resistance. The run settles for 400 ns (over 5 tau of G1's bias, 10 ns, and of
-* the feed's L/R; the reference's nodes start at their operating point), then one 100 ns window
-* (2 periods of the tone, 240 of the carrier) is written for meas/pameas.py (post).
-* The operating point is the settled on state that pa_ctrl's sequence leaves: .nodeset guides the
-* reference's self-biased loop into its on state, so that the operating point never rests on the
-* beta multiplier's zero-current state; the startup and onoff benches show the reference starting
-* from power-down.
+* BIAS_EN is held at VDDB through 1 kohm, and DRV_EN rises through 1 kohm at 5 ns, as pa_ctrl
+* raises it once the bias has settled (no logic acts in this run): the operating point is the
+* state just before, with the pre-driver's dummy load holding its rail VDR at the running
+* current, and the chain takes over from it. Held high from the start, the chain would begin
+* from its DC state, whose current differs from the running one, and VDR would still be slewing
+* back through the window. The carrier is a 2.4 GHz trapezoid with 40 ps edges from a 50 ohm
+* source whose available power at f0 is 0 dBm: EMF fundamental 0.632 V = (4 A / pi) sin(x)/x,
+* x = pi f0 tr, so A = 0.505 V. VDDB carries a 20 mV, 20 MHz tone. Rails through 0.2 ohm (VDDPA)
+* and 0.5 ohm (VDDB) of source resistance. The run settles for 400 ns (over 5 tau of G1's bias,
+* 10 ns, of the pre-driver's self-bias, ~55 ns, and of the feed's L/R; VDR settles by ~250 ns at
+* ss_cold), then one 100 ns window (2 periods of the tone, 240 of the carrier) is written for
+* meas/pameas.py (post).
+* .nodeset guides the reference's self-biased loop into its on state, so that the operating
+* point never rests on the beta multiplier's zero-current state; the startup and onoff benches
+* show the reference starting from power-down.
 .include $ROOT/cells/pa_core.spice
 .include $ROOT/cells/pa_top.spice
 .param amp=0.505
@@ -22,7 +26,8 @@ VRF rf_src 0 pulse({-amp} {amp} 0 40p 40p 168.33p 416.67p)
 RS rf_src rf_r 50
 VIN rf_r rfin 0
 RBE vddb bias_en 1k
-RDE vddb drv_en 1k
+VDE de_src 0 pwl(0 0 5n 0 5.2n {vddb})
+RDE de_src drv_en 1k
 XPA rfin rfout vddpa vddb 0 bias_en drv_en bias_ok pa_top
 RL rfout 0 50
 * BIAS_OK's next stage: pa_ctrl's synchroniser input, a minimum inverter
@@ -30,7 +35,7 @@ XIN1 bok_n bias_ok vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XIN2 bok_n bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 .nodeset v(xpa.xcore.xref.vp)={vddb-0.8}
 .save v(rfout) v(rfin) i(VIN) i(VPA) i(VB) v(vddpa) v(vddb) v(xpa.d) v(xpa.xcore.xpc.g1)
-+ v(xpa.xcore.xpc.x) i(l.xpa.xload.xlx.l1) i(l.xpa.xload.xl3.l1)
++ v(xpa.xcore.xpc.x) i(l.xpa.xload.xlx.l1) i(l.xpa.xload.xl3.l1) v(xpa.vdr)
 .control
 set num_threads=1
 tran 1p 500n 0 4p
@@ -53,6 +58,6 @@ set wr_vecnames
 let ilx = i(l.xpa.xload.xlx.l1)
 let il3 = i(l.xpa.xload.xl3.l1)
 wrdata pa.dat v(rfout) v(rfin) iin v(vddpa) ipa v(vddb) ib v(xpa.d) v(xpa.xcore.xpc.g1)
-+ v(xpa.xcore.xpc.x) ilx il3
++ v(xpa.xcore.xpc.x) ilx il3 v(xpa.vdr)
 .endc
 .end
