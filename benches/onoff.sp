@@ -32,10 +32,14 @@ REN en_src en 1k
 XCTL en clk rst_n bias_ok bias_en drv_en ready vddb 0 pa_ctrl_io
 XPA rfin rfout vddpa vddb 0 bias_en drv_en bias_ok pa_top
 RL rfout 0 50
+* the core's and the load's stressed nodes, then every pre-driver node (device peaks)
 .save v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.xcore.vg2) v(xpa.drv)
-+ v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.q) v(xpa.xload.p) v(drv_en) v(ready) v(vddb)
-+ v(xpa.in) v(xpa.xdrv.ap) v(xpa.xdrv.an) v(xpa.xdrv.sna) v(xpa.xdrv.spb) v(xpa.xdrv.enb)
-+ v(xpa.xdrv.pb) v(xpa.dbias) i(VPA) i(VB)
++ v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.q) v(xpa.xload.p) v(ready) v(bias_en) v(drv_en)
++ v(vddb) v(xpa.dbias) v(xpa.in) v(xpa.vdr) v(xpa.xdrv.xc.an) v(xpa.xdrv.xc.ap)
++ v(xpa.xdrv.xc.benb) v(xpa.xdrv.xc.c1) v(xpa.xdrv.xc.c2) v(xpa.xdrv.xc.dm) v(xpa.xdrv.xc.enb)
++ v(xpa.xdrv.xc.enbr) v(xpa.xdrv.xc.enr) v(xpa.xdrv.xc.fbd) v(xpa.xdrv.xc.ncb) v(xpa.xdrv.xc.pg)
++ v(xpa.xdrv.xc.pm) v(xpa.xdrv.xc.ref) v(xpa.xdrv.xc.rt) v(xpa.xdrv.xc.s1) v(xpa.xdrv.xc.s2)
++ v(xpa.xdrv.xc.sa) v(xpa.xdrv.xc.sb) v(xpa.xdrv.xc.vcb) i(VPA) i(VB)
 .control
 set num_threads=1
 tran 5p 3.25u 0 5p
@@ -52,9 +56,12 @@ let ib = -i(VB)
 set wr_singlescale
 set wr_vecnames
 set numdgt=8
-wrdata onoff.dat v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.xcore.vg2)
-+ v(xpa.drv) v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.q) v(xpa.xload.p) v(drv_en) v(vddb)
-+ v(xpa.in) v(xpa.xdrv.ap) v(xpa.xdrv.an) v(xpa.xdrv.sna) v(xpa.xdrv.spb) v(xpa.xdrv.enb)
-+ v(xpa.xdrv.pb) v(xpa.dbias) ipa ib
+wrdata onoff.dat v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.xcore.vg2) v(xpa.drv)
++ v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.q) v(xpa.xload.p) v(bias_en) v(drv_en) v(vddb)
++ v(xpa.dbias) v(xpa.in) v(xpa.vdr) v(xpa.xdrv.xc.an) v(xpa.xdrv.xc.ap) v(xpa.xdrv.xc.benb)
++ v(xpa.xdrv.xc.c1) v(xpa.xdrv.xc.c2) v(xpa.xdrv.xc.dm) v(xpa.xdrv.xc.enb) v(xpa.xdrv.xc.enbr)
++ v(xpa.xdrv.xc.enr) v(xpa.xdrv.xc.fbd) v(xpa.xdrv.xc.ncb) v(xpa.xdrv.xc.pg) v(xpa.xdrv.xc.pm)
++ v(xpa.xdrv.xc.ref) v(xpa.xdrv.xc.rt) v(xpa.xdrv.xc.s1) v(xpa.xdrv.xc.s2) v(xpa.xdrv.xc.sa)
++ v(xpa.xdrv.xc.sb) v(xpa.xdrv.xc.vcb) ipa ib
 .endc
 .end
