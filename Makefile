@@ -5,12 +5,13 @@
 #   make tables   the gm/ID, fT, Ron and capacitance tables and the inverter delay (build/tables)
 #   make signoff  the whole sign-off (signoff run signoff/pa.toml); only SIGNOFF PASS signs off
 #   make crossings each block's short benches at the range crossings (outside CI), doc/crossings.md
-#   make layout   the drawn core's GDS (build/gds), which signoff/pa_ref.toml and pa_decap.toml read
+#   make layout   the drawn core's GDS (build/gds), which signoff/pa_ref.toml, pa_decap.toml and pa_pcell.toml read
+#   make extract  Magic's extraction of pa_decap and pa_pcell, compacted with m= (after make layout)
 #   make layout-plot  the picture of pa_ref's layout as doc/pa_ref_layout.png (KLayout's Python)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all pa plots test tables signoff crossings layout layout-plot clean
+.PHONY: all pa plots test tables signoff crossings layout extract layout-plot clean
 all: pa
 
 include rtl/build.mk
@@ -49,6 +50,15 @@ crossings: rtl
 
 layout:
 	$(PYTHON) layout/core.py build/gds
+
+# the netlists that signoff/pa_decap.toml and pa_pcell.toml sign off on (extracted = ...): Magic's,
+# written with the configuration's own netlist emptied, then merged into m= instances
+COMPACT := pa_decap pa_pcell
+extract: layout
+	for cell in $(COMPACT); do \
+	  signoff extract signoff/$$cell.toml -D compact= $$cell && \
+	  $(PYTHON) layout/compact.py build/extracted/$$cell.spice build/extracted/$$cell.compact.spice || exit 1; \
+	done
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/pa_ref.gds doc/pa_ref_layout.png
