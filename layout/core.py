@@ -14,6 +14,7 @@ PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
 GRID = 0.005
 TRACK_PITCH = 0.8
 SPINE_PITCH = 1.5
+STRIPE, STRIPE_GAP = 7.0, 1.0
 
 
 def snap(v):
@@ -33,6 +34,7 @@ class Block:
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
     def square(self, layer, xc, yc, size):
+        xc, yc = snap(xc), snap(yc)
         self.rect(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
 
     def stub(self, x, y, net, way):
@@ -158,6 +160,116 @@ def mim(b, x, y, w, l):
     for vx in spread(x + 0.3, x + w - 0.3, 0.2, 0.4):
         for vy in spread(y + 0.3, y + l - 0.3, 0.2, 0.4):
             b.square(VIA3, vx, vy, 0.2)
+
+
+def finger_pairs(b, x0, y0, fingers, w, l, per_row, nets, tie=None, tap_x=None, tap_gap=0.3):
+    """fingers of w x l in pairs of rows mirrored about a shared gate bar, contacted at every
+    finger (li, m1, m2), a p-tap strip between pairs. Sources (even columns) and drains (odd)
+    reach met2 straps over their rows through met1 columns; columns on the tie net run on into
+    the tap strips. tap_x widens the tap strips to meet a ring; thick devices need a tap_gap of
+    0.4. Returns the box, the taps and the met2 straps as (y0, y1, net, x0, x1)."""
+    source, drain, gate = nets
+    pitch = l + 0.29
+    half = w + 0.55 + tap_gap + 0.205
+    rows = [min(per_row, fingers - k) for k in range(0, fingers, per_row)]
+    rows += [0] * (len(rows) % 2)
+    pairs = [(rows[k], rows[k + 1]) for k in range(0, len(rows), 2)]
+    x1 = x0 + max(rows) * pitch + 0.29
+    centres = [y0 + half + k * 2 * half for k in range(len(pairs))]
+    taps = [c - half for c in centres] + [centres[-1] + half]
+    straps = []
+
+    ta, tb = tap_x or (x0 - 0.3, x1 + 0.3)
+    for t in taps:
+        b.rect(TAP, ta, t - 0.205, tb, t + 0.205)
+        b.rect(LI, ta, t - 0.205, tb, t + 0.205)
+        b.rect(PSDM, ta - 0.125, t - 0.33, tb + 0.125, t + 0.33)
+        for x in spread(x0 - 0.2, x1 + 0.2, 0.17, max(pitch / 2, 0.5)):
+            b.square(LICON, x, t, 0.17)
+        b.rect(M1, ta, t - 0.2, tb, t + 0.2)
+        for x in spread(x0 - 0.2, x1 + 0.2, 0.17, 2 * max(pitch, 0.5)):
+            b.square(MCON, x, t, 0.17)
+
+    for c, (low, high) in zip(centres, pairs):
+        n = max(low, high)
+        b.rect(NSDM, x0 - 0.125, c - half + 0.33, x0 + n * pitch + 0.29 + 0.125, c + half - 0.33)
+        for count, side in ((low, -1), (high, 1)):
+            if not count:
+                continue
+            near, far = c + side * 0.55, c + side * (0.55 + w)
+            b.rect(DIFF, x0, near, x0 + count * pitch + 0.29, far)
+            cuts = spread(min(near, far) + 0.06, max(near, far) - 0.06, 0.17, 1.2)
+            li_near = max(cuts) + 0.165 if side < 0 else min(cuts) - 0.165
+            li_far = min(cuts) - 0.165 if side < 0 else max(cuts) + 0.165
+            # met2: one strap a row, or the source's by the tap and the drain's by the bar, 1 um clear
+            # of the gate's strap and 1.2 um apart: closer, they add ~50 fF to a drain of M2's size
+            edge, inner = c + side * (half - 0.15), c + side * 1.35
+            if source == drain:
+                row_straps = {source: [(edge, inner)]}
+            else:
+                middle = (edge + inner) / 2
+                row_straps = {source: [(edge, middle + side * 0.6)], drain: [(middle - side * 0.6, inner)]}
+            for net, spans in row_straps.items():
+                for s0, s1 in spans:
+                    b.rect(M2, x0 - 0.3, s0, x1 + 0.3, s1)
+                    straps.append((min(s0, s1), max(s0, s1), net, x0 - 0.3, x1 + 0.3))
+            for j in range(count + 1):
+                xc = x0 + 0.145 + j * pitch
+                net = source if j % 2 == 0 else drain
+                end = c + side * half if net == tie else li_far
+                for y in cuts:
+                    b.square(LICON, xc, y, 0.17)
+                b.rect(LI, xc - 0.085, li_near, xc + 0.085, end)
+                # met1 only under the column's own strap, away from the other net's columns
+                spans = [(min(li_near, end), max(li_near, end))] if net == tie else \
+                    [(max(min(s0, s1), min(li_near, li_far)), min(max(s0, s1), max(li_near, li_far)))
+                     for s0, s1 in row_straps[net]]
+                for lo, hi in spans:
+                    b.rect(M1, xc - 0.13, lo, xc + 0.13, hi)
+                    for y in spread(max(lo, min(cuts) - 0.085) + 0.06, min(hi, max(cuts) + 0.085) - 0.06, 0.17, 1.5):
+                        b.square(MCON, xc, y, 0.17)
+                for s0, s1 in row_straps[net]:
+                    lo, hi = max(min(s0, s1), min(li_near, li_far)), min(max(s0, s1), max(li_near, li_far))
+                    for y in spread(lo + 0.1, hi - 0.1, 0.15, 1.2):
+                        b.square(VIA1, xc, y, 0.15)
+
+        # gate fingers across both rows, the bar between them
+        top = 0.55 + w + 0.13
+        for i in range(n):
+            gx = x0 + 0.29 + i * pitch
+            b.rect(POLY, gx, c - (top if low > i else 0.25), gx + l, c + (top if high > i else 0.25))
+            b.square(LICON, gx + l / 2, c, 0.17)
+            b.square(MCON, gx + l / 2, c, 0.17)
+            b.square(VIA1, gx + l / 2, c, 0.15)
+        bar0, bar1 = x0 + 0.19, x0 + n * pitch + 0.1
+        b.rect(POLY, bar0, c - 0.25, bar1, c + 0.25)
+        b.rect(NPC, bar0, c - 0.185, bar1, c + 0.185)
+        b.rect(LI, bar0, c - 0.165, bar1, c + 0.165)
+        b.rect(M1, bar0, c - 0.2, bar1, c + 0.2)
+        b.rect(M2, x0 - 0.3, c - 0.35, x1 + 0.3, c + 0.35)
+        straps.append((c - 0.35, c + 0.35, gate, x0 - 0.3, x1 + 0.3))
+    return (x0 - 0.425, taps[0] - 0.33, x1 + 0.425, taps[-1] + 0.33), taps, straps
+
+
+def stripes(b, x0, x1, y0, y1, nets, straps):
+    """met3 columns across [x0, x1], their nets in turn from nets, each joined by via2 to the met2
+    straps of its net. Returns [(x, net)] of the columns' left edges."""
+    count = int((x1 - x0 + STRIPE_GAP) / (STRIPE + STRIPE_GAP))
+    count -= (count - 1) % len(nets)
+    width = snap((x1 - x0 + STRIPE_GAP) / count - STRIPE_GAP)
+    placed = []
+    for k in range(count):
+        sx, net = x0 + k * (width + STRIPE_GAP), nets[k % len(nets)]
+        placed.append((sx, net, width))
+        b.rect(M3, sx, y0, sx + width, y1)
+        for s0, s1, strap_net, xa, xb in straps:
+            lo, hi = max(sx, xa) + 0.2, min(sx + width, xb) - 0.2
+            bottom, top = max(s0, y0 + 0.1), min(s1, y1 - 0.1)
+            if strap_net == net and top - bottom >= 0.4 and hi - lo >= 0.2:
+                for y in spread(bottom + 0.1, top - 0.1, 0.2, 1.2):
+                    for x in spread(lo, hi, 0.2, 0.8):
+                        b.square(VIA2, x, y, 0.2)
+    return placed
 
 
 # ---- rows ----
@@ -425,9 +537,43 @@ def pa_ref():
 
 # ---- pa_decap ----
 
+def schematic_size(path, name):
+    """w, l, nf and m of one device line of a schematic, so that the drawn count follows it."""
+    for line in Path(path).read_text().splitlines():
+        if line.split()[:1] == [name]:
+            size = dict(word.split("=") for word in line.split() if "=" in word)
+            return float(size["w"]), float(size["l"]), int(size.get("nf", 1)), int(size.get("m", 1))
+    raise SystemExit(f"{name} is not in {path}")
+
+
+# VDR's MOS decap: XCVDR's fingers, in rows of at most VDR_ROW fingers
+VDR_W, VDR_L, VDR_NF, VDR_M = schematic_size(Path(__file__).parent.parent / "cells/pa_decap.spice", "XCVDR")
+VDR_ROW = 290
+
+
+def mos_decap(b, x0, y0, fingers, w, l, per_row):
+    """VDR's nfet fingers, gates on VDR and every diffusion and tap on VSS; met3 columns and met4
+    rows, alternately VSS and VDR, mesh both nets over the whole array. Returns the array's box
+    and its met3 columns."""
+    box, taps, straps = finger_pairs(b, x0, y0, fingers, w, l, per_row, ("VSS", "VSS", "VDR"), tie="VSS")
+    ya, yb = taps[0] - 0.5, taps[-1] + 0.5
+    columns = stripes(b, box[0], box[2], ya, yb, ["VSS", "VDR"], straps)
+    x_first, x_last = columns[0][0], columns[-1][0] + columns[-1][2]
+    centres = [(t0 + t1) / 2 for t0, t1 in zip(taps, taps[1:])]
+    for yc, net in [(c, "VDR") for c in centres] + [(t, "VSS") for t in taps]:
+        lo, hi = max(yc - 2.5, ya), min(yc + 2.5, yb)
+        b.rect(M4, x_first, lo, x_last, hi)
+        for sx, column_net, width in columns:
+            if column_net == net:
+                for x in spread(sx + 0.3, sx + width - 0.3, 0.2, 1.5):
+                    for y in spread(lo + 0.3, hi - 0.3, 0.2, 1.5):
+                        b.square(VIA3, x, y, 0.2)
+    return (box[0], ya, box[2], yb), columns
+
+
 def pa_decap():
     """30 x 30 um MIM units on one VSS met3 plate, in a snake of 7 columns: 14 on VG2, 10 on VG1,
-    16 on VDDB. Neighbours on the same net share a met4 bridge."""
+    16 on VDDB. Neighbours on the same net share a met4 bridge. VDR's MOS decap to the right."""
     b = Block("pa_decap")
     unit, gap, columns = 30.0, 2.4, 7
     nets = ["VG2"] * 14 + ["VG1"] * 10 + ["VDDB"] * 16
@@ -458,13 +604,125 @@ def pa_decap():
             labelled.add(net)
             b.label(M4, net, x + 10.0, y + 10.0, x + 12.0, y + 12.0)
     b.label(M3, "VSS", -1.0, -1.0, -0.4, 1.0)
+
+    # VDR's decap, its first met3 column (VSS) joined to the MIM plate
+    plate_right = columns * (unit + gap) - gap + 1.0
+    x0 = plate_right + 4.0
+    box, columns = mos_decap(b, x0, 0.0, int(VDR_NF * VDR_M), VDR_W / VDR_NF, VDR_L, VDR_ROW)
+    sx, vx = columns[0][0], columns[1][0]
+    b.rect(M3, plate_right - 1.0, 0.0, sx + 1.0, rows * (unit + gap) - gap)
+    b.label(M3, "VDR", vx + 1.0, box[1] + 1.0, vx + 3.0, box[1] + 2.0)
+    return b.cell
+
+
+# ---- pa_pcell ----
+
+# sizes as in cells/pa_pcell.spice: finger width, fingers a device, devices (w = width x nf)
+M1_FINGER, M1_NF, M1_M = 5.0, 2, 80
+M2_FINGER, M2_NF, M2_M = 5.0, 2, 200
+CC_W, CC_L, CC_M = 31.6, 31.6, 3
+RG_W, RG_L = 0.69, 1.9
+PCELL_WIDTH = 54.0
+HVI = (75, 20)
+
+
+def balanced(fingers, width, l):
+    """Fingers a row for rows of equal length no wider than width."""
+    rows = -(-fingers // int((width - 0.29) / (l + 0.29)))
+    return -(-fingers // rows)
+
+
+def pa_pcell():
+    """M1 in one pair of rows under M2's pairs, each in its own guard ring (M2's under hvi); met3
+    columns alternately X and VSS over M1, X and D over M2, so X runs straight up from M1's
+    drains to M2's sources. Cc's units stand left of M1's gate line, Rg under it."""
+    b = Block("pa_pcell")
+    m2_row = balanced(M2_NF * M2_M, PCELL_WIDTH, 0.5)
+    m1_row = balanced(M1_NF * M1_M, PCELL_WIDTH, 0.15)
+    ax0 = CC_W + 8.0
+    ax1 = ax0 + m2_row * 0.79 + 0.29
+    m1_x0 = ax0 + (ax1 - ax0 - m1_row * 0.44 - 0.29) / 2
+    inner = (ax0 - 0.4, ax1 + 0.4)
+    taps = (inner[0] - 0.3, inner[1] + 0.3)
+    m1_box, m1_taps, m1_straps = finger_pairs(b, m1_x0, 0.0, M1_NF * M1_M, M1_FINGER, 0.15, m1_row,
+                                              ("VSS", "X", "G1"), tie="VSS", tap_x=taps)
+    m1_top = m1_taps[-1] + 0.205 + 0.41
+    m2_y0 = m1_top + 0.8 + 0.41 + 0.205
+    m2_box, m2_taps, m2_straps = finger_pairs(b, ax0, m2_y0, M2_NF * M2_M, M2_FINGER, 0.5, m2_row,
+                                              ("X", "D", "VG2"), tap_x=taps, tap_gap=0.4)
+
+    # guard rings, joined to every tap strip and to each other on met1; M2's under hvi
+    ring(b, inner[0], m1_taps[0] - 0.205, inner[1], m1_taps[-1] + 0.205, "VSS", "p")
+    ring(b, inner[0], m2_taps[0] - 0.205, inner[1], m2_taps[-1] + 0.205, "VSS", "p")
+    for x in (inner[0] - 0.205, inner[1] + 0.205):
+        b.rect(M1, x - 0.13, m1_top - 0.5, x + 0.13, m2_y0 - 0.1)
+    middle = m1_top + 0.4
+    b.rect(HVI, inner[0] - 1.0, middle, inner[1] + 1.0, m2_taps[-1] + 1.0)
+
+    # met3: VSS bus below, D bus above, the columns between
+    bottom, top = m1_taps[0] - 0.205 - 0.41, m2_taps[-1] + 0.205 + 0.41
+    vss_bus, d_bus = (bottom - 4.0, bottom - 1.0), (top + 1.0, top + 4.0)
+    low = stripes(b, taps[0], taps[1], bottom, middle - 0.5, ["VSS", "X"], m1_straps)
+    stripes(b, taps[0], taps[1], middle + 0.5, top, ["D", "X"], m2_straps)
+    for sx, net, width in low:
+        if net == "X":
+            b.rect(M3, sx, middle - 0.6, sx + width, middle + 0.6)
+        else:
+            b.rect(M3, sx, vss_bus[0], sx + width, bottom + 0.1)
+            b.rect(M3, sx, top - 0.1, sx + width, d_bus[1])
+    x_first, x_last = low[0][0], low[-1][0] + low[-1][2]
+    b.rect(M3, x_first, vss_bus[0], x_last, vss_bus[1])
+    b.rect(M3, x_first, d_bus[0], x_last, d_bus[1])
+    b.label(M3, "VSS", x_first + 1.0, vss_bus[0] + 0.5, x_first + 3.0, vss_bus[1] - 0.5)
+    b.label(M3, "D", x_first + 1.0, d_bus[0] + 0.5, x_first + 3.0, d_bus[1] - 0.5)
+
+    # gates: G1's straps run left to Cc's plate, VG2's right to their met3 line
+    g1_x = CC_W + 2.0
+    for s0, s1, net, *_ in m1_straps:
+        if net == "G1":
+            b.rect(M2, g1_x - 0.5, s0, m1_x0, s1)
+            for x in spread(g1_x - 0.4, g1_x + 2.4, 0.2, 0.4):
+                b.square(VIA2, x, (s0 + s1) / 2, 0.2)
+            b.rect(M3, CC_W, s0 - 1.0, g1_x + 2.5, s1 + 1.0)
+            g1_y = (s0 + s1) / 2
+    vg2_x = ax1 + 3.0
+    vg2_ys = []
+    for s0, s1, net, *_ in m2_straps:
+        if net == "VG2":
+            b.rect(M2, ax1, s0, vg2_x + 2.5, s1)
+            for x in spread(vg2_x + 0.1, vg2_x + 2.4, 0.2, 0.4):
+                b.square(VIA2, x, (s0 + s1) / 2, 0.2)
+            vg2_ys += [s0, s1]
+    b.rect(M3, vg2_x, min(vg2_ys) - 1.0, vg2_x + 2.5, max(vg2_ys) + 1.0)
+    b.label(M3, "VG2", vg2_x + 0.5, min(vg2_ys) - 0.8, vg2_x + 2.0, min(vg2_ys) - 0.2)
+
+    # Rg: its top head on M1's gate strap, its bottom head VG1
+    rx, ry = g1_x + 0.8, g1_y - 1.04 - 2.08 - RG_L
+    resistor(b, rx, ry, RG_W, RG_L, "G1", "VG1")
+    b.rect(RPM, rx - 0.4, ry - 0.2, rx + RG_W + 0.4, ry + RG_L + 4.36)
+    b.rect(PSDM, rx - 0.3, ry - 0.11, rx + RG_W + 0.3, ry + RG_L + 4.27)
+    b.rect(NPC, rx - 0.3, ry - 0.1, rx + RG_W + 0.3, ry + RG_L + 4.26)
+    head = ry + 2.08 + RG_L
+    for y in spread(head + 0.3, head + 1.8, 0.2, 0.5):
+        b.square(VIA1, rx + RG_W / 2, y, 0.15)
+    b.rect(M2, rx, head + 0.1, rx + RG_W, head + 2.0)
+    b.label(M1, "VG1", rx, ry + 0.3, rx + RG_W, ry + 1.8)
+
+    # Cc: units up from M1's gate line on one met3 plate (G1), top plates (DRV) bridged on met4
+    y = g1_y - 8.0
+    for k in range(CC_M):
+        mim(b, 0.0, y + k * (CC_L + 2.4), CC_W, CC_L)
+        if k:
+            b.rect(M4, 5.0, y + k * (CC_L + 2.4) - 3.4, CC_W - 5.0, y + k * (CC_L + 2.4) + 1.0)
+    b.rect(M3, -0.2, y - 0.2, CC_W + 0.2, y + CC_M * (CC_L + 2.4) - 2.2)
+    b.label(M4, "DRV", 10.0, y + 10.0, 12.0, y + 12.0)
     return b.cell
 
 
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    for cell in (pa_ref(), pa_decap()):
+    for cell in (pa_ref(), pa_decap(), pa_pcell()):
         cell.flatten()
         lib = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
         lib.add(cell)
