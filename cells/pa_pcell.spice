@@ -3,6 +3,7 @@
 * M1 thin nfet_01v8 L 0.15 (gain at 2.4 GHz), M2 thick nfet_g5v0d10v5 L 0.5 (D peaks near pi*VDDPA).
 * Tables: build/tables (make tables). Sizing runs: whole PA (pa bench deck with extra probes),
 * schematic, tt, VDDB 1.8 V; scratch runs, not kept, listed in doc/notes/pcell-sizing.md.
+* Drawn by layout/core.py, whose pa_pcell constants carry these sizes: change both together.
 .subckt pa_pcell DRV VG1 VG2 D VSS
 * M1: 800 um as 80 x (2 fingers of 5 um). Ron x W ~1030 ohm um at Vgs 1.4 V (tt table): 1.3 ohm,
 * small beside Ropt; 600 -> 800 um (with M2 1600 -> 2000 um) raised Pout from 13.4 to 13.9 dBm.
@@ -19,5 +20,4 @@ XCC DRV G1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=3
 * Rg: ~1.4 kohm res_high_po (0.41 kohm head + 325 ohm/sq x 2.15/0.69): Rg (Cc + Cgg) = 9.5 ns,
 * under the plan's 10 ns; G1's ~0.8 V swing loses ~0.2 mW into it.
 XRG VG1 G1 VSS sky130_fd_pr__res_high_po w=0.69 l=1.9
-XW DRV G1 X D VSS pa_pcell_wires
 .ends pa_pcell
