@@ -163,7 +163,7 @@ def mim(b, x, y, w, l):
 
 
 def finger_pairs(b, x0, y0, fingers, w, l, per_row, nets, tie=None, tap_x=None, tap_gap=0.3):
-    """fingers of w x l in pairs of rows mirrored about a shared gate bar, contacted at every
+    """Fingers of w x l in pairs of rows mirrored about a shared gate bar, contacted at every
     finger (li, m1, m2), a p-tap strip between pairs. Sources (even columns) and drains (odd)
     reach met2 straps over their rows through met1 columns; columns on the tie net run on into
     the tap strips. tap_x widens the tap strips to meet a ring; thick devices need a tap_gap of
@@ -201,8 +201,8 @@ def finger_pairs(b, x0, y0, fingers, w, l, per_row, nets, tie=None, tap_x=None, 
             cuts = spread(min(near, far) + 0.06, max(near, far) - 0.06, 0.17, 1.2)
             li_near = max(cuts) + 0.165 if side < 0 else min(cuts) - 0.165
             li_far = min(cuts) - 0.165 if side < 0 else max(cuts) + 0.165
-            # met2: one strap a row, or the source's by the tap and the drain's by the bar, 1 um clear
-            # of the gate's strap and 1.2 um apart: closer, they add ~50 fF to a drain of M2's size
+            # met2: one strap a row, or the source's by the tap and the drain's by the bar, 1 um
+            # clear of the gate's strap and 1.2 um apart: closer, they add ~50 fF to M2's drain
             edge, inner = c + side * (half - 0.15), c + side * 1.35
             if source == drain:
                 row_straps = {source: [(edge, inner)]}
@@ -226,7 +226,8 @@ def finger_pairs(b, x0, y0, fingers, w, l, per_row, nets, tie=None, tap_x=None, 
                      for s0, s1 in row_straps[net]]
                 for lo, hi in spans:
                     b.rect(M1, xc - 0.13, lo, xc + 0.13, hi)
-                    for y in spread(max(lo, min(cuts) - 0.085) + 0.06, min(hi, max(cuts) + 0.085) - 0.06, 0.17, 1.5):
+                    lo, hi = max(lo, min(cuts) - 0.085) + 0.06, min(hi, max(cuts) + 0.085) - 0.06
+                    for y in spread(lo, hi, 0.17, 1.5):
                         b.square(MCON, xc, y, 0.17)
                 for s0, s1 in row_straps[net]:
                     lo, hi = max(min(s0, s1), min(li_near, li_far)), min(max(s0, s1), max(li_near, li_far))
@@ -253,7 +254,7 @@ def finger_pairs(b, x0, y0, fingers, w, l, per_row, nets, tie=None, tap_x=None, 
 
 def stripes(b, x0, x1, y0, y1, nets, straps):
     """met3 columns across [x0, x1], their nets in turn from nets, each joined by via2 to the met2
-    straps of its net. Returns [(x, net)] of the columns' left edges."""
+    straps of its net; their width fills the span. Returns [(x, net, width)] of the columns."""
     count = int((x1 - x0 + STRIPE_GAP) / (STRIPE + STRIPE_GAP))
     count -= (count - 1) % len(nets)
     width = snap((x1 - x0 + STRIPE_GAP) / count - STRIPE_GAP)
@@ -617,9 +618,9 @@ def pa_decap():
 
 # ---- pa_pcell ----
 
-# sizes as in cells/pa_pcell.spice: finger width, fingers a device, devices (w = width x nf)
-M1_FINGER, M1_NF, M1_M = 5.0, 2, 80
-M2_FINGER, M2_NF, M2_M = 5.0, 2, 200
+# sizes as in cells/pa_pcell.spice: finger width, fingers a device, devices (w = width x nf), l
+M1_FINGER, M1_NF, M1_M, M1_L = 5.0, 2, 80, 0.15
+M2_FINGER, M2_NF, M2_M, M2_L = 5.0, 2, 200, 0.5
 CC_W, CC_L, CC_M = 31.6, 31.6, 3
 RG_W, RG_L = 0.69, 1.9
 PCELL_WIDTH = 54.0
@@ -637,18 +638,18 @@ def pa_pcell():
     columns alternately X and VSS over M1, X and D over M2, so X runs straight up from M1's
     drains to M2's sources. Cc's units stand left of M1's gate line, Rg under it."""
     b = Block("pa_pcell")
-    m2_row = balanced(M2_NF * M2_M, PCELL_WIDTH, 0.5)
-    m1_row = balanced(M1_NF * M1_M, PCELL_WIDTH, 0.15)
+    m2_row = balanced(M2_NF * M2_M, PCELL_WIDTH, M2_L)
+    m1_row = balanced(M1_NF * M1_M, PCELL_WIDTH, M1_L)
     ax0 = CC_W + 8.0
-    ax1 = ax0 + m2_row * 0.79 + 0.29
-    m1_x0 = ax0 + (ax1 - ax0 - m1_row * 0.44 - 0.29) / 2
+    ax1 = ax0 + m2_row * (M2_L + 0.29) + 0.29
+    m1_x0 = ax0 + (ax1 - ax0 - m1_row * (M1_L + 0.29) - 0.29) / 2
     inner = (ax0 - 0.4, ax1 + 0.4)
     taps = (inner[0] - 0.3, inner[1] + 0.3)
-    m1_box, m1_taps, m1_straps = finger_pairs(b, m1_x0, 0.0, M1_NF * M1_M, M1_FINGER, 0.15, m1_row,
+    m1_box, m1_taps, m1_straps = finger_pairs(b, m1_x0, 0.0, M1_NF * M1_M, M1_FINGER, M1_L, m1_row,
                                               ("VSS", "X", "G1"), tie="VSS", tap_x=taps)
     m1_top = m1_taps[-1] + 0.205 + 0.41
     m2_y0 = m1_top + 0.8 + 0.41 + 0.205
-    m2_box, m2_taps, m2_straps = finger_pairs(b, ax0, m2_y0, M2_NF * M2_M, M2_FINGER, 0.5, m2_row,
+    m2_box, m2_taps, m2_straps = finger_pairs(b, ax0, m2_y0, M2_NF * M2_M, M2_FINGER, M2_L, m2_row,
                                               ("X", "D", "VG2"), tap_x=taps, tap_gap=0.4)
 
     # guard rings, joined to every tap strip and to each other on met1; M2's under hvi
