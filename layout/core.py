@@ -554,8 +554,9 @@ VDR_ROW = 290
 
 def mos_decap(b, x0, y0, fingers, w, l, per_row):
     """VDR's nfet fingers, gates on VDR and every diffusion and tap on VSS; met3 columns and met4
-    rows, alternately VSS and VDR, mesh both nets over the whole array. Returns the array's box
-    and its met3 columns."""
+    rows, alternately VSS and VDR, mesh both nets over the whole array. From VDR's label to the
+    farthest finger the mesh is ~0.55 ohm and the last met2 strap ~0.8 ohm (~0.25 ohm to the array
+    as a whole). Returns the array's box and its met3 columns."""
     box, taps, straps = finger_pairs(b, x0, y0, fingers, w, l, per_row, ("VSS", "VSS", "VDR"), tie="VSS")
     ya, yb = taps[0] - 0.5, taps[-1] + 0.5
     columns = stripes(b, box[0], box[2], ya, yb, ["VSS", "VDR"], straps)
