@@ -6,7 +6,7 @@
 #   make signoff  the whole sign-off (signoff run signoff/pa.toml); only SIGNOFF PASS signs off
 #   make crossings each block's short benches at the range crossings (outside CI), doc/crossings.md
 #   make layout   the drawn core's GDS (build/gds), which signoff/pa_ref.toml, pa_decap.toml and pa_pcell.toml read
-#   make extract  Magic's extraction of pa_decap and pa_pcell, compacted with m= (after make layout)
+#   make extract  Magic's extraction of the drawn blocks, compacted with m= (after make layout)
 #   make layout-plot  the picture of pa_ref's layout as doc/pa_ref_layout.png (KLayout's Python)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
@@ -33,7 +33,7 @@ test: rtl
 tables:
 	$(PYTHON) design/gmid.py --out build/tables
 
-signoff: rtl
+signoff: rtl extract
 	signoff run signoff/pa.toml
 
 # the crossings of the ranges that the locked corners leave out (design/crossings.toml); every
@@ -51,9 +51,10 @@ crossings: rtl
 layout:
 	$(PYTHON) layout/core.py build/gds
 
-# the netlists that signoff/pa_decap.toml and pa_pcell.toml sign off on (extracted = ...): Magic's,
-# written with the configuration's own netlist emptied, then merged into m= instances
-COMPACT := pa_decap pa_pcell
+# the netlists that the drawn blocks' configurations and pa.toml simulate (extracted = ...):
+# Magic's, written with the configuration's own netlist emptied, then merged into m= instances
+# (pa_decap first: pa_ref's configuration reads its netlist)
+COMPACT := pa_decap pa_pcell pa_ref
 extract: layout
 	for cell in $(COMPACT); do \
 	  signoff extract signoff/$$cell.toml -D compact= $$cell && \
