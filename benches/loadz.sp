@@ -1,13 +1,14 @@
 * loadz: the impedance at M2's drain, pa_load with pa_pcell's drain capacitance in place (R3)
 *
 * pa_pcell biased as in the pa bench's quiescent state (VG1 from a bench source through the
-* cell's own Rg, VG2 at 0.95 VDDPA, DRV held at its mid-rail through 1 kohm), pa_load fed from
+* cell's own Rg, VG2 at 0.99 VDDPA, DRV held at its mid-rail through 1 kohm), pa_load fed from
 * {vdd} through 0.2 ohm and loaded by 50 ohm. An AC current of 1 A into D reads Z(D) directly.
-* Figures: |Z| at f0, 2f0 and 3f0, and the harmonic targets as ratios to Re Z(f0) = Ropt.
+* Figures: Z(f0) as Ropt = Re Z, its reactance, magnitude and angle; |Z| at 2f0 and 3f0 as ratios
+* to Ropt.
 VPA pa_src 0 {vdd}
 RPA pa_src vddpa 0.2
-VG1 vg1 0 0.67
-VG2 vg2 0 {0.95*vdd}
+VG1 vg1 0 0.63
+VG2 vg2 0 {0.99*vdd}
 VDRV drv_s 0 {vddb/2}
 RDRV drv_s drv 1k
 IAC 0 d dc 0 ac 1
@@ -25,10 +26,13 @@ let z1 = zm[0]
 let z2 = zm[1]
 let z3 = zm[2]
 let z1i = x1[0]
+let z1a = 180 / pi * atan(z1i / ropt)
 let r2 = z2 / ropt
 let r3 = z3 / ropt
 echo "ropt_ohm = $&ropt"
 echo "z1_imag_ohm = $&z1i"
+echo "z1_mag_ohm = $&z1"
+echo "z1_angle_deg = $&z1a"
 echo "z2_ohm = $&z2"
 echo "z3_ohm = $&z3"
 echo "z2_over_ropt = $&r2"

@@ -113,10 +113,12 @@ XMDVCN VCN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * VG1 to VSS: 3/0.15 discharges VG1's ~23 pF in tens of ns; M1 off.
 XMDVG1 VG1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* ---- VG2: res_high_po divider from VDDPA, ratio 19/20 = 0.95 from 20 equal units ----
-* Unit: w 1.41, l 10.93 -> ~2.8 kohm; 56 kohm in all (~32 uA at 1.8 V); Thevenin 2.66 kohm,
-* tau 73 ns (tt), 89 ns (ss_cold, high res and cap) with VG2's ~27 pF.
-XRT VDDPA VG2 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
+* ---- VG2: res_high_po divider from VDDPA, ratio 0.99 ----
+* Bottom units: w 1.41, l 10.93 -> ~2.8 kohm, 19 of them (53 kohm, ~30 uA at 1.62 V). The top unit
+* is a short one (l 0.5, ~0.39 kohm, most of it the contact head), so VG2 sits at 0.99 VDDPA:
+* M2 needs the overdrive at ss (0.95 gave 0.55 dB less Pout at ss_hot). Thevenin ~0.39 kohm,
+* tau ~11 ns with VG2's ~27 pF.
+XRT VDDPA VG2 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
 XRB1 VG2 D1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
 XRB2 D1 D2 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
 XRB3 D2 D3 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
