@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sizing of pa_load's network at M2's drain: a linear model of the lumped network.
+"""Sizing of pa_load's network at M2's drain: a linear model of the lumped network at the corners.
 
 Topology (cells/pa_load.spice):
     D --LX-- P --CS-- RFOUT (CO to VSS, 50 ohm load)
@@ -7,12 +7,17 @@ Topology (cells/pa_load.spice):
     P --LPT--CPT-- VSS        2f0 trap: shorts P at 2f0, so LX resonates Cd there (D open)
     VDDPA --LF-- P            DC feed, and the f0 match's shunt L
 Every coil is pa_coil's model: L with series R = 2 pi F L / 15, F the frequency where the coil
-works (L3 at 3f0, LX and LPT at 2f0, LF at f0). Cd is M2's drain capacitance with wiring.
+works (L3 at 3f0, LX and LPT at 2f0, LF at f0). The drain side is pa_pcell's admittance at
+f0, 2f0 and 3f0 (M2 at 2000 um, quiescent bias of benches/loadz.sp, pa_load_wires' 12 fF on D
+included), taken from an .ac run of the loadz deck with pa_load replaced by an ideal feed.
+Every MIM moves with the corner's cap setting (+11.5% at ss, -11% at ff, the kit's
+sw_cap_mim_ca corners).
 
-For a given Cd and Ropt range, a seeded random search over (C3, CPT, LF, CS, CO) (LX and the
-traps' coils follow from resonance) keeps the designs with Z(f0) near real in range and
-|Z(2f0)| >= 3 Ropt, and prints the most efficient ones (power into 50 ohm over power into D at
-f0), also those with |Z(3f0)| under a bound. A model, not a simulation: the pa bench judges.
+`--search` runs a seeded local search over the eight element values for the least network loss
+at f0 under: Re Z(f0) near --ropt at ss (the slow corners set the output power), |angle Z(f0)|
+within --angle at every corner, and --z2 and --z3 as the harmonic targets at tt. Without
+--search it prints the corner table of the values in cells/pa_load.spice. A model, not a
+simulation: the loadz and pa benches judge.
 """
 import argparse
 
@@ -22,73 +27,104 @@ F0 = 2.4e9
 W0 = 2 * np.pi * F0
 QL = 15.0
 
-
-def coil(l, f_work):
-    return lambda w: 1j * w * l + 2 * np.pi * f_work * l / QL
-
-
-def cap(c):
-    return lambda w: 1 / (1j * w * c)
-
-
-def network(cd, c3, cpt, lf, cs, co):
-    """Return (Z at D for k = 1, 2, 3 as a dict, f0 efficiency, element values)."""
-    l3 = 1 / ((3 * W0) ** 2 * c3)
-    lx = 1 / ((2 * W0) ** 2 * (cd + c3 / (1 - 4 / 9)))
-    lpt = 1 / ((2 * W0) ** 2 * cpt)
-    trap3 = lambda w: coil(l3, 3 * F0)(w) + cap(c3)(w)
-    trap2 = lambda w: coil(lpt, 2 * F0)(w) + cap(cpt)(w)
-    out_node = lambda w: 1 / (1 / 50 + 1j * w * co)
-    zp = lambda w: 1 / (1 / trap2(w) + 1 / coil(lf, F0)(w) + 1 / (cap(cs)(w) + out_node(w)))
-    zx = coil(lx, 2 * F0)
-    z = {}
-    for k in (1, 2, 3):
-        w = k * W0
-        z[k] = 1 / (1j * w * cd + 1 / trap3(w) + 1 / (zx(w) + zp(w)))
-    # efficiency at f0 with 1 V at D
-    ix = 1 / (zx(W0) + zp(W0))
-    vp = ix * zp(W0)
-    vo = vp / (cap(cs)(W0) + out_node(W0)) * out_node(W0)
-    eff = (abs(vo) ** 2 / 100) / (np.real(1 / z[1]) / 2)
-    rdc = 2 * np.pi * F0 * lf / QL + 2 * np.pi * 2 * F0 * lx / QL
-    return z, eff, dict(C3=c3, L3=l3, LX=lx, LPT=lpt, CPT=cpt, LF=lf, CS=cs, CO=co, Rdc=rdc)
+# pa_pcell's drain admittance (S) at f0, 2f0, 3f0
+YPC = {
+    "tt": (0.00065591 + 0.013863j, 0.0010021 + 0.027141j, 0.0011589 + 0.040386j),
+    "ss_cold": (0.0001764 + 0.013502j, 0.00020177 + 0.026966j, 0.00023877 + 0.040438j),
+    "ss_hot": (0.00063521 + 0.013985j, 0.00086093 + 0.027468j, 0.00095788 + 0.040985j),
+    "ff_cold": (0.00068227 + 0.013854j, 0.0011949 + 0.027257j, 0.0016082 + 0.040402j),
+    "ff_hot": (0.00096571 + 0.014147j, 0.0015832 + 0.027834j, 0.0021766 + 0.041181j),
+}
+MIM = {"tt": 1.0, "ss_cold": 1.115, "ss_hot": 1.115, "ff_cold": 0.89, "ff_hot": 0.89}
+NAMES = ("L3", "C3", "LX", "LPT", "CPT", "LF", "CS", "CO")
+# cells/pa_load.spice (C3 is the series pair's total)
+CELL = dict(L3=1.83e-9, C3=0.248e-12, LX=0.886e-9, LPT=0.628e-9, CPT=1.74e-12, LF=1.083e-9,
+            CS=20e-12, CO=0.445e-12)
 
 
-def search(cd, rlo, rhi, tries, seed):
-    rng = np.random.default_rng(seed)
-    keep = []
-    for _ in range(tries):
-        p = [10 ** rng.uniform(-13.3, -12.2), 10 ** rng.uniform(-13, -11.3),
-             10 ** rng.uniform(-9.7, -8), 10 ** rng.uniform(-12.7, -11),
-             10 ** rng.uniform(-13, -11.3)]
-        z, eff, vals = network(cd, *p)
-        z1 = z[1]
-        if abs(z1.imag) < 0.2 * abs(z1) and rlo < z1.real < rhi and abs(z[2]) > 3 * z1.real:
-            keep.append((eff, z, vals))
-    keep.sort(key=lambda r: -r[0])
-    return keep
+def coil(l, f_work, w):
+    return 2 * np.pi * f_work * l / QL + 1j * w * l
 
 
-def show(rows):
-    for eff, z, v in rows:
-        print(f"eff {eff:.3f}  Z(f0) {z[1]:.1f}  |Z(2f0)| {abs(z[2]):.0f}  |Z(3f0)| "
-              f"{abs(z[3]):.1f}  " + " ".join(f"{k}={x:.3g}" for k, x in v.items()))
+def cap(c, w):
+    return 1 / (1j * w * c)
+
+
+def network(p, corner, k):
+    """Z at D for harmonic k, and for k = 1 the network efficiency at f0 (50 ohm over D)."""
+    w = k * W0
+    m = MIM[corner]
+    zt3 = coil(p["L3"], 3 * F0, w) + cap(p["C3"] * m, w)
+    zpt = coil(p["LPT"], 2 * F0, w) + cap(p["CPT"] * m, w)
+    zout = 1 / (1 / 50 + 1j * w * (p["CO"] * m + 12e-15))
+    zcs = cap(p["CS"] * m, w)
+    zp = 1 / (1 / zpt + 1 / coil(p["LF"], F0, w) + 1j * w * 8e-15 + 1 / (zcs + zout))
+    zx = coil(p["LX"], 2 * F0, w)
+    zd = 1 / (YPC[corner][k - 1] + 1 / zt3 + 1 / (zx + zp))
+    vo = zp / (zx + zp) * zout / (zcs + zout)
+    eff = abs(vo) ** 2 / 100 / (np.real(1 / zt3 + 1 / (zx + zp)) / 2)
+    return zd, eff
+
+
+def table(p):
+    rows = {}
+    for c in MIM:
+        z1, eff = network(p, c, 1)
+        z2, _ = network(p, c, 2)
+        z3, _ = network(p, c, 3)
+        rows[c] = dict(ropt=z1.real, angle=np.degrees(np.angle(z1)), z2=abs(z2) / z1.real,
+                       z3=abs(z3) / z1.real, eff=eff)
+    return rows
+
+
+def cost(p, a):
+    s = 0.0
+    for c, r in table(p).items():
+        target = a.ropt if c.startswith("ss") else a.ropt * 1.25
+        s -= 10 * r["eff"]
+        s += max(0.0, abs(r["ropt"] - target) - a.rtol) ** 2
+        s += 10 * max(0.0, abs(r["angle"]) - a.angle) ** 2
+        weight = 1.0 if c == "tt" else 0.0
+        s += weight * 300 * max(0.0, a.z2 - r["z2"]) ** 2
+        s += weight * 30000 * max(0.0, r["z3"] - a.z3) ** 2
+    return s
+
+
+def search(a):
+    rng = np.random.default_rng(a.seed)
+    p = dict(CELL)
+    best = cost(p, a)
+    scale = 0.3
+    for i in range(a.tries):
+        q = {n: p[n] * (np.exp(scale * rng.normal()) if rng.random() < 0.4 else 1.0) for n in NAMES}
+        q["CS"] = min(q["CS"], 20e-12)
+        cq = cost(q, a)
+        if cq < best:
+            p, best = q, cq
+        if i % 4000 == 3999:
+            scale *= 0.6
+    return p
+
+
+def show(p):
+    print(" ".join(f"{n}={p[n]:.4g}" for n in NAMES))
+    for c, r in table(p).items():
+        print(f"{c:8s} Ropt {r['ropt']:6.1f}  angle {r['angle']:6.1f}  z2/Ropt {r['z2']:.2f}  "
+              f"z3/Ropt {r['z3']:.3f}  efficiency {r['eff']:.3f}")
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--cd", type=float, default=0.75e-12)
-    ap.add_argument("--rlo", type=float, default=50)
-    ap.add_argument("--rhi", type=float, default=62)
-    ap.add_argument("--tries", type=int, default=120000)
-    ap.add_argument("--seed", type=int, default=2)
-    ap.add_argument("--z3max", type=float, default=8.0)
+    ap.add_argument("--search", action="store_true")
+    ap.add_argument("--ropt", type=float, default=55.0)
+    ap.add_argument("--rtol", type=float, default=8.0)
+    ap.add_argument("--angle", type=float, default=14.0)
+    ap.add_argument("--z2", type=float, default=2.0)
+    ap.add_argument("--z3", type=float, default=0.2)
+    ap.add_argument("--tries", type=int, default=30000)
+    ap.add_argument("--seed", type=int, default=1)
     a = ap.parse_args()
-    rows = search(a.cd, a.rlo, a.rhi, a.tries, a.seed)
-    print(f"{len(rows)} designs meet Z(f0) in {a.rlo}..{a.rhi} ohm and |Z(2f0)| >= 3 Ropt")
-    show(rows[:3])
-    print(f"with |Z(3f0)| < {a.z3max} ohm:")
-    show([r for r in rows if abs(r[1][3]) < a.z3max][:3])
+    show(search(a) if a.search else CELL)
 
 
 if __name__ == "__main__":
