@@ -14,8 +14,9 @@ MOS) does not. Two effects follow.
   every corner needs w3 L3 <= 0.76 Ropt, i.e. C3 of 0.4 pF or more at Ropt 55-70 ohm.
 - That C3 sits at the drain at 2f0 as 9/5 C3 of extra capacitance, with a loss conductance of
   about 0.1 / (w3 L3), and its own 11% shift detunes the 2f0 tank by ~0.17/Ropt of susceptance.
-  Adding LX's loss (Q 15) and M2's output conductance, the 2f0 open comes out at 2-2.5 Ropt at
-  the corners even before the drain capacitance's share, against 3 Ropt.
+  With LX's Q-15 loss added, the 2f0 open could reach only ~3.5 Ropt at the corners even with
+  no drain capacitance and a lossless M2; with the drain capacitance's share of LX and M2's
+  output conductance (0.2-1.6 mS at 2f0) it comes out near 2-2.5 Ropt, against 3 Ropt.
 
 The f0 angle has the same origin: the 2f0 trap at P carries 4/3 w0 CPT of susceptance at f0,
 which LF cancels; 11% of it turns Z(f0) by about +-12 degrees between ss and ff. A larger LPT
