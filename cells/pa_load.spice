@@ -28,8 +28,8 @@ XLPT P Q pa_coil L=0.539n F=4.8e9
 XCPT Q VSS sky130_fd_pr__cap_mim_m3_1 w=29.45 l=29.45
 
 * feed and match
-* LF 1.16 nH: DC feed (1.2 ohm, plus 2.0 ohm in LX) and the shunt L of the match
-XLF VDDPA P pa_coil L=1.157n F=2.4e9
+* LF 1.19 nH: DC feed (1.2 ohm, plus 2.0 ohm in LX) and the shunt L of the match
+XLF VDDPA P pa_coil L=1.192n F=2.4e9
 * CS 20 pF (4 x 5 pF): DC block, -3.3 ohm at f0
 XCS P RFOUT sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 m=4
 * CO 0.25 pF: shunt C of the match at RFOUT

@@ -38,8 +38,8 @@ YPC = {
 MIM = {"tt": 1.0, "ss_cold": 1.115, "ss_hot": 1.115, "ff_cold": 0.89, "ff_hot": 0.89}
 NAMES = ("L3", "C3", "LX", "LPT", "CPT", "LF", "CS", "CO")
 # cells/pa_load.spice (C3 is the series pair's total)
-CELL = dict(L3=1.83e-9, C3=0.248e-12, LX=0.886e-9, LPT=0.628e-9, CPT=1.74e-12, LF=1.083e-9,
-            CS=20e-12, CO=0.445e-12)
+CELL = dict(L3=2.20e-9, C3=0.2005e-12, LX=1.005e-9, LPT=0.539e-9, CPT=1.752e-12, LF=1.192e-9,
+            CS=20e-12, CO=0.251e-12)
 
 
 def coil(l, f_work, w):
@@ -116,13 +116,13 @@ def show(p):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--search", action="store_true")
-    ap.add_argument("--ropt", type=float, default=55.0)
-    ap.add_argument("--rtol", type=float, default=8.0)
-    ap.add_argument("--angle", type=float, default=14.0)
-    ap.add_argument("--z2", type=float, default=2.0)
-    ap.add_argument("--z3", type=float, default=0.2)
-    ap.add_argument("--tries", type=int, default=30000)
-    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--ropt", type=float, default=58.0)
+    ap.add_argument("--rtol", type=float, default=5.0)
+    ap.add_argument("--angle", type=float, default=13.5)
+    ap.add_argument("--z2", type=float, default=2.4)
+    ap.add_argument("--z3", type=float, default=0.15)
+    ap.add_argument("--tries", type=int, default=20000)
+    ap.add_argument("--seed", type=int, default=3)
     a = ap.parse_args()
     show(search(a) if a.search else CELL)
 
