@@ -34,7 +34,9 @@ carries the 2f0 open.
 | first cut | centred at tt, Ropt 52 | -24 to -8 | 1.66-2.91 | 0.14-0.50 | 42-61 | 10.67 dBm, 23.2% |
 | 1 | corner search, Ropt ~70 at ss, z2 and z3 weighted at every corner | -10 to 13 | 1.82-2.25 | 0.14-0.28 | 67-88 | 10.49 dBm, 24.2% |
 | 2 | corner search, Ropt ~66 at ss, efficiency weighted; LF and LX trimmed | -12 to 13 | 1.69-2.13 | 0.14-0.27 | 60-80 | 10.88 dBm, 25.3%; tt 13.07 dBm, ff_hot (1.92) 13.09 dBm |
-| 3 (kept) | corner search, Ropt ~52 at ss, network efficiency 0.71-0.72 in the model | -13.2 to 11.8 | 1.88-2.52 | 0.11-0.21 | 52-65 | 10.97 dBm, 24.9%; tt 13.72 dBm, ff_hot (1.92) 13.88 dBm |
+| 3 | corner search, Ropt ~52 at ss, network efficiency 0.71-0.72 in the model | -13.2 to 11.8 | 1.88-2.52 | 0.11-0.21 | 52-65 | 10.97 dBm, 24.9%; tt 13.72 dBm, ff_hot (1.92) 13.88 dBm |
+| 4 | corner search from attempt 3, Ropt ~58 at ss, z3 weighted at tt, efficiency 0.73 in the model | -10.2 to 12.0 | 1.66-2.54 | 0.13-0.24 | 57-70 | 11.17 dBm, 26.7%; tt 13.67 dBm, ff_hot (1.62) 13.17 dBm |
+| 5 (kept) | attempt 4 with LF 1.157 -> 1.192 nH, 3 degrees more capacitive for ff_hot | -12.8 to 8.7 | 1.67-2.61 | 0.13-0.24 | 55-70 | 11.17 dBm, 26.5%; tt 13.76 dBm, ff_hot (1.62) 13.31 dBm |
 
 loadz figures come from `signoff sim signoff/pa.toml loadz --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`
 and the pa figures from `signoff sim signoff/pa.toml pa --corner C --samples 0 --at vddb=V`,
@@ -42,6 +44,10 @@ each at the netlist of that attempt (attempt 1 with VG1's replica at 15 um, whic
 back). Attempt 2 shows why the higher Ropt was dropped: its network efficiency (0.69 in the
 model) cost about 1 dB at tt and ff, where the stage is voltage-limited, for 0.1 dB at ss.
 
-With the kept network, z2 is best at tt (2.52) and worst at ss_hot (1.88), z3 best at tt
-(0.114) and worst at ff_cold (0.207). The rows load_2f0_open and load_3f0_short stay unmet with
-those figures.
+With the kept network, z2 is best at tt (2.61) and worst at ff_hot (1.67), z3 best at ss_cold
+(0.134) and worst at ff_cold (0.239). Attempt 3 had the better worst figures (1.88 and 0.207),
+but attempts 4 and 5 give 0.2 dB and 1.6 points of PAE more at ss_hot, where the locked rows
+are missed, so they were kept. The rows load_2f0_open and load_3f0_short stay unmet with those
+figures. Attempt 4's values come from `python3 design/loadnet.py --search --ropt 58 --rtol 5
+--angle 13.5 --z2 2.4 --z3 0.15 --seed 3`, started from attempt 3's network; attempt 5 moved
+LF by hand after the pa bench at ff_hot.

@@ -1,11 +1,11 @@
 # pa_pcell and pa_load at the slow corners: 13 dBm is out of reach at ss, VDDPA 1.62 V
 
-**Where it stands.** With the first cut's pre-driver on VDDB the PA gives 10.97 dBm and 24.9% PAE
-at ss_hot and 11.37 dBm and 28.8% at ss_cold (VDDB 1.62), against 10.67 dBm and 23.2% before.
+**Where it stands.** With the first cut's pre-driver on VDDB the PA gives 11.17 dBm and 26.5% PAE
+at ss_hot and 11.55 dBm and 30.5% at ss_cold (VDDB 1.62), against 10.67 dBm and 23.2% before.
 The stage keeps its widths (M1 800 um, M2 2000 um) and VG1; VG2 moves from 0.95 to 0.99 VDDPA
 (pa_ref's divider: the top unit is now a short one) and the load is recentred
-(doc/notes/load-corners.md). The rows pout (ss_hot and ss_cold at both VDDB ends) and pae at
-ss_hot with VDDB 1.62 stay unmet. Three or more attempts on each knob are below, and a run with
+(doc/notes/load-corners.md). PAE is now met at every corner; the row pout stays unmet at ss_hot
+and ss_cold at both VDDB ends. Three or more attempts on each knob are below, and a run with
 a near-lossless load shows that the stage itself cannot deliver the power the row needs there.
 
 ## Why the slow corners fall short
@@ -48,7 +48,7 @@ pre-driver on its quiet rail is expected to. "pa" rows are `signoff sim signoff/
 | 4 | M1 width | 600 / 800 / 1200 um (replica ratio kept) | 10.13 / 10.48 / 9.06 | 22.0 / 22.7 / 18.0 | G1 0.72 / 0.65 / 0.52 V | whole PA, -12% drive (1200 um with M2 1400 um) |
 | 5 | Cc | 6 -> 10 pF, M1 1200 um | 9.06 -> 9.02 | 18.0 -> 17.8 | G1 0.52 -> 0.54 V | whole PA, -12% drive |
 | 6 | VG1 | replica 10 / 15 / 20 / 25 / 30 um (VG1 0.667 / 0.644 / 0.627 / 0.615 / 0.605 V) | 10.80 / 10.63 / 10.50 / 10.41 / 10.33 | 25.3 / 24.8 / 24.5 / 24.2 / 24.0 | M1 conducts 56.3 / 55.8 / 55.5 / 55.3 / 55.1% | whole PA, drive as is, kept load's forerunner |
-| 7 | load | first cut / corner search at Ropt 70 / 66 / 52 at ss | 10.67 / 10.49 / 10.88 / 10.97 | 23.2 / 24.2 / 25.3 / 24.9 | doc/notes/load-corners.md | pa |
+| 7 | load | first cut / corner search at Ropt 70 / 66 / 52 / 55 at ss | 10.67 / 10.49 / 10.88 / 10.97 / 11.17 | 23.2 / 24.2 / 25.3 / 24.9 / 26.5 | doc/notes/load-corners.md | pa |
 
 Notes on the attempts:
 - M1's conduction stays at 55-56% of the period however low VG1 is set (attempt 6): the part of
@@ -65,35 +65,46 @@ Notes on the attempts:
 ## Figures of the kept netlist
 
 pa bench, `signoff sim signoff/pa.toml pa --corner C --samples 0 --at vddb=V`, first cut's
-pre-driver (commit of this note):
+pre-driver:
 
 | corner | VDDB | Pout (dBm) | PAE (%) | Pdc (mW) | sideband (dBc) | D peak (V) |
 |---|---|---|---|---|---|---|
-| tt | 1.62 | 13.29 | 34.3 | 59.2 | -33.4 | 4.20 |
-| tt | 1.80 | 13.72 | 34.3 | 65.8 | -35.9 | 4.39 |
-| tt | 1.92 | 13.89 | 33.9 | 69.5 | -37.6 | 4.47 |
-| ss_cold | 1.62 | 11.37 | 28.8 | 44.1 | -27.5 | 3.52 |
-| ss_cold | 1.92 | 12.83 | 30.9 | 59.0 | -34.7 | 3.91 |
-| ss_hot | 1.62 | 10.97 | 24.9 | 46.3 | -34.0 | 3.26 |
-| ss_hot | 1.92 | 11.78 | 25.2 | 55.8 | -37.9 | 3.56 |
-| ff_cold | 1.62 | 14.08 | 36.6 | 67.2 | -32.8 | 4.86 |
-| ff_cold | 1.92 | 14.65 | 36.5 | 77.2 | -37.1 | 5.21 |
-| ff_hot | 1.62 | 13.22 | 31.2 | 64.2 | -36.1 | 4.48 |
-| ff_hot | 1.92 | 13.88 | 31.3 | 74.9 | -40.8 | 4.85 |
+| tt | 1.62 | 13.37 | 35.3 | 58.8 | -33.5 | 4.24 |
+| tt | 1.80 | 13.76 | 35.0 | 65.1 | -36.0 | 4.44 |
+| tt | 1.92 | 13.92 | 34.4 | 68.8 | -37.8 | 4.52 |
+| ss_cold | 1.62 | 11.55 | 30.5 | 43.5 | -27.4 | 3.58 |
+| ss_cold | 1.92 | 12.97 | 32.4 | 58.1 | -34.8 | 3.94 |
+| ss_hot | 1.62 | 11.17 | 26.5 | 45.8 | -34.0 | 3.32 |
+| ss_hot | 1.92 | 11.97 | 26.7 | 55.3 | -38.0 | 3.61 |
+| ff_cold | 1.62 | 14.12 | 37.4 | 66.4 | -33.1 | 4.97 |
+| ff_cold | 1.92 | 14.63 | 36.9 | 76.0 | -37.3 | 5.31 |
+| ff_hot | 1.62 | 13.31 | 32.0 | 63.8 | -36.2 | 4.58 |
+| ff_hot | 1.92 | 13.90 | 31.8 | 74.3 | -41.0 | 4.94 |
 
-At tt the first cut gave 14.08 dBm and 35.7%: the recentred load gives up 0.36 dB there for the
-slow corners and the f0 angle.
+At tt the first cut gave 14.08 dBm and 35.7%: the recentred load gives up 0.3 dB there for the
+slow corners and the f0 angle. PAE is met at every corner and VDDB end; Pout misses at ss only.
 
-With the pre-driver's rail on a bench source at 0.875 VDDB (the quiet rail to come, the first
-cut's pre-driver otherwise unchanged; exploration deck), the PA gives 13.14 dBm and 33.5% at tt
-and 9.51 dBm and 21.5% at ss_hot, and at ss_cold the first cut's pre-driver stops switching on
-1.42 V (G1 0.17 V, -1.8 dBm). Those figures belong to that pre-driver, not to the stage; the
--12% drive rows above stand for the pre-driver that will run on the quiet rail.
+Two exploration runs bracket the pre-driver that will run on the quiet rail (the exploration deck
+above; figures at VDDB 1.62 unless given):
+
+| corner | -12% drive (0.3 pF at G1) | first cut's pre-driver on 0.875 VDDB |
+|---|---|---|
+| tt (VDDB 1.8) | 13.51 dBm, 33.6% (G1 0.78 V) | 13.23 dBm, 34.5% (G1 0.69 V) |
+| ss_hot | 10.61 dBm, 24.2% (G1 0.64 V) | 9.70 dBm, 22.9% (G1 0.52 V) |
+| ss_cold | 10.65 dBm, 27.2% (G1 0.50 V) | stops switching (G1 0.17 V) |
+| ff_hot | 12.93 dBm, 30.3% (G1 0.66 V) | 12.46 dBm, 29.9% (G1 0.59 V) |
+
+The first cut's pre-driver was sized for VDDB and loses much more than 12% of its swing on
+1.42 V; those figures belong to it, not to the stage. With the -12% drive the stage misses
+13 dBm at ff_hot with VDDB 1.62 by 0.07 dB (the first cut's load gave 13.42 dBm there, for
+10.08 dBm and 21.1% at ss_hot): the quiet-rail pre-driver must keep G1's swing at ff_hot within
+~10% of the first cut's, or the load must lean capacitive at ff, which the f0 angle row at ss
+does not leave room for (3 degrees more capacitive, the kept feed coil, gave +0.15 dB at ff_hot).
 
 ## Stress
 
-onoff (`signoff sim signoff/pa.toml onoff --corner C --samples 0 --at vddb=V`), kept netlist:
+onoff (`signoff sim signoff/pa.toml onoff --corner C --samples 0 --at vddb=V`), peaks in V:
 
-| corner | VDDB | M1 Vds | M1 Vgs | M1 Vgd | M2 Vdg | MIM | Pout on (dBm) |
-|---|---|---|---|---|---|---|---|
-| ff_cold | 1.92 | 1.44 | 1.47 | 1.58 | 3.18 | 4.19 (CPT) | 14.60 |
+| corner | VDDB | M1 Vds | M1 Vgs | M1 Vgd | M2 Vdg | MIM | Pout on (dBm) | netlist |
+|---|---|---|---|---|---|---|---|---|
+| ff_cold | 1.92 | 1.44 | 1.47 | 1.58 | 3.28 | 4.19 (CPT) | 14.58 | kept |

@@ -12,11 +12,11 @@ its 2.4 GHz fundamental.
 
 | extra C at G1 | G1 swing (V) | Pout (dBm) | PAE (%) | slope from the row above (dB/dB) |
 |---|---|---|---|---|
-| none | 0.603 | 11.38 | 28.9 | - |
-| 0.3 pF | 0.496 | 10.50 | 25.8 | 0.52 |
-| 0.6 pF | 0.420 | 9.64 | 22.8 | 0.60 |
+| none | 0.602 | 11.56 | 30.6 | - |
+| 0.3 pF | 0.495 | 10.65 | 27.2 | 0.53 |
+| 0.6 pF | 0.419 | 9.78 | 24.0 | 0.60 |
 
 The stage moves 0.5-0.6 dB of output per dB of G1's swing, inside the 2 dB aim. With no added
-capacitor the run gives the same figures as the pa bench at ss_cold, VDDB 1.62 (11.37 dBm, 28.8%).
+capacitor the run gives the same figures as the pa bench at ss_cold, VDDB 1.62 (11.55 dBm, 30.5%).
 Because the output now rises slowly with the drive, more swing from the pre-driver buys little
 output at ss: a third more swing than the first cut's would add about 1.3 dB.
