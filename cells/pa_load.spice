@@ -1,12 +1,7 @@
 * pa_load: inverse class-F load at M2's drain and the match to 50 ohm.
-*
-* D --LX-- P with P shorted at 2f0 by a series trap, so LX and the drain capacitance (0.92 pF
-* with pa_pcell and wires, M2 at 2000 um) form the 2f0 open while LX carries only the load's f0
-* current; a series 3f0 trap at D; the DC feed LF enters at P and is the f0 match's shunt coil;
-* CS is the DC block and, with CO, the rest of the match (doc/notes/load-topology.md).
-* Values from design/loadnet.py's corner search. The MIM corners (+11.5% at ss, -11% at ff) turn
-* Z(f0) by about +-12 degrees and detune both traps, so the network is centred on them rather than
-* on tt; Ropt is ~58-61 ohm at ss and ~67-71 ohm at tt and ff (doc/notes/load-corners.md).
+* LX from D to P, which a series trap shorts at 2f0, makes the 2f0 open with the drain's 0.92 pF
+* (doc/notes/load-topology.md). Centred on the MIM corners, which turn Z(f0) by about +-12 degrees
+* and detune both traps: Ropt ~55 ohm at ss, 65 at tt, 69 at ff (doc/notes/load-corners.md).
 .subckt pa_load VDDPA D RFOUT VSS
 * 3f0 trap
 * L3 2.20 nH with 0.20 pF: a smaller L3 shorts 3f0 better at the cap corners, but C3 loads
