@@ -24,7 +24,7 @@ drain:
 | 100 ohm | 18.3 mW | 12.17 dBm | 40.4% |
 | 100 ohm, 1 nH from X to a bypass (diagnosis only) | 22.8 mW | 13.14 dBm | 50.2% |
 
-(ss_hot, VDDB 1.62, G1 swing 0.64 V, VG2 at VDDPA.) 13 dBm needs ~20 mW into 50 ohm, so even a
+(ss_hot, VDDB 1.62, G1 swing 0.64 V, VG2 at VDDPA, VG1's replica 13 um.) 13 dBm needs ~20 mW into 50 ohm, so even a
 lossless network would leave the row unmet; with Q-15 coils the network passes 70-75% at best.
 The last row shows how much node X costs: a coil that resonates X's capacitance adds 1 dB at
 the drain and 10 points of PAE. It is not in the plan (a coil inside the drawn core, and X then
@@ -42,7 +42,7 @@ pre-driver on its quiet rail is expected to. "pa" rows are `signoff sim signoff/
 | # | knob | change | Pout (dBm) | PAE (%) | other figures | run |
 |---|---|---|---|---|---|---|
 | 0 | - | first cut | 10.66 | 23.2 | M1 conducts 56%, D's f0 1.27 V | whole PA, drive as is |
-| 1 | VG2 | 0.95 -> 1.0 VDDPA, M2 140 um units (load for 1400 um) | 8.77 -> 9.52 | 17.5 -> 19.9 | | whole PA, -12% drive |
+| 1 | VG2 | 0.95 -> 1.0 VDDPA, M2 1400 um (load for 1400 um) | 8.77 -> 9.52 | 17.5 -> 19.9 | | whole PA, -12% drive |
 | 2 | VG2 | 0.95 -> 1.0, M2 2000 um, an intermediate load (Ropt 78 ohm at ss) | 10.14 -> 10.69 | 23.7 -> 25.5 | | whole PA, drive as is |
 | 3 | M2 width | 1400 / 2000 / 3000 um, VG2 1.0, replica 13 um | 9.52 / 10.48 / 10.59 | 19.9 / 22.7 / 19.6 | M1 peak 57 / 68 / 83 mA | whole PA, -12% drive (1400 um with its own load) |
 | 4 | M1 width | 600 / 800 / 1200 um (replica ratio kept) | 10.13 / 10.48 / 9.06 | 22.0 / 22.7 / 18.0 | G1 0.72 / 0.65 / 0.52 V | whole PA, -12% drive (1200 um with M2 1400 um) |
@@ -51,7 +51,8 @@ pre-driver on its quiet rail is expected to. "pa" rows are `signoff sim signoff/
 | 7 | load | first cut / corner search at Ropt 70 / 66 / 52 / 55 at ss | 10.67 / 10.49 / 10.88 / 10.97 / 11.17 | 23.2 / 24.2 / 25.3 / 24.9 / 26.5 | doc/notes/load-corners.md | pa |
 
 Notes on the attempts:
-- M1's conduction stays at 55-56% of the period however low VG1 is set (attempt 6): the part of
+- M1's conduction (the part of the period with its drain current above 10% of its peak) stays
+  at 55-56% however low VG1 is set (attempt 6): the part of
   the period that remains is M1's own drain and gate-drain current while D and X swing, not
   channel current that VG1 controls. Lowering VG1 cost output and PAE at every step, so the
   replica stays at 10 um. The row of R17 (conduction at most 50%) stays unmet at 55-56%.
