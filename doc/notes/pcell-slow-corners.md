@@ -109,3 +109,12 @@ onoff (`signoff sim signoff/pa.toml onoff --corner C --samples 0 --at vddb=V`), 
 | corner | VDDB | M1 Vds | M1 Vgs | M1 Vgd | M2 Vdg | MIM | Pout on (dBm) | netlist |
 |---|---|---|---|---|---|---|---|---|
 | ff_cold | 1.92 | 1.44 | 1.47 | 1.58 | 3.28 | 4.19 (CPT) | 14.58 | kept |
+| ff_hot | 1.92 | 1.54 | 1.39 | 1.71 | 2.91 | 4.04 (CPT) | 13.90 | kept |
+| ss_cold | 1.62 | 1.10 | 1.21 | 1.12 | 1.52 | 3.07 (CPT) | 9.50 | kept |
+
+M1's Vgd is highest at ff_hot (1.71 V, first cut 1.63 V): VG2 at 0.99 VDDPA lets X rise ~0.1 V
+higher while M1 is off. Every MIM that the drain swing reaches stays under 4.2 V; the 2f0 trap's
+CPT, at P, sees the most. The onoff run's Pout at ss_cold (9.50 dBm) sits 2 dB under the pa
+bench's (11.55 dBm), as it did in the first cut (8.9 against 11.1 dBm); the cause is not
+known yet. The reference still settles in 1.07 us (ss_cold) and 1.00 us (ff_hot), and rejects
+VDDB by 48.5 and 47.0 dB (startup and psrr benches, VDDB 1.62), with VG2's divider changed.
