@@ -115,6 +115,8 @@ onoff (`signoff sim signoff/pa.toml onoff --corner C --samples 0 --at vddb=V`), 
 M1's Vgd is highest at ff_hot (1.71 V, first cut 1.63 V): VG2 at 0.99 VDDPA lets X rise ~0.1 V
 higher while M1 is off. Every MIM that the drain swing reaches stays under 4.2 V; the 2f0 trap's
 CPT, at P, sees the most. The onoff run's Pout at ss_cold (9.50 dBm) sits 2 dB under the pa
-bench's (11.55 dBm), as it did in the first cut (8.9 against 11.1 dBm); the cause is not
-known yet. The reference still settles in 1.07 us (ss_cold) and 1.00 us (ff_hot), and rejects
+bench's (11.55 dBm), as it did in the first cut (8.9 against 11.1 dBm), because the output is
+still starting in onoff's on-window there: 50 ns windows of that run from 2.55 us (DRV_EN rises
+at 2.44 us) read -16.1, -7.8, -19.2, -23.3, -6.0, 8.9 and 10.0 dBm. At ss_cold the pre-driver
+takes ~400 ns to start, not the ~250 ns that the bench's on-window (2.80-2.90 us) allows. The reference still settles in 1.07 us (ss_cold) and 1.00 us (ff_hot), and rejects
 VDDB by 48.5 and 47.0 dB (startup and psrr benches, VDDB 1.62), with VG2's divider changed.
