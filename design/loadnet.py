@@ -8,8 +8,9 @@ Topology (cells/pa_load.spice):
     VDDPA --LF-- P            DC feed, and the f0 match's shunt L
 Every coil is pa_coil's model: L with series R = 2 pi F L / 15, F the frequency where the coil
 works (L3 at 3f0, LX and LPT at 2f0, LF at f0). The drain side is pa_pcell's admittance at
-f0, 2f0 and 3f0 (M2 at 2000 um, quiescent bias of benches/loadz.sp, pa_load_wires' 12 fF on D
-included), taken from an .ac run of the loadz deck with pa_load replaced by an ideal feed.
+f0, 2f0 and 3f0 (M2 at 2000 um, VG1 0.67 V, VG2 0.95 VDDPA, pa_load_wires' 12 fF on D
+included), taken from an .ac run of the loadz deck with pa_load replaced by an ideal feed; the
+loadz bench now biases at VG1 0.63 V and VG2 0.99 VDDPA, which moves these by a few percent.
 Every MIM moves with the corner's cap setting (+11.5% at ss, -11% at ff, the kit's
 sw_cap_mim_ca corners).
 
