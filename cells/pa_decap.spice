@@ -4,7 +4,7 @@
 * it is drawn (layout/core.py), and its extraction carries its plates' and bridges' capacitance.
 .subckt pa_decap VG1 VG2 VDR VDDB VSS
 * VG2: 14 cells, ~25 pF: against M2's Cgd (~0.3 pF) a drain swing of ~4 V leaves ~50 mV on VG2;
-* tau with the divider's 2.66 kohm: 73 ns (tt), 89 ns (ss_cold).
+* tau with the divider's ~0.5 kohm Thevenin: ~14 ns.
 XCVG2 VG2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
 * VG1: 10 cells, ~18 pF: tau with the replica's ~2.5 kohm and Rg's ~5 pF: 41 ns (tt), 71 ns
 * (ss_cold); the +-0.6 V at G1 that Rg lets back leaves ~1 mV at 2.4 GHz; sets the rejection of

@@ -61,7 +61,7 @@ XCVCN VCN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ---- VG1: I into a diode replica of M1 ----
 XMPR PR VP VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XMPCR VG1 VCP PR VDDB sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-* Replica: nfet_01v8 10/0.15 in M1's 5 um fingers = M1/60; 20 uA -> M1 ~1.2 mA at VG1 0.67 V (tt);
+* Replica: nfet_01v8 10/0.15 in M1's 5 um fingers = M1/80; 20 uA -> M1 ~1.6 mA at VG1 0.67 V (tt);
 * VG1's output resistance ~2.5 kohm.
 XMREP VG1 VG1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
@@ -115,10 +115,11 @@ XMDVG1 VG1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 p
 
 * ---- VG2: res_high_po divider from VDDPA, ratio 0.99 ----
 * Bottom units: w 1.41, l 10.93 -> ~2.8 kohm, 19 of them (53 kohm, ~30 uA at 1.62 V). The top unit
-* is a short one (l 0.5, ~0.39 kohm, most of it the contact head), so VG2 sits at 0.99 VDDPA:
-* M2 needs the overdrive at ss (0.95 gave 0.55 dB less Pout at ss_hot). Thevenin ~0.39 kohm,
-* tau ~11 ns with VG2's ~27 pF.
-XRT VDDPA VG2 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+* is a short one (l 1.0, ~0.5 kohm, most of it the contact head), so VG2 sits at 0.99 VDDPA:
+* M2 needs the overdrive at ss (0.95 gave 0.55 dB less Pout at ss_hot). Thevenin ~0.5 kohm,
+* tau ~14 ns with VG2's ~27 pF. At l 0.5 the drawn body between the contact slots falls under
+* Magic's 0.35 um xhrpoly width.
+XRT VDDPA VG2 VSS sky130_fd_pr__res_high_po w=1.41 l=1.0
 XRB1 VG2 D1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
 XRB2 D1 D2 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
 XRB3 D2 D3 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93

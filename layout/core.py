@@ -407,7 +407,7 @@ def pa_ref():
             f"_K{k}" if k % 2 else f"_K{k - 1}") for k in range(1, 9)]
     rok[0] = ("ROK1", 0.69, 31.625, "VOK", "_K1")
     rok[-1] = ("ROK8", 0.69, 31.625, "VSS", "_K7")
-    divider = [("RT", 1.41, 10.93, "VDDPA", "VG2")]
+    divider = [("RT", 1.41, 1.0, "VDDPA", "VG2")]
     for k in range(1, 20):
         ends = ("_D%d" % k, "_D%d" % (k - 1)) if k % 2 else ("_D%d" % (k - 1), "_D%d" % k)
         divider.append(("RB%d" % k, 1.41, 10.93, *ends))
