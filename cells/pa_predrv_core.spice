@@ -1,9 +1,4 @@
-* pa_predrv_core: the circuit of pa_predrv, with the error amplifier's sense input VSNS as a port.
-* A pfet-pass regulator makes VDR (~0.88 VDDB's DC, filtered) from VDDB. Above the loop's band
-* the pass device's gate follows VDDB, so VDDB's tone reaches VDR only through the pass device's
-* gds against the decap on VDR (in pa_decap). The chain runs from VDR alone: two self-biased
-* inverters on IN (skewed trip points, so the driving stage breaks before it makes) and one
-* driving stage rail to rail into pa_pcell's Cc. Every chain pfet has its well on VDR.
+* pa_predrv_core: pa_predrv's circuit, with the error amplifier's sense input VSNS as a port.
 .subckt pa_predrv_core IN DRV DRV_EN BIAS_EN DBIAS VDR VSNS VDDB VSS
 
 * ---- enables: ENB = not DRV_EN, BENB = not BIAS_EN (VDDB logic, DC only)
@@ -51,25 +46,36 @@ XMB8 DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 XMB9 DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBX DBIAS BENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- error amplifier: low-Vt nfet pair in weak inversion, a 10 uA tail (five units) on each
+* ---- error amplifier: low-Vt nfet pair in weak inversion, a 20 uA tail (ten units) on each
 * source and the sources bridged by RBR (no DC across it), cascoded low-Vt pfet mirror.
-* RBR (~36 kohm) sets the low-frequency gm, ~25 uS; CBR (7.7 pF) across it lets the pair's own
-* gm through above ~600 kHz, a zero near VDR's own pole (the chain's load against the decap), so
-* the loop crosses near 2 MHz with one slope. The dominant pole is the pass gate's ~20 pF, which
-* the tails' 20 uA slew at ~1 V/us on start-up.
+* RBR (~18 kohm) sets the low-frequency gm, ~45 uS; CBR (7.7 pF) across it lets the pair's own
+* gm through above ~1.1 MHz, a zero that takes the slope back to one above VDR's own pole (the
+* chain's load against the decap), so the loop crosses near 2 MHz. The dominant pole is the pass
+* gate's ~15 pF, which the tails' 40 uA slew at ~2 V/us on start-up. A 1% tail mismatch leaves
+* ~2 mV of offset across RBR.
 XMT1A S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1B S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1C S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1D S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1E S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1F S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1G S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1H S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1I S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1J S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2A S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2B S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2C S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2D S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2E S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2F S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2G S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2H S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2I S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2J S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN1 PM FBD S1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=8.7 as=11.6 pd=48.7 ps=64.9
 XMN2 PG REF S2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=8.7 as=11.6 pd=48.7 ps=64.9
-XRBR S1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=36
+XRBR S1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=18
 XCBR S1 S2 sky130_fd_pr__cap_mim_m3_1 w=62 l=62
 * mirror 16/4 and cascodes 16/1, low-Vt: headroom down to a pass gate ~0.4 V above VSS
 XMP1 C1 PM VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -95,7 +101,8 @@ XMPOFM PM BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XRDUM VDR DM VSS sky130_fd_pr__res_high_po w=8 l=3.6
 XMNDUM DM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=8
 
-* ---- chain on VDR: INV_P -> AP (gate of MPD), INV_N -> AN (gate of MND)
+* ---- chain on VDR: INV_P -> AP (gate of MPD), INV_N -> AN (gate of MND); every chain pfet has
+* its well on VDR, since a well on VDDB would carry the tone into the thresholds
 * Low-Vt throughout: pfet_01v8's |Vt| reaches ~0.95 V at ss_cold, too close to a 1.42 V rail for
 * IN's +-0.55 V to switch it (pfet_01v8_lvt's shortest L is 0.35).
 * INV_P: strong pfet, trip above mid; INV_N: strong nfet, trip below mid. On IN's rise AN falls
