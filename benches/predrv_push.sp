@@ -48,15 +48,15 @@ XRLS vdr ls_d 0 sky130_fd_pr__res_high_po w=2 l=6
 XMLS ls_d ls_g 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=2
 
 .nodeset v(xref.vp)={vddb-0.8} v(xref.xb.vn)=0.6 v(xref.xb.vcn)=0.9 v(xref.xb.vcp)={vddb-0.85}
-.save v(vddb) v(vdr) v(xpc.g1) v(drv) v(in) i(vam) v(xpd.xc.pg) v(xpd.xc.ref) v(dbias)
+.save v(vddb) v(vdr) v(xpc.g1) v(drv) v(in) i(vam) v(xpd.pg) v(xpd.ref) v(dbias)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
 let vdr_op = v(vdr)
-let pg_op = v(xpd.xc.pg)
-let ref_op = v(xpd.xc.ref)
+let pg_op = v(xpd.pg)
+let ref_op = v(xpd.ref)
 print vdr_op pg_op ref_op
 
 let tend = tsettle + 100n
@@ -70,6 +70,6 @@ alterparam rdl=10
 alterparam tstep=1u
 reset
 tran 200p 4u 0 1n
-wrdata predrv_step.dat v(vdr) v(vddb) v(xpd.xc.pg)
+wrdata predrv_step.dat v(vdr) v(vddb) v(xpd.pg)
 .endc
 .end

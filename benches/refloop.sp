@@ -15,7 +15,7 @@ XDN bias_en ctl 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.1885 as=0.377
 XDP bias_en ctl vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 XREF bias_en vg1 vg2 bias_ok dbias vddb vdda 0 vp vpg pa_ref_core
-XDEC vg1 vg2 vdr vddb 0 pa_decap
+XDEC vg1 vg2 0 vddb 0 pa_decap
 LBRK vp vpg 1e9
 CBRK vpg vinj 1
 VINJ vinj 0 DC 0 AC 1

@@ -24,7 +24,7 @@ XDP bias_en ctl vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.5
 
 * ---- the block and its decoupling ----
 XREF bias_en vg1 vg2 bias_ok dbias vddb vdda 0 pa_ref
-XDEC vg1 vg2 vdr vddb 0 pa_decap
+XDEC vg1 vg2 0 vddb 0 pa_decap
 
 * ---- loads ----
 * VG1 -> Rg (res_high_po ~2.5 kohm, as in pa_pcell) -> G1: Cc (4 pF MIM, DRV side at AC ground)

@@ -1,132 +1,0 @@
-* pa_predrv_core: pa_predrv's circuit, with the error amplifier's sense input VSNS as a port.
-.subckt pa_predrv_core IN DRV DRV_EN BIAS_EN DBIAS VDR VSNS VDDB VSS
-
-* ---- enables: ENB = not DRV_EN, BENB = not BIAS_EN (VDDB logic, DC only)
-XMPI ENB DRV_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNI ENB DRV_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPJ BENB BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNJ BENB BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* ENBR, ENR: DRV_EN again at VDR's level for the chain's switches, so that no gate of the chain
-* carries VDDB's tone
-XMPK ENBR DRV_EN VDR VDR sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNK ENBR DRV_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPL ENR ENBR VDR VDR sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNL ENR ENBR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ---- regulator target: 0.496 VDDB from a res_high_po divider (w 1, 62.7 over 61.7 kohm, 15 uA
-* at 1.8 V), filtered by two RC sections of ~2 MHz. The error amplifier compares it
-* with 0.56 VDR, so VDR = 0.875 VDDB's DC. The top switch opens with BIAS_EN low: the target then
-* starts from VSS and rises with the filter.
-XMPRS RT BENB VDDB VDDB sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRT RT TA VSS sky130_fd_pr__res_high_po w=1 l=196
-XRB TA VSS VSS sky130_fd_pr__res_high_po w=1 l=193
-* C1: 2.4 pF (35 um square) on the divider's ~31 kohm Thevenin: 2.1 MHz
-XC1 TA VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-* R2, C2: 2.6 kohm into 31 pF (4 x 62 um square): 2.0 MHz; C2 is the last section, so the
-* amplifier's input capacitances reach it only at -80 dB
-XR2 TA REF VSS sky130_fd_pr__res_high_po w=1 l=7.6
-XC2 REF VSS sky130_fd_pr__cap_mim_m3_1 w=62 l=62 m=4
-
-* ---- VDR sense divider: 0.56 (35.3 over 44.9 kohm, the target's width, so the two ratios track);
-* it puts the pair's sources ~0.2 V above VSS with the pass gate down to ~0.4 V (ss_cold, 1.62 V)
-XRF1 VSNS FBD VSS sky130_fd_pr__res_high_po w=1 l=110
-XRF2 FBD VSS VSS sky130_fd_pr__res_high_po w=1 l=140
-
-* ---- amplifier bias from DBIAS: 20 uA into a diode of ten units (2 uA each); unit nfet_01v8
-* 2/2, each its own instance. Off, BENB pulls the mirror's gate to VSS.
-XMB0 DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB1 DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB2 DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB3 DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB4 DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB5 DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB6 DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB7 DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB8 DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB9 DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBX DBIAS BENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ---- error amplifier: low-Vt nfet pair in weak inversion, a 20 uA tail (ten units) on each
-* source and the sources bridged by RBR (no DC across it), cascoded low-Vt pfet mirror.
-* RBR (~18 kohm) sets the low-frequency gm, ~45 uS; CBR (7.7 pF) across it lets the pair's own
-* gm through above ~1.1 MHz, a zero that takes the slope back to one above VDR's own pole (the
-* chain's load against the decap), so the loop crosses near 2 MHz. The dominant pole is the pass
-* gate's ~15 pF, which the tails' 40 uA slew at ~2 V/us on start-up. A 1% tail mismatch leaves
-* ~2 mV of offset across RBR.
-XMT1A S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT1B S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT1C S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT1D S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT1E S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT1F S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT1G S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT1H S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT1I S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT1J S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2A S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2B S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2C S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2D S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2E S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2F S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2G S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2H S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2I S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2J S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1 PM FBD S1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=8.7 as=11.6 pd=48.7 ps=64.9
-XMN2 PG REF S2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=8.7 as=11.6 pd=48.7 ps=64.9
-XRBR S1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=18
-XCBR S1 S2 sky130_fd_pr__cap_mim_m3_1 w=62 l=62
-* mirror 16/4 and cascodes 16/1, low-Vt: headroom down to a pass gate ~0.4 V above VSS
-XMP1 C1 PM VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMPC1 PM VCB C1 VDDB sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMP2 C2 PM VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMPC2 PG VCB C2 VDDB sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* cascode bias: 2 uA through RCB (~150 kohm) and a diode like the cascodes: the mirror devices
-* keep ~0.3 V across them
-XMTC VCB DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRCB VDDB NCB VSS sky130_fd_pr__res_high_po w=0.35 l=154
-XMPCB VCB VCB NCB VDDB sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCCB VCB VDDB sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* ---- pass device: pfet_01v8 6 mm at L 0.5 (60 x 5 fingers of 20 um), ~1 uA/um at the chain's
-* ~6 mA, so it stays saturated at 0.2 V of dropout; its own ~20 pF of gate to VDDB holds the gate
-* on VDDB above the loop's band. Off (BIAS_EN low): gate to VDDB.
-XMPASS VDR PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=8.7 as=11.6 pd=61.74 ps=82.32 m=60
-XMPOFF PG BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPOFM PM BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ---- dummy load: the chain's running current while DRV_EN is low (VDR neither floats up while
-* idle nor steps when the chain starts); with BIAS_EN low it also discharges VDR
-XRDUM VDR DM VSS sky130_fd_pr__res_high_po w=8 l=3.6
-XMNDUM DM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=8
-
-* ---- chain on VDR: INV_P -> AP (gate of MPD), INV_N -> AN (gate of MND); every chain pfet has
-* its well on VDR, since a well on VDDB would carry the tone into the thresholds
-* Low-Vt throughout: pfet_01v8's |Vt| reaches ~0.95 V at ss_cold, too close to a 1.42 V rail for
-* IN's +-0.55 V to switch it (pfet_01v8_lvt's shortest L is 0.35).
-* INV_P: strong pfet, trip above mid; INV_N: strong nfet, trip below mid. On IN's rise AN falls
-* (MND off) before AP falls (MPD on), and the other way round on its fall.
-XMPA AP IN VDR VDR sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=8
-XMNA AP IN SA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=8
-XMNAF SA ENR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=10
-XMPBH SB ENBR VDR VDR sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=12
-XMPB AN IN SB VDR sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=4
-XMNB AN IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=6
-* self-bias: RFA, RFB (~11 k each) average AP and AN into FB; RFC (~3 k) returns it to IN
-XRFA AP FB VSS sky130_fd_pr__res_high_po w=0.35 l=10
-XRFB AN FB VSS sky130_fd_pr__res_high_po w=0.35 l=10
-XRFC FB IN VSS sky130_fd_pr__res_high_po w=0.35 l=2
-* off pulls: AP to VDR, AN to VSS (driving stage tri-stated); small, DC only
-XMPX AP ENR VDR VDR sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNX AN ENBR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ---- driving stage: DRV rail to rail (VSS to VDR) into Cc
-XMPD DRV AP VDR VDR sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=32
-XMND DRV AN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=10
-* off divider: 2 x ~40 k res_high_po, DRV at VDR/2 (the running average of DRV)
-XRD1 VDR DRV VSS sky130_fd_pr__res_high_po w=0.35 l=40
-XRD2 DRV VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40
-
-XW IN AP AN SA SB FB DRV PG PM REF TA S1 S2 FBD VDR VSS pa_predrv_wires
-.ends pa_predrv_core
