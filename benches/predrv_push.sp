@@ -61,7 +61,7 @@ print vdr_op pg_op ref_op
 
 let tend = tsettle + 100n
 tran 1p $&tend $&tsettle 4p
-let ipd = -i(vam)
+let ipd = i(vam)
 let ppd_mw = 1000*v(vddb)*ipd
 wrdata predrv_push.dat v(vddb) v(vdr) v(xpc.g1) ppd_mw
 
