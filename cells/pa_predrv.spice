@@ -88,9 +88,10 @@ XRCB VDDB NCB VSS sky130_fd_pr__res_high_po w=0.35 l=154
 XMPCB VCB VCB NCB VDDB sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCCB VCB VDDB sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* ---- pass device: pfet_01v8 6 mm at L 0.5 (60 x 5 fingers of 20 um), ~1 uA/um at the chain's
-* ~6 mA, so it stays saturated at 0.2 V of dropout; its own ~20 pF of gate to VDDB holds the gate
-* on VDDB above the loop's band. Off (BIAS_EN low): gate to VDDB.
+* ---- pass device: pfet_01v8 6 mm at L 0.5 (60 x 5 fingers of 20 um), 1-2 uA/um at the chain's
+* 6-11 mA: Vdsat 0.11-0.16 V, so it stays saturated at ~0.2 V of dropout, and its gds (2-4 mS)
+* against VDR's decap sets the rejection at 20 MHz. Its own ~15 pF of gate to VDDB holds the
+* gate on VDDB above the loop's band. Off (BIAS_EN low): gate to VDDB.
 XMPASS VDR PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=8.7 as=11.6 pd=61.74 ps=82.32 m=60
 XMPOFF PG BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPOFM PM BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -104,7 +105,8 @@ XMNDUM DM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd
 * its well on VDR, since a well on VDDB would carry the tone into the thresholds
 * Low-Vt throughout: pfet_01v8's |Vt| reaches ~0.95 V at ss_cold, too close to a 1.42 V rail for
 * IN's +-0.55 V to switch it (pfet_01v8_lvt's shortest L is 0.35).
-* INV_P: strong pfet, trip above mid; INV_N: strong nfet, trip below mid. On IN's rise AN falls
+* INV_P (64/32 um, for MPD's ~1.2 pF of gate): strong pfet, trip above mid; INV_N (32/24 um):
+* strong nfet, trip below mid. On IN's rise AN falls
 * (MND off) before AP falls (MPD on), and the other way round on its fall.
 XMPA AP IN VDR VDR sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=8
 XMNA AP IN SA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=8
@@ -120,7 +122,8 @@ XRFC FB IN VSS sky130_fd_pr__res_high_po w=0.35 l=2
 XMPX AP ENR VDR VDR sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNX AN ENBR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- driving stage: DRV rail to rail (VSS to VDR) into Cc
+* ---- driving stage: DRV rail to rail (VSS to VDR) into Cc; MPD 320 um, MND 100 um complete
+* DRV's swing within the half period at ss_cold (240 um of MPD left DRV 0.4 V short of VDR)
 XMPD DRV AP VDR VDR sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=32
 XMND DRV AN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=10
 * off divider: 2 x ~40 k res_high_po, DRV at VDR/2 (the running average of DRV)
