@@ -93,6 +93,10 @@ XCCB VCB VDDB sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * against VDR's decap sets the rejection at 20 MHz. Its own ~15 pF of gate to VDDB holds the
 * gate on VDDB above the loop's band. Off (BIAS_EN low): gate to VDDB.
 XMPASS VDR PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=8.7 as=11.6 pd=61.74 ps=82.32 m=60
+* CPG: 15 pF (2 x 62 um square) from the gate to VDDB, with the pass device's own ~15 pF against
+* its ~2 pF of Cgd to the quiet VDR: the gate keeps closer to VDDB's tone (the rest of the tone
+* across VSG drives the pass device's gm, the larger term at ff_hot before CPG)
+XCPG PG VDDB sky130_fd_pr__cap_mim_m3_1 w=62 l=62 m=2
 XMPOFF PG BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPOFM PM BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
