@@ -45,13 +45,13 @@ XMB8 DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 XMB9 DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBX DBIAS BENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- error amplifier: low-Vt nfet pair in weak inversion, a 20 uA tail (ten units) on each
+* ---- error amplifier: low-Vt nfet pair in weak inversion, a 40 uA tail (twenty units) on each
 * source and the sources bridged by RBR (no DC across it), cascoded low-Vt pfet mirror.
-* RBR (~18 kohm) sets the low-frequency gm, ~45 uS; CBR (7.7 pF) across it lets the pair's own
+* RBR (~18 kohm) sets the low-frequency gm, ~50 uS; CBR (7.7 pF) across it lets the pair's own
 * gm through above ~1.1 MHz, a zero that takes the slope back to one above VDR's own pole (the
 * chain's load against the decap), so the loop crosses near 2 MHz. The dominant pole is the pass
-* gate's ~15 pF, which the tails' 40 uA slew at ~2 V/us on start-up. A 1% tail mismatch leaves
-* ~2 mV of offset across RBR.
+* gate's ~23 pF (with CPG), which the tails' 80 uA slew at ~3 V/us on start-up. A 1% tail
+* mismatch leaves ~4 mV of offset across RBR.
 XMT1A S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1B S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1C S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -62,6 +62,16 @@ XMT1G S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 XMT1H S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1I S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1J S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1K S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1L S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1M S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1N S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1O S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1P S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1Q S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1R S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1S S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1T S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2A S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2B S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2C S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -72,15 +82,30 @@ XMT2G S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 XMT2H S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2I S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2J S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2K S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2L S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2M S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2N S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2O S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2P S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2Q S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2R S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2S S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2T S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN1 PM FBD S1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=8.7 as=11.6 pd=48.7 ps=64.9
 XMN2 PG REF S2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=8.7 as=11.6 pd=48.7 ps=64.9
 XRBR S1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=18
 XCBR S1 S2 sky130_fd_pr__cap_mim_m3_1 w=62 l=62
-* mirror 16/4 and cascodes 16/1, low-Vt: headroom down to a pass gate ~0.4 V above VSS
-XMP1 C1 PM VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMPC1 PM VCB C1 VDDB sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMP2 C2 PM VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMPC2 PG VCB C2 VDDB sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* MD1, MD2: open only on a large error (start-up), so that the tails' full 80 uA then reaches
+* the pass gate instead of what RBR passes
+XMD1 S1 S1 S2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD2 S2 S2 S1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror 64/4 and cascodes 64/1, low-Vt, weak inversion at 40 uA: headroom down to a pass gate
+* ~0.4 V above VSS
+XMP1 C1 PM VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8
+XMPC1 PM VCB C1 VDDB sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8
+XMP2 C2 PM VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8
+XMPC2 PG VCB C2 VDDB sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8
 * cascode bias: 2 uA through RCB (~150 kohm) and a diode like the cascodes: the mirror devices
 * keep ~0.3 V across them
 XMTC VCB DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -93,10 +118,11 @@ XCCB VCB VDDB sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * against VDR's decap sets the rejection at 20 MHz. Its own ~15 pF of gate to VDDB holds the
 * gate on VDDB above the loop's band. Off (BIAS_EN low): gate to VDDB.
 XMPASS VDR PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=8.7 as=11.6 pd=61.74 ps=82.32 m=60
-* CPG: 15 pF (2 x 62 um square) from the gate to VDDB, with the pass device's own ~15 pF against
-* its ~2 pF of Cgd to the quiet VDR: the gate keeps closer to VDDB's tone (the rest of the tone
-* across VSG drives the pass device's gm, the larger term at ff_hot before CPG)
-XCPG PG VDDB sky130_fd_pr__cap_mim_m3_1 w=62 l=62 m=2
+* CPG: 7.7 pF (62 um square) from the gate to VDDB, beside the pass device's own ~15 pF against
+* its ~2 pF of Cgd to the quiet VDR: the gate keeps closer to VDDB's tone (what is left of the
+* tone across VSG drives the pass device's gm, the larger term at ff_hot without CPG); more
+* would slow the gate's start-up
+XCPG PG VDDB sky130_fd_pr__cap_mim_m3_1 w=62 l=62
 XMPOFF PG BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPOFM PM BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
