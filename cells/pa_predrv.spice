@@ -1,15 +1,17 @@
 * pa_predrv: pre-driver of the PA on its own regulated rail VDR.
 .subckt pa_predrv IN DRV DRV_EN BIAS_EN DBIAS VDR VDDB VSS
 
-* ---- enables: ENB = not DRV_EN, BENB = not BIAS_EN (VDDB logic, DC only)
-XMPI ENB DRV_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNI ENB DRV_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPJ BENB BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNJ BENB BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* ENBR, ENR: DRV_EN again at VDR's level for the chain's switches, so that no gate of the chain
-* carries VDDB's tone
-XMPK ENBR DRV_EN VDR VDR sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNK ENBR DRV_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ---- enables: ENB = not DRV_EN, BENB = not BIAS_EN (VDDB logic, DC only), and ENBR = not DRV_EN
+* at VDR's level for the chain's switches, so that no gate of the chain carries VDDB's tone.
+* The devices whose gates take DRV_EN or BIAS_EN are thick-oxide: the enables come from logic
+* outputs that overshoot VDDB (DRV_EN reached 1.99 V at VDDB 1.92 in onoff), which a thin device
+* with its drain at VSS would see as 2.0 V across its gate.
+XMPI ENB DRV_EN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNI ENB DRV_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPJ BENB BIAS_EN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNJ BENB BIAS_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPK ENBR DRV_EN VDR VDR sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNK ENBR DRV_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPL ENR ENBR VDR VDR sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNL ENR ENBR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -22,7 +22,8 @@ the gate (I/Cg) and the loop's unity gain (gm/Cg) are tied the same way, so a si
 is either slow to slew or offset. A one-sided booster leaves the gate too low when it lets go.
 
 **Fix.** The loop no longer needs to cross below VDR's pole, and there is no booster. The bridge
-is ~36 kohm with 10 uA tails (~1.8 mV of offset from a 1% tail mismatch), with a 7.7 pF MIM
-across it, so the pair's own gm comes through above ~600 kHz, a zero near VDR's pole. The loop
-crosses at ~1.8-1.9 MHz with 55-67 deg of margin (`regloop`, tt, ss_cold and ff_hot at their own
-VDDB), is 37-40 dB under unity at 20 MHz, and its 20 uA slews the ~15 pF gate at ~1 V/us.
+is ~18 kohm with 40 uA tails (~4 mV of offset from a 1% tail mismatch), with a 7.7 pF MIM across
+it, so the pair's own gm comes through above ~1 MHz, a zero near VDR's pole. The loop crosses near
+2 MHz with 53-67 deg of margin over the corners and both VDDB ends (`regloop`), is ~40 dB under
+unity at 20 MHz, and two nfet diodes across the bridge let the tails' 80 uA slew the gate on
+start-up (doc/notes/predrv-reg-startup.md).
