@@ -49,11 +49,12 @@ XMBX DBIAS BENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * ---- error amplifier: low-Vt nfet pair in weak inversion, a 40 uA tail (twenty units) on each
 * source and the sources bridged by RBR (no DC across it), cascoded low-Vt pfet mirror.
-* RBR (~18 kohm) sets the low-frequency gm, ~50 uS; CBR (7.7 pF) across it lets the pair's own
+* RBR (~9 kohm) sets the low-frequency gm, ~90 uS; CBR (15 pF) across it lets the pair's own
 * gm through above ~1.1 MHz, a zero that takes the slope back to one above VDR's own pole (the
-* chain's load against the decap), so the loop crosses near 2 MHz. The dominant pole is the pass
-* gate's ~23 pF (with CPG), which the tails' 80 uA slew at ~3 V/us on start-up. A 1% tail
-* mismatch leaves ~4 mV of offset across RBR.
+* chain's load against the decap), so the loop crosses at 2-3 MHz. The dominant pole is the pass
+* gate's ~23 pF (with CPG), which the tails' 80 uA slew at ~3 V/us on start-up. RBR sets how fast
+* a sag of a few percent (the chain's current stepping by 5 mA) is pulled back: 18 kohm left VDR
+* still 2.4% low 300 ns after such a step at ss_cold. A 1% tail mismatch leaves ~2 mV of offset.
 XMT1A S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1B S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1C S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -96,8 +97,8 @@ XMT2S S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 XMT2T S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN1 PM FBD S1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=8.7 as=11.6 pd=48.7 ps=64.9
 XMN2 PG REF S2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=8.7 as=11.6 pd=48.7 ps=64.9
-XRBR S1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=18
-XCBR S1 S2 sky130_fd_pr__cap_mim_m3_1 w=62 l=62
+XRBR S1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=9
+XCBR S1 S2 sky130_fd_pr__cap_mim_m3_1 w=62 l=62 m=2
 * MD1, MD2: open only on a large error (start-up), so that the tails' full 80 uA then reaches
 * the pass gate instead of what RBR passes
 XMD1 S1 S1 S2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
