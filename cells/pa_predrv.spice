@@ -53,8 +53,9 @@ XMBX DBIAS BENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * gm through above ~1.1 MHz, a zero that takes the slope back to one above VDR's own pole (the
 * chain's load against the decap), so the loop crosses at 2-3 MHz. The dominant pole is the pass
 * gate's ~23 pF (with CPG), which the tails' 80 uA slew at ~3 V/us on start-up. RBR sets how fast
-* a sag of a few percent (the chain's current stepping by 5 mA) is pulled back: 18 kohm left VDR
-* still 2.4% low 300 ns after such a step at ss_cold. A 1% tail mismatch leaves ~2 mV of offset.
+* a sag (the chain's current stepping by 5 mA when the carrier starts) is pulled back: at ss_cold
+* VDR was still 4.9% low 400 ns after such a step with 18 kohm, 2.0% with 9 kohm. A 1% tail
+* mismatch leaves ~2 mV of offset.
 XMT1A S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1B S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1C S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
