@@ -13,5 +13,6 @@ AP low within the half period.
 **Fix.** Every device of the chain is low-Vt (pfet_01v8_lvt at its shortest L, 0.35 um;
 nfet_01v8_lvt at 0.15 um), with INV_P 64/32 um, MPD 320 um and MND 100 um: DRV swings rail to
 rail, G1 1.36 / 1.26 / 1.39 V pp at tt / ss_cold / ff_hot. The cost is power: MPD's gate at
-L 0.35 alone takes ~1.2 pF, and the chain draws 7.9 mA at tt (14 mW from VDDB with the
-regulator's drop) against the first cut's 10.6 mW.
+L 0.35 alone takes ~1.2 pF, and the pre-driver with its regulator draws 14.9 mW from VDDB at tt
+(9.5 mW at ss_cold with VDDB 1.62 V, 21.1 mW at ff_hot with 1.92 V; predrv_push) against the
+first cut's 10.6 mW and the plan's 10 mW (12 mW at the worst corner). Open.

@@ -22,8 +22,13 @@ the gate (I/Cg) and the loop's unity gain (gm/Cg) are tied the same way, so a si
 is either slow to slew or offset. A one-sided booster leaves the gate too low when it lets go.
 
 **Fix.** The loop no longer needs to cross below VDR's pole, and there is no booster. The bridge
-is ~18 kohm with 40 uA tails (~4 mV of offset from a 1% tail mismatch), with a 7.7 pF MIM across
-it, so the pair's own gm comes through above ~1 MHz, a zero near VDR's pole. The loop crosses near
-2 MHz with 53-67 deg of margin over the corners and both VDDB ends (`regloop`), is ~40 dB under
-unity at 20 MHz, and two nfet diodes across the bridge let the tails' 80 uA slew the gate on
-start-up (doc/notes/predrv-reg-startup.md).
+is ~13 kohm with 40 uA tails (~3 mV of offset from a 1% tail mismatch), with an 11 pF MIM across
+it, so the pair's own gm comes through above ~1.1 MHz, a zero near VDR's pole. The loop crosses
+at 2-3 MHz with 55-61 deg of margin over every corner and both VDDB ends (`regloop`), and two
+nfet diodes across the bridge let the tails' 80 uA slew the gate on start-up
+(doc/notes/predrv-reg-startup.md). The bridge sets how fast a sag is pulled back, which the pa
+bench sees: it starts from the operating point with the chain idle, and the carrier's start
+steps the chain's current by ~5 mA. At ss_cold, VDDB 1.62 V, with 18 kohm and 7.7 pF VDR was
+still 4.9% low at 400 ns and the pa bench's sideband read -41.9 dBc; with 9 kohm and 15 pF, 2.0%
+and -56.0 dBc, but 44 deg of margin at ss_cold with VDDB 1.92 V; with 13 kohm and 11 pF, 3.0% and
+-48.4 dBc.
