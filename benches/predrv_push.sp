@@ -4,13 +4,13 @@
 * -> pa_predrv -> pa_pcell, whose drain is fed from VDDPA through 50 ohm. pa_ref with pa_decap
 * gives DBIAS, VG1 and VG2 (pa_decap also holds VDR's MOS decap). BIAS_EN and DRV_EN are held at
 * VDDB through 1 kohm. VDDB alone carries a 20 mV, 20 MHz tone; VDDPA is quiet.
-* Run 1: from the operating point (the chain idle and self-biased) the carrier runs for
-* {tsettle} (over 5 tau of the regulator's response to the chain's running current, and of G1's
-* bias), then one 100 ns window (2 periods of the tone, 240 of the carrier) is written to
+* Run 1: from the operating point (the chain idle and self-biased) the carrier runs for 1 us
+* (VDR is within 0.3% of its running level after ~0.8 us at ss_cold, the slowest; G1's bias
+* settles in ~50 ns), then one 100 ns window (2 periods of the tone, 240 of the carrier) is written to
 * predrv_push.dat for the AM/PM split of G1's fundamental, VDR's rejection of the tone, and the
 * levels.
-* Run 2: no carrier, DRV_EN low (the dummy load runs, as between BIAS_EN and DRV_EN); a 1 kohm
-* res_high_po load is switched onto VDR at 1 us and the rail's ring-down is written to
+* Run 2: no carrier, DRV_EN low (the dummy load runs, as between BIAS_EN and DRV_EN); a ~1.2 kohm
+* res_high_po load (~1.3 mA) is switched onto VDR at 1 us and the rail's ring-down is written to
 * predrv_step.dat.
 .param amp=0.505
 .param rfon=1
