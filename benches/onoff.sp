@@ -35,11 +35,10 @@ RL rfout 0 50
 * the core's and the load's stressed nodes, then every pre-driver node (device peaks)
 .save v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.xcore.vg2) v(xpa.drv)
 + v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.q) v(xpa.xload.p) v(ready) v(bias_en) v(drv_en)
-+ v(vddb) v(xpa.dbias) v(xpa.in) v(xpa.vdr) v(xpa.xdrv.xc.an) v(xpa.xdrv.xc.ap)
-+ v(xpa.xdrv.xc.benb) v(xpa.xdrv.xc.c1) v(xpa.xdrv.xc.c2) v(xpa.xdrv.xc.dm) v(xpa.xdrv.xc.enb)
-+ v(xpa.xdrv.xc.enbr) v(xpa.xdrv.xc.enr) v(xpa.xdrv.xc.fbd) v(xpa.xdrv.xc.ncb) v(xpa.xdrv.xc.pg)
-+ v(xpa.xdrv.xc.pm) v(xpa.xdrv.xc.ref) v(xpa.xdrv.xc.rt) v(xpa.xdrv.xc.s1) v(xpa.xdrv.xc.s2)
-+ v(xpa.xdrv.xc.sa) v(xpa.xdrv.xc.sb) v(xpa.xdrv.xc.vcb) i(VPA) i(VB)
++ v(vddb) v(xpa.dbias) v(xpa.in) v(xpa.vdr) v(xpa.xdrv.an) v(xpa.xdrv.ap) v(xpa.xdrv.benb)
++ v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.xdrv.dm) v(xpa.xdrv.enb) v(xpa.xdrv.enbr) v(xpa.xdrv.enr)
++ v(xpa.xdrv.fbd) v(xpa.xdrv.ncb) v(xpa.xdrv.pg) v(xpa.xdrv.pm) v(xpa.xdrv.ref) v(xpa.xdrv.rt)
++ v(xpa.xdrv.s1) v(xpa.xdrv.s2) v(xpa.xdrv.sa) v(xpa.xdrv.sb) v(xpa.xdrv.vcb) i(VPA) i(VB)
 .control
 set num_threads=1
 tran 5p 3.25u 0 5p
@@ -58,10 +57,9 @@ set wr_vecnames
 set numdgt=8
 wrdata onoff.dat v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.xcore.vg2) v(xpa.drv)
 + v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.q) v(xpa.xload.p) v(bias_en) v(drv_en) v(vddb)
-+ v(xpa.dbias) v(xpa.in) v(xpa.vdr) v(xpa.xdrv.xc.an) v(xpa.xdrv.xc.ap) v(xpa.xdrv.xc.benb)
-+ v(xpa.xdrv.xc.c1) v(xpa.xdrv.xc.c2) v(xpa.xdrv.xc.dm) v(xpa.xdrv.xc.enb) v(xpa.xdrv.xc.enbr)
-+ v(xpa.xdrv.xc.enr) v(xpa.xdrv.xc.fbd) v(xpa.xdrv.xc.ncb) v(xpa.xdrv.xc.pg) v(xpa.xdrv.xc.pm)
-+ v(xpa.xdrv.xc.ref) v(xpa.xdrv.xc.rt) v(xpa.xdrv.xc.s1) v(xpa.xdrv.xc.s2) v(xpa.xdrv.xc.sa)
-+ v(xpa.xdrv.xc.sb) v(xpa.xdrv.xc.vcb) ipa ib
++ v(xpa.dbias) v(xpa.in) v(xpa.vdr) v(xpa.xdrv.an) v(xpa.xdrv.ap) v(xpa.xdrv.benb) v(xpa.xdrv.c1)
++ v(xpa.xdrv.c2) v(xpa.xdrv.dm) v(xpa.xdrv.enb) v(xpa.xdrv.enbr) v(xpa.xdrv.enr) v(xpa.xdrv.fbd)
++ v(xpa.xdrv.ncb) v(xpa.xdrv.pg) v(xpa.xdrv.pm) v(xpa.xdrv.ref) v(xpa.xdrv.rt) v(xpa.xdrv.s1)
++ v(xpa.xdrv.s2) v(xpa.xdrv.sa) v(xpa.xdrv.sb) v(xpa.xdrv.vcb) ipa ib
 .endc
 .end

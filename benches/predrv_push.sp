@@ -4,13 +4,13 @@
 * -> pa_predrv -> pa_pcell, whose drain is fed from VDDPA through 50 ohm. pa_ref with pa_decap
 * gives DBIAS, VG1 and VG2 (pa_decap also holds VDR's MOS decap). BIAS_EN and DRV_EN are held at
 * VDDB through 1 kohm. VDDB alone carries a 20 mV, 20 MHz tone; VDDPA is quiet.
-* Run 1: from the operating point (the chain idle and self-biased) the carrier runs for
-* {tsettle} (over 5 tau of the regulator's response to the chain's running current, and of G1's
-* bias), then one 100 ns window (2 periods of the tone, 240 of the carrier) is written to
+* Run 1: from the operating point (the chain idle and self-biased) the carrier runs for 1 us
+* (VDR is within 0.3% of its running level after ~0.8 us at ss_cold, the slowest; G1's bias
+* settles in ~50 ns), then one 100 ns window (2 periods of the tone, 240 of the carrier) is written to
 * predrv_push.dat for the AM/PM split of G1's fundamental, VDR's rejection of the tone, and the
 * levels.
-* Run 2: no carrier, DRV_EN low (the dummy load runs, as between BIAS_EN and DRV_EN); a 1 kohm
-* res_high_po load is switched onto VDR at 1 us and the rail's ring-down is written to
+* Run 2: no carrier, DRV_EN low (the dummy load runs, as between BIAS_EN and DRV_EN); a ~1.2 kohm
+* res_high_po load (~1.3 mA) is switched onto VDR at 1 us and the rail's ring-down is written to
 * predrv_step.dat.
 .param amp=0.505
 .param rfon=1
@@ -48,20 +48,23 @@ XRLS vdr ls_d 0 sky130_fd_pr__res_high_po w=2 l=6
 XMLS ls_d ls_g 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=2
 
 .nodeset v(xref.vp)={vddb-0.8} v(xref.xb.vn)=0.6 v(xref.xb.vcn)=0.9 v(xref.xb.vcp)={vddb-0.85}
-.save v(vddb) v(vdr) v(xpc.g1) v(drv) v(in) i(vam) v(xpd.xc.pg) v(xpd.xc.ref) v(dbias)
+* and the regulator's on state (its operating point otherwise can land with the pass gate at VDDB)
+.nodeset v(vdr)={0.875*vddb} v(xpd.pg)={vddb-1.1}
+.save v(vddb) v(vdr) v(xpc.g1) v(drv) v(in) i(vam) v(xpd.pg) v(xpd.ref) v(dbias)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
 let vdr_op = v(vdr)
-let pg_op = v(xpd.xc.pg)
-let ref_op = v(xpd.xc.ref)
-print vdr_op pg_op ref_op
+let pg_op = v(xpd.pg)
+let ref_op = v(xpd.ref)
+let dbias_op = v(dbias)
+print vdr_op pg_op ref_op dbias_op
 
 let tend = tsettle + 100n
 tran 1p $&tend $&tsettle 4p
-let ipd = -i(vam)
+let ipd = i(vam)
 let ppd_mw = 1000*v(vddb)*ipd
 wrdata predrv_push.dat v(vddb) v(vdr) v(xpc.g1) ppd_mw
 
@@ -70,6 +73,6 @@ alterparam rdl=10
 alterparam tstep=1u
 reset
 tran 200p 4u 0 1n
-wrdata predrv_step.dat v(vdr) v(vddb) v(xpd.xc.pg)
+wrdata predrv_step.dat v(vdr) v(vddb) v(xpd.pg)
 .endc
 .end
