@@ -21,29 +21,29 @@ RDE vddb drv_en 1k
 RBE vddb bias_en 1k
 XREF bias_en rvg1 rvg2 bias_ok dbias vddb vdd 0 pa_ref
 XDEC rvg1 rvg2 vdr vddb 0 pa_decap
-.nodeset v(xref.vp)={vddb-0.8} v(xref.xb.vn)=0.6 v(xref.xb.vcn)=0.9 v(xref.xb.vcp)={vddb-0.85}
+.nodeset v(xref.vp)={vddb-0.8}
 XPC drv vg1 vg2 d 0 pa_pcell
 VVG1 vg1s 0 0.65
 RVG1 vg1s vg1 2k
 VVG2 vg2 0 1.71
 RD vdd d 50
 * test currents: at RFC's inner node rb and at IN
-I1 0 xpd.xc.xrfc.rb dc 0 ac 1
+I1 0 xpd.xrfc.rb dc 0 ac 1
 I2 0 in dc 0 ac 0
 .control
 set num_threads=1
-save v(in) v(xpd.xc.xrfc.rb)
+save v(in) v(xpd.xrfc.rb)
 op
-let rbody = @r.xpd.xc.xrfc.rbody[resistance]
+let rbody = @r.xpd.xrfc.rbody[resistance]
 ac dec 40 1 10e9
 alter @i1[acmag] = 0
 alter @i2[acmag] = 1
 ac dec 40 1 10e9
 setplot ac1
 * zij: voltage at port i (1 = rb, 2 = IN) with 1 A at port j
-let z11 = ac1.v(xpd.xc.xrfc.rb)
+let z11 = ac1.v(xpd.xrfc.rb)
 let z21 = ac1.v(in)
-let z12 = ac2.v(xpd.xc.xrfc.rb)
+let z12 = ac2.v(xpd.xrfc.rb)
 let z22 = ac2.v(in)
 let rbody = 0*mag(z11) + op1.rbody
 set wr_singlescale

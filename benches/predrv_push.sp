@@ -47,7 +47,7 @@ RLS ls_src ls_g 1k
 XRLS vdr ls_d 0 sky130_fd_pr__res_high_po w=2 l=6
 XMLS ls_d ls_g 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=2
 
-.nodeset v(xref.vp)={vddb-0.8} v(xref.xb.vn)=0.6 v(xref.xb.vcn)=0.9 v(xref.xb.vcp)={vddb-0.85}
+.nodeset v(xref.vp)={vddb-0.8}
 * and the regulator's on state (its operating point otherwise can land with the pass gate at VDDB)
 .nodeset v(vdr)={0.875*vddb} v(xpd.pg)={vddb-1.1}
 .save v(vddb) v(vdr) v(xpc.g1) v(drv) v(in) i(vam) v(xpd.pg) v(xpd.ref) v(dbias)

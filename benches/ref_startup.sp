@@ -46,8 +46,7 @@ VIDB dbias dbt 0
 XRD dbt 0 0 sky130_fd_pr__res_high_po w=0.69 l=127
 
 * The loop's on state, for the intended-state .op only (the transient starts from all-zero rails).
-.nodeset v(xref.vp)={vddb-0.8} v(xref.xb.vn)=0.6 v(xref.xb.vcn)=0.9 v(xref.xb.vcp)={vddb-0.85}
-+ v(xref.xb.s)=0
+.nodeset v(xref.vp)={vddb-0.8}
 
 .csparam vddb_c={vddb}
 .csparam vdd_c={vdd}

@@ -26,7 +26,7 @@ XIN2 bok_n bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=
 I1 0 xpd.xrf1.rb dc 0 ac 1
 I2 0 xpd.fbd dc 0 ac 0
 
-.nodeset v(xref.vp)={vddb-0.8} v(xref.xb.vn)=0.6 v(xref.xb.vcn)=0.9 v(xref.xb.vcp)={vddb-0.85}
+.nodeset v(xref.vp)={vddb-0.8}
 .control
 set num_threads=1
 save v(xpd.fbd) v(xpd.xrf1.rb) v(vdr) v(xpd.pg)
