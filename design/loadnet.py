@@ -11,12 +11,13 @@ works (L3 at 3f0, LX and LPT at 2f0, LF at f0). The drain side is pa_pcell's adm
 f0, 2f0 and 3f0 (M2 at 2000 um, VG1 0.67 V, VG2 0.95 VDDPA, pa_load_wires' 12 fF on D
 included), taken from an .ac run of the loadz deck with pa_load replaced by an ideal feed; the
 loadz bench now biases at VG1 0.63 V and VG2 0.99 VDDPA, which moves these by a few percent.
-Every MIM moves with the corner's cap setting (+11.5% at ss, -11% at ff, the kit's
-sw_cap_mim_ca corners).
+Every MIM moves with the corner's cap setting: the kit's area capacitance (+11.5% at ss, -11% at
+ff) and its edge bias on w and l, which moves a small MIM more (C3's units +13%, CO's +15% at ss).
 
 `--search` runs a seeded local search over the eight element values for the least network loss
 at f0 under: Re Z(f0) near --ropt at ss (the slow corners set the output power), |angle Z(f0)|
-within --angle at every corner, and --z2 and --z3 as the harmonic targets at tt. Without
+within --angle at every corner, and --z2 and --z3 as the harmonic targets at tt (at the worst
+corner with --worst). Without
 --search it prints the corner table of the values in cells/pa_load.spice. A model, not a
 simulation: the loadz and pa benches judge.
 """
@@ -36,11 +37,15 @@ YPC = {
     "ff_cold": (-0.00063621 + 0.016612j, -0.0012786 + 0.034403j, -0.0015054 + 0.052271j),
     "ff_hot": (-9.0491e-05 + 0.016461j, -0.00099754 + 0.033828j, -0.0016093 + 0.051646j),
 }
-MIM = {"tt": 1.0, "ss_cold": 1.115, "ss_hot": 1.115, "ff_cold": 0.89, "ff_hot": 0.89}
+# cap_mim_m3_1: C = ca (w + dw)^2 for a square unit; ca in F/um^2, dw in um
+MIM = {"tt": (2.0e-15, 0.15), "ss_cold": (2.23e-15, 0.245), "ss_hot": (2.23e-15, 0.245),
+       "ff_cold": (1.78e-15, 0.055), "ff_hot": (1.78e-15, 0.055)}
+# units of each capacitor: C3 is two in series, CS four in parallel
+UNITS = {"C3": 0.5, "CPT": 1, "CO": 1, "CS": 4}
 NAMES = ("L3", "C3", "LX", "LPT", "CPT", "LF", "CS", "CO")
 # cells/pa_load.spice (C3 is the series pair's total)
-CELL = dict(L3=2.20e-9, C3=0.2005e-12, LX=1.005e-9, LPT=0.539e-9, CPT=1.752e-12, LF=1.192e-9,
-            CS=20e-12, CO=0.251e-12)
+CELL = dict(L3=2.46e-9, C3=0.1824e-12, LX=0.724e-9, LPT=0.800e-9, CPT=1.473e-12, LF=1.190e-9,
+            CS=15.46e-12, CO=0.0812e-12)
 
 
 def coil(l, f_work, w):
@@ -51,14 +56,20 @@ def cap(c, w):
     return 1 / (1j * w * c)
 
 
+def mim(p, name, corner):
+    """A capacitor of p at the corner, its units square MIMs sized for p at tt."""
+    side = np.sqrt(p[name] / UNITS[name] / MIM["tt"][0]) - MIM["tt"][1]
+    area, bias = MIM[corner]
+    return area * (side + bias) ** 2 * UNITS[name]
+
+
 def network(p, corner, k):
     """Z at D for harmonic k, and for k = 1 the network efficiency at f0 (50 ohm over D)."""
     w = k * W0
-    m = MIM[corner]
-    zt3 = coil(p["L3"], 3 * F0, w) + cap(p["C3"] * m, w)
-    zpt = coil(p["LPT"], 2 * F0, w) + cap(p["CPT"] * m, w)
-    zout = 1 / (1 / 50 + 1j * w * (p["CO"] * m + 12e-15))
-    zcs = cap(p["CS"] * m, w)
+    zt3 = coil(p["L3"], 3 * F0, w) + cap(mim(p, "C3", corner), w)
+    zpt = coil(p["LPT"], 2 * F0, w) + cap(mim(p, "CPT", corner), w)
+    zout = 1 / (1 / 50 + 1j * w * (mim(p, "CO", corner) + 12e-15))
+    zcs = cap(mim(p, "CS", corner), w)
     zp = 1 / (1 / zpt + 1 / coil(p["LF"], F0, w) + 1j * w * 8e-15 + 1 / (zcs + zout))
     zx = coil(p["LX"], 2 * F0, w)
     zd = 1 / (YPC[corner][k - 1] + 1 / zt3 + 1 / (zx + zp))
@@ -80,14 +91,19 @@ def table(p):
 
 def cost(p, a):
     s = 0.0
-    for c, r in table(p).items():
-        target = a.ropt if c.startswith("ss") else a.ropt * 1.25
+    rows = table(p)
+    for c, r in rows.items():
+        target = a.ropt if c.startswith("ss") else a.ropt * a.ff_ratio
         s -= 10 * r["eff"]
         s += max(0.0, abs(r["ropt"] - target) - a.rtol) ** 2
         s += 10 * max(0.0, abs(r["angle"]) - a.angle) ** 2
-        weight = 1.0 if c == "tt" else 0.0
-        s += weight * 300 * max(0.0, a.z2 - r["z2"]) ** 2
-        s += weight * 30000 * max(0.0, r["z3"] - a.z3) ** 2
+    if a.worst:
+        # the harmonics' worst corner, at a third of tt's weight
+        s += 100 * max(0.0, a.z2 - min(r["z2"] for r in rows.values())) ** 2
+        s += 10000 * max(0.0, max(r["z3"] for r in rows.values()) - a.z3) ** 2
+    else:
+        s += 300 * max(0.0, a.z2 - rows["tt"]["z2"]) ** 2
+        s += 30000 * max(0.0, rows["tt"]["z3"] - a.z3) ** 2
     return s
 
 
@@ -122,6 +138,8 @@ def main():
     ap.add_argument("--angle", type=float, default=13.5)
     ap.add_argument("--z2", type=float, default=2.4)
     ap.add_argument("--z3", type=float, default=0.15)
+    ap.add_argument("--ff-ratio", type=float, default=1.25, help="Ropt target at tt and ff over ss")
+    ap.add_argument("--worst", action="store_true", help="harmonic targets at the worst corner")
     ap.add_argument("--tries", type=int, default=20000)
     ap.add_argument("--seed", type=int, default=3)
     a = ap.parse_args()
