@@ -7,19 +7,19 @@ Topology (cells/pa_load.spice):
     P --LPT--CPT-- VSS        2f0 trap: shorts P at 2f0, so LX resonates Cd there (D open)
     VDDPA --LF-- P            DC feed, and the f0 match's shunt L
 Every coil is pa_coil's model: L with series R = 2 pi F L / 15, F the frequency where the coil
-works (L3 at 3f0, LX and LPT at 2f0, LF at f0). The drain side is pa_pcell's admittance at
-f0, 2f0 and 3f0 (M2 at 2000 um, VG1 0.67 V, VG2 0.95 VDDPA, pa_load_wires' 12 fF on D
-included), taken from an .ac run of the loadz deck with pa_load replaced by an ideal feed; the
-loadz bench now biases at VG1 0.63 V and VG2 0.99 VDDPA, which moves these by a few percent.
+works (L3 at 3f0, LX and LPT at 2f0, LF at f0). The drain side is the drawn pa_pcell's
+admittance at f0, 2f0 and 3f0 (its extracted netlist, M2 at 2000 um, loadz's bias of VG1 0.63 V
+and VG2 0.99 VDDPA, pa_load_wires' 12 fF on D included), taken from an .ac run of the loadz deck
+with pa_load replaced by an ideal feed. The drawn cell is ~1.15 pF at D, and its conductance is
+slightly negative (-0.1 to -0.6 mS at f0) through D-to-X coupling into M1's Cgd.
 Every MIM moves with the corner's cap setting: the kit's area capacitance (+11.5% at ss, -11% at
 ff) and its edge bias on w and l, which moves a small MIM more (C3's units +13%, CO's +15% at ss).
 
 `--search` runs a seeded local search over the eight element values for the least network loss
 at f0 under: Re Z(f0) near --ropt at ss (the slow corners set the output power), |angle Z(f0)|
 within --angle at every corner, and --z2 and --z3 as the harmonic targets at tt (at the worst
-corner with --worst). Without
---search it prints the corner table of the values in cells/pa_load.spice. A model, not a
-simulation: the loadz and pa benches judge.
+corner with --worst). Without --search it prints the corner table of the values in
+cells/pa_load.spice. A model, not a simulation: the loadz and pa benches judge.
 """
 import argparse
 
@@ -44,8 +44,8 @@ MIM = {"tt": (2.0e-15, 0.15), "ss_cold": (2.23e-15, 0.245), "ss_hot": (2.23e-15,
 UNITS = {"C3": 0.5, "CPT": 1, "CO": 1, "CS": 4}
 NAMES = ("L3", "C3", "LX", "LPT", "CPT", "LF", "CS", "CO")
 # cells/pa_load.spice (C3 is the series pair's total)
-CELL = dict(L3=2.46e-9, C3=0.1824e-12, LX=0.724e-9, LPT=0.800e-9, CPT=1.473e-12, LF=1.190e-9,
-            CS=15.46e-12, CO=0.0812e-12)
+CELL = dict(L3=3.25e-9, C3=0.1349e-12, LX=0.926e-9, LPT=0.702e-9, CPT=1.404e-12, LF=1.214e-9,
+            CS=6.34e-12, CO=0.0541e-12)
 
 
 def coil(l, f_work, w):
