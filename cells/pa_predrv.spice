@@ -21,6 +21,9 @@ XMNL ENR ENBR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * 0.56 VDR, so VDR = 0.875 VDDB's DC. The top switch opens with BIAS_EN low: the target then
 * starts from VSS and rises with the filter.
 XMPRS RT BENB VDDB VDDB sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=90.32 ps=112.9
+* CRT: holds RT when BENB falls; without it MPRS's overlap pulled RT to -66 mV and MPRS saw
+* 1.97 V (onoff, tt, VDDB 1.92); 1.8 pF leaves -2 mV
+XCRT RT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRT RT TA VSS sky130_fd_pr__res_high_po w=1 l=15.4
 XRB TA VSS VSS sky130_fd_pr__res_high_po w=1 l=15.2
 XC1 TA VSS sky130_fd_pr__cap_mim_m3_1 w=62 l=62 m=4
@@ -32,6 +35,9 @@ XC2 REF VSS sky130_fd_pr__cap_mim_m3_1 w=62 l=62 m=4
 * it puts the pair's sources ~0.2 V above VSS with the pass gate down to ~0.4 V (ss_cold, 1.62 V)
 XRF1 VDR FBD VSS sky130_fd_pr__res_high_po w=1 l=110
 XRF2 FBD VSS VSS sky130_fd_pr__res_high_po w=1 l=140
+* CFF: 0.5 pF across the upper leg, a zero at ~9 MHz (phase margin 55 -> 60 deg at worst); it
+* also holds FBD when the tails start, which had kicked it to -24 mV under MN1's drain at VDDB
+XCFF VDR FBD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ---- amplifier bias from DBIAS: 20 uA into a diode of ten units (2 uA each); unit nfet_01v8
 * 2/2, each its own instance. Off, BENB pulls the mirror's gate to VSS.
@@ -47,61 +53,102 @@ XMB8 DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 XMB9 DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBX DBIAS BENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- error amplifier: low-Vt nfet pair in weak inversion, a 40 uA tail (twenty units) on each
+* ---- error amplifier: low-Vt nfet pair in weak inversion, an 80 uA tail (forty units) on each
 * source and the sources bridged by RBR (no DC across it), cascoded low-Vt pfet mirror.
 * RBR (~13 kohm) sets the low-frequency gm, ~70 uS; CBR (11 pF) across it lets the pair's own
 * gm through above ~1.1 MHz, a zero that takes the slope back to one above VDR's own pole (the
 * chain's load against the decap), so the loop crosses at 2-3 MHz. The dominant pole is the pass
-* gate's ~23 pF (with CPG), which the tails' 80 uA slew at ~3 V/us on start-up. RBR trades how
+* gate's ~23 pF (with CPG), which the tails' 160 uA slew at ~6 V/us on start-up (half
+* of it started VDR ~0.1 us later, and VG1 settled later with it). RBR trades how
 * fast a sag (the chain's current stepping by 5 mA when the carrier starts) is pulled back
 * against the phase margin: at ss_cold VDR was 4.9 / 3.0 / 2.0% low 400 ns after such a step
 * with 18 / 13 / 9 kohm, and the least margin 63 / 55 / 44 deg. A 1% tail mismatch leaves ~3 mV
 * of offset.
 XMT1A S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1A2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1B S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1B2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1C S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1C2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1D S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1D2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1E S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1E2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1F S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1F2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1G S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1G2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1H S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1H2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1I S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1I2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1J S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1J2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1K S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1K2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1L S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1L2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1M S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1M2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1N S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1N2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1O S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1O2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1P S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1P2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1Q S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1Q2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1R S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1R2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1S S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1S2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1T S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1T2 S1 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2A S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2A2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2B S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2B2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2C S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2C2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2D S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2D2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2E S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2E2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2F S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2F2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2G S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2G2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2H S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2H2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2I S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2I2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2J S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2J2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2K S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2K2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2L S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2L2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2M S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2M2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2N S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2N2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2O S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2O2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2P S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2P2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2Q S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2Q2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2R S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2R2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2S S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2S2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2T S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2T2 S2 DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN1 PM FBD S1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=8.7 as=11.6 pd=48.7 ps=64.9
 XMN2 PG REF S2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=8.7 as=11.6 pd=48.7 ps=64.9
 XRBR S1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=13
 XCBR S1 S2 sky130_fd_pr__cap_mim_m3_1 w=75 l=75
-* MD1, MD2: open only on a large error (start-up), so that the tails' full 80 uA then reaches
+* MD1, MD2: open only on a large error (start-up), so that the tails' full 160 uA then reaches
 * the pass gate instead of what RBR passes
 XMD1 S1 S1 S2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD2 S2 S2 S1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -161,9 +208,10 @@ XMNX AN ENBR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * DRV's swing within the half period at ss_cold (240 um of MPD left DRV 0.4 V short of VDR)
 XMPD DRV AP VDR VDR sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=32
 XMND DRV AN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=10
-* off divider: 2 x ~40 k res_high_po, DRV at VDR/2 (the running average of DRV)
-XRD1 VDR DRV VSS sky130_fd_pr__res_high_po w=0.35 l=40
-XRD2 DRV VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40
+* off divider: 2 x ~10 k res_high_po, DRV at VDR/2 (the running average of DRV); 40 k let DRV
+* trail VDR's start by ~0.1 us and push its step through Cc into VG1 later (startup, ss_cold)
+XRD1 VDR DRV VSS sky130_fd_pr__res_high_po w=0.35 l=10
+XRD2 DRV VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10
 
 XW IN AP AN SA SB FB DRV PG PM REF TA S1 S2 FBD VDR VSS pa_predrv_wires
 .ends pa_predrv
