@@ -20,7 +20,13 @@ XLX D P pa_coil L=0.926n F=4.8e9
 * 2f0 trap at P: 0.70 nH with 1.40 pF; a larger CPT shorts P better at 2f0 but its f0
 * susceptance, which LF cancels, moves Z(f0) with the MIM corner
 XLPT P Q pa_coil L=0.702n F=4.8e9
-XCPT Q VSS sky130_fd_pr__cap_mim_m3_1 w=26.35 l=26.35
+* CPT as two MIMs in series (2.8 pF each): Q carries VDDPA and its 2f0 swing, and alone one
+* MIM saw 5.09 V when DRV_EN rose (onoff, ff_cold, VDDB 1.92)
+XCPTA Q MQ sky130_fd_pr__cap_mim_m3_1 w=37.33 l=37.33
+XCPTB MQ VSS sky130_fd_pr__cap_mim_m3_1 w=37.33 l=37.33
+* balancing: 2 x ~50 kohm, holds MQ at half the DC
+XRPA Q MQ VSS sky130_fd_pr__res_high_po w=0.35 l=54
+XRPB MQ VSS VSS sky130_fd_pr__res_high_po w=0.35 l=54
 
 * feed and match
 * LF 1.21 nH: DC feed (1.2 ohm, plus 1.9 ohm in LX) and the shunt L of the match

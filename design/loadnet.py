@@ -40,10 +40,10 @@ YPC = {
 # cap_mim_m3_1: C = ca (w + dw)^2 for a square unit; ca in F/um^2, dw in um
 MIM = {"tt": (2.0e-15, 0.15), "ss_cold": (2.23e-15, 0.245), "ss_hot": (2.23e-15, 0.245),
        "ff_cold": (1.78e-15, 0.055), "ff_hot": (1.78e-15, 0.055)}
-# units of each capacitor: C3 is two in series, CS four in parallel
-UNITS = {"C3": 0.5, "CPT": 1, "CO": 1, "CS": 4}
+# units of each capacitor: C3 and CPT are two in series, CS four in parallel
+UNITS = {"C3": 0.5, "CPT": 0.5, "CO": 1, "CS": 4}
 NAMES = ("L3", "C3", "LX", "LPT", "CPT", "LF", "CS", "CO")
-# cells/pa_load.spice (C3 is the series pair's total)
+# cells/pa_load.spice (C3 and CPT are the series pairs' totals)
 CELL = dict(L3=3.25e-9, C3=0.1349e-12, LX=0.926e-9, LPT=0.702e-9, CPT=1.404e-12, LF=1.214e-9,
             CS=6.34e-12, CO=0.0541e-12)
 
