@@ -6,22 +6,24 @@
 * cycles later (~2.44 us); the pre-driver's self-bias settles within ~250 ns of DRV_EN (the
 * output was within 1.3 dB of its final power 230 ns after DRV_EN at tt), so the on-window is
 * 2.80-2.90 us; EN falls at 2.95 us; the EN-low window after is 3.10-3.20 us. Steps are at most
-* 5 ps over the whole run (so over 200 ns after every enable edge). Peaks are taken over the
-* whole run: enable, run with ripple, disable. The supply currents with EN low are the means over
+* 10 ps over the whole run, so over 200 ns after every enable edge too. Against 5 ps (tt VDDB 1.92
+* and ss_cold VDDB 1.62) it moved the on-window's Pout by 0.005 and 0.045 dB, M1's peaks by at
+* most 3 mV and M2's and the MIMs' by at most 38 mV, and it halves the run. Peaks are taken over
+* the whole run: enable, run with ripple, disable. The supply currents with EN low are the means over
 * the two EN-low windows (the carrier and the tone present).
-* Carrier: as in the pa bench (0 dBm available at f0 from 50 ohm, 40 ps edges); VDDB carries a
+* Carrier: as in the pa bench (0 dBm available at f0 from 50 ohm, 32 ps edges); VDDB carries a
 * 20 mV, 20 MHz tone; CLK is 32 MHz with 200 ps edges from 50 ohm; EN and RST_N come through
 * 1 kohm with 200 ps edges.
 .include $ROOT/cells/pa_core.spice
 .include $ROOT/cells/pa_top.spice
-.param amp=0.505
+.param amp=0.5069 kedge=4.55
 .csparam vhalf={vddb/2}
 .model pa_ctrl_vvp d_cosim simulation="ivlng" delay=500p sim_args=["$ROOT/build/rtl/pa_ctrl.vvp"]
 VPA pa_src 0 {vdd}
 RPA pa_src vddpa 0.2
 VB b_src 0 dc {vddb} sin({vddb} 0.02 20meg 0 0 0)
 RB b_src vddb 0.5
-VRF rf_src 0 pulse({-amp} {amp} 0 40p 40p 168.33p 416.67p)
+BRF rf_src 0 V={amp}*tanh({kedge}*sin(2*pi*2.4e9*time))/tanh({kedge})
 RS rf_src rfin 50
 VCK ck_src 0 pulse(0 {vddb} 5n 200p 200p 15.425n 31.25n)
 RCK ck_src clk 50
@@ -34,14 +36,15 @@ XPA rfin rfout vddpa vddb 0 bias_en drv_en bias_ok pa_top
 RL rfout 0 50
 * the core's and the load's stressed nodes, then every pre-driver node (device peaks)
 .save v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.xcore.vg2) v(xpa.drv)
-+ v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.q) v(xpa.xload.p) v(ready) v(bias_en) v(drv_en)
++ v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.q) v(xpa.xload.mq) v(xpa.xload.p) v(ready) v(bias_en) v(drv_en)
 + v(vddb) v(xpa.dbias) v(xpa.in) v(xpa.vdr) v(xpa.xdrv.an) v(xpa.xdrv.ap) v(xpa.xdrv.benb)
 + v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.xdrv.dm) v(xpa.xdrv.enb) v(xpa.xdrv.enbr) v(xpa.xdrv.enr)
 + v(xpa.xdrv.fbd) v(xpa.xdrv.ncb) v(xpa.xdrv.pg) v(xpa.xdrv.pm) v(xpa.xdrv.ref) v(xpa.xdrv.rt)
 + v(xpa.xdrv.s1) v(xpa.xdrv.s2) v(xpa.xdrv.sa) v(xpa.xdrv.sb) v(xpa.xdrv.vcb) i(VPA) i(VB)
+.option klu
 .control
 set num_threads=1
-tran 5p 3.25u 0 5p
+tran 5p 3.25u 0 10p
 * the enable's timing, printed for the record
 meas tran t_drv_en when v(drv_en)=$&vhalf rise=1
 meas tran t_ready when v(ready)=$&vhalf rise=1
@@ -56,7 +59,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=8
 wrdata onoff.dat v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.xcore.vg2) v(xpa.drv)
-+ v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.q) v(xpa.xload.p) v(bias_en) v(drv_en) v(vddb)
++ v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.q) v(xpa.xload.mq) v(xpa.xload.p) v(bias_en) v(drv_en) v(vddb)
 + v(xpa.dbias) v(xpa.in) v(xpa.vdr) v(xpa.xdrv.an) v(xpa.xdrv.ap) v(xpa.xdrv.benb) v(xpa.xdrv.c1)
 + v(xpa.xdrv.c2) v(xpa.xdrv.dm) v(xpa.xdrv.enb) v(xpa.xdrv.enbr) v(xpa.xdrv.enr) v(xpa.xdrv.fbd)
 + v(xpa.xdrv.ncb) v(xpa.xdrv.pg) v(xpa.xdrv.pm) v(xpa.xdrv.ref) v(xpa.xdrv.rt) v(xpa.xdrv.s1)

@@ -5,9 +5,11 @@
 * state just before, with the pre-driver's dummy load holding its rail VDR at the running
 * current, and the chain takes over from it. Held high from the start, the chain would begin
 * from its DC state, whose current differs from the running one, and VDR would still be slewing
-* back through the window. The carrier is a 2.4 GHz trapezoid with 40 ps edges from a 50 ohm
-* source whose available power at f0 is 0 dBm: EMF fundamental 0.632 V = (4 A / pi) sin(x)/x,
-* x = pi f0 tr, so A = 0.505 V. VDDB carries a 20 mV, 20 MHz tone. Rails through 0.2 ohm (VDDPA)
+* back through the window. The carrier is a 2.4 GHz square wave with rounded 32 ps (10-90%)
+* edges, A tanh(k sin(w0 t)) / tanh(k) with k = 4.55, from a 50 ohm source whose available power
+* at f0 is 0 dBm: its EMF fundamental is 1.247 A = 0.632 V, so A = 0.5069 V. It has the edges of
+* a 40 ps linear trapezoid without its corners, which as breakpoints forced short steps four
+* times a period. VDDB carries a 20 mV, 20 MHz tone. Rails through 0.2 ohm (VDDPA)
 * and 0.5 ohm (VDDB) of source resistance. The run settles for 400 ns (over 5 tau of G1's bias,
 * 10 ns, of the pre-driver's self-bias, ~55 ns, and of the feed's L/R; VDR settles by ~250 ns at
 * ss_cold), then one 100 ns window (2 periods of the tone, 240 of the carrier) is written for
@@ -17,12 +19,12 @@
 * show the reference starting from power-down.
 .include $ROOT/cells/pa_core.spice
 .include $ROOT/cells/pa_top.spice
-.param amp=0.505
+.param amp=0.5069 kedge=4.55
 VPA pa_src 0 {vdd}
 RPA pa_src vddpa 0.2
 VB b_src 0 dc {vddb} sin({vddb} 0.02 20meg 0 0 0)
 RB b_src vddb 0.5
-VRF rf_src 0 pulse({-amp} {amp} 0 40p 40p 168.33p 416.67p)
+BRF rf_src 0 V={amp}*tanh({kedge}*sin(2*pi*2.4e9*time))/tanh({kedge})
 RS rf_src rf_r 50
 VIN rf_r rfin 0
 RBE vddb bias_en 1k
@@ -36,6 +38,7 @@ XIN2 bok_n bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=
 .nodeset v(xpa.xcore.xref.vp)={vddb-0.8}
 .save v(rfout) v(rfin) i(VIN) i(VPA) i(VB) v(vddpa) v(vddb) v(xpa.d) v(xpa.xcore.xpc.g1)
 + v(xpa.xcore.xpc.x) i(l.xpa.xload.xlx.l1) i(l.xpa.xload.xl3.l1) v(xpa.vdr)
+.option klu
 .control
 set num_threads=1
 tran 1p 500n 0 4p

@@ -7,7 +7,7 @@
 * and solves Middlebrook's ratios for T (closed loop 1/(1+T), T > 0 at DC): pm_deg, the least
 * phase margin over every unity crossing of |T|, and ncross.
 * DRV_EN is low, so VDR carries the dummy load (the chain's running current), as from BIAS_EN
-* until DRV_EN; the running chain's load is shown by predrv_push's ring-down. DBIAS comes from
+* until DRV_EN; a load step's ring-down is vdr_step's. DBIAS comes from
 * pa_ref with pa_decap (which also holds VDR's MOS decap); pa_pcell loads DRV.
 VB vddb 0 dc {vddb}
 VPA vddpa 0 dc {vdd}
