@@ -8,11 +8,13 @@ none), the run that shows it and its status. Severity is **high** where a bindin
 device's rating is at stake, **medium** where a budget, a margin or the proof of a row is, and
 **low** otherwise.
 
-Status is **met** (the run shows it), **open** (run, not met yet; the row is on
-``signoff/pending`` with its best figure) or **not yet run** (the part is not built). Figures are
-from the schematic unless they say otherwise. A run written ``BENCH C vddb V`` is
-``signoff sim signoff/pa.toml BENCH --corner C --samples 0 --at vddb=V``; "full run" is
-``signoff run signoff/pa.toml``.
+Status is **met** (the run shows it), **open** (run, not met; the row is on ``signoff/pending``
+with its best figure) or **not yet run** (the part is not built). "Full run" is
+``signoff run signoff/pa.toml``: pa_pcell, pa_ref and pa_decap are extracted from their layout
+and the rest is schematic, at the five corners with VDDB at both ends, and with the
+specification's mismatch samples. Every figure here is from the last full run unless it says
+otherwise. A run written ``BENCH C vddb V`` is
+``signoff sim signoff/pa.toml BENCH --corner C --samples 0 --at vddb=V``.
 
 First round, R1-R12
 -------------------
@@ -33,38 +35,44 @@ First round, R1-R12
      - high
      - Ropt 65-80 ohm at ss_cold; no separate choke, DC through the f0 match's shunt coil at P.
      - pa bench: pout_dbm, pdc_mw, load_dc_drop_v at ss_cold
-     - open: 14.08 dBm, 68.7 mW at tt (pa tt vddb 1.8); 11.1 dBm at ss_cold VDDB 1.62 (first cut, full run)
+     - open: Ropt 64-80 ohm (loadz), load_dc_drop_v 57-91 mV; Pout 13.31 dBm and 60.5 mW at tt,
+       10.55 dBm at ss_hot and 11.74 at ss_cold with VDDB 1.62 (pending, three attempts)
    * - R2 ripple sidebands
      - The pre-driver's delay moves 65-100 ps/V on VDDB, giving -36 to -40 dBc against -45.
      - high
      - The pre-driver runs from a quiet regulated rail VDR (R13, R19-R23).
-     - pa bench sideband_dbc at every corner and VDDB end; predrv_push g1_dtau_ps_per_v
-     - open: sideband_dbc -36.05 at tt (pa tt vddb 1.8), -27.1 at ss_cold VDDB 1.62 (first cut, full run)
+     - pa bench sideband_dbc at every corner and VDDB end; g1_dtau_ps_per_v in the same run
+     - met: sideband_dbc -63.0 dBc worst (ss_hot VDDB 1.62), -68.3 at tt; g1_dtau_ps_per_v
+       within +-2.1 ps/V (row predrv_dtau)
    * - R3 drain capacitance and the 2f0 open
      - M2's drain capacitance limits a Q-15 coil's 2f0 open; wide M2 and a high 2f0 open fight.
      - medium
      - Harmonic targets stated at D with pa_pcell in place; the 2f0 open by a series LX to a node
        shorted at 2f0 (doc/notes/load-topology.md).
      - loadz: z2_over_ropt, z3_over_ropt, z1_angle_deg at every corner
-     - open: z2_over_ropt 2.91, z3_over_ropt 0.142 at tt (first cut, full run)
+     - open: z2_over_ropt 1.47-2.07 against 3, z3_over_ropt 0.151-0.226 against 0.1 with the
+       drawn cell's 1.17 pF (pending); z1_angle_deg -12.3..+10.2 (met)
    * - R4 cascode node charge
      - Node X's ~2.8 pF costs >= 3 mW a cycle.
      - medium
      - A budget line for X; M2 sized for the least total of its losses.
      - pa bench: loss_m2_mw, loss_m1x_mw, loss_network_db, drain_eff_pct
-     - open: drain_eff_pct 57.8, loss_network_db 1.17, loss_m2_mw 12.5, loss_m1x_mw 7.6 at tt (pa tt vddb 1.8)
+     - shown, over budget: drain_eff_pct 53.4-68.6, loss_network_db 1.44-1.45 against the 1.1 dB
+       budget, loss_m2_mw 5.6-8.2, loss_m1x_mw 3.7-8.8
    * - R5 input overdrive
      - Matching 0 dBm onto the self-biased input swings IN by 1.1-2.8 V peak.
      - high
      - An AC-coupled ~200 ohm res_high_po at IN holds it near +-0.6 V.
      - pa bench s11_db; onoff predrv_v_pk (row predrv_stress)
-     - met for S11: s11_db -17.2 (pa tt vddb 1.8); open for the pre-driver: predrv_v_pk 2.0 V at VDDB 1.92 (first cut, full run)
+     - met: s11_db -13.9 dB worst (ss_hot VDDB 1.92); predrv_v_pk 1.946 V worst (ss_cold VDDB
+       1.92), thin devices within 1.95 V after CRT and CFF (doc/notes/predrv-rt-kick.md,
+       doc/notes/predrv-fbd-kick.md)
    * - R6 enable kick through Cc
      - With DRV held low while off, G1 reaches ~2.0-2.2 V when the driver starts.
      - high
      - Off, the driving stage is tri-stated and DRV held mid-rail by a res_high_po divider.
      - onoff: m1_vgs_pk, m1_vgd_pk across both enable edges, both VDDB ends
-     - met: m1_vgs_pk <= 1.47 V, m1_vgd_pk <= 1.63 V at every corner and VDDB end (first cut, full run)
+     - met: m1_vgs_pk <= 1.534 V, m1_vgd_pk <= 1.531 V at every corner and VDDB end
    * - R7 start-up proof
      - The reference was enabled only during the ramp and judged against its own last value.
      - high
@@ -72,7 +80,9 @@ First round, R1-R12
        a planted fault that stops the start-up.
      - startup at every corner and VDDB end, 20 mismatch samples at ss_cold and ff_hot;
        tests/faults/ref_startup_dead.patch in the faults check
-     - met: settle_us 1.09-1.21 us over every corner and VDDB end, 1.20 us worst of 80 mismatch samples; the planted fault reads 5 us (first cut, full run)
+     - met: settle_us 1.19-1.82 us, 1.92 us worst of 80 mismatch samples (doc/notes/ref-settle-vdr-start.md);
+       the planted schematic fault no longer reaches the drawn pa_ref and is pending, the layout
+       fault of pa_ref.toml is caught by LVS
    * - R8 opposite rails
      - Corners tied VDDB to VDDPA, so the worst gate stress and start-up were never run.
      - medium
@@ -86,19 +96,20 @@ First round, R1-R12
      - EN low or RST_N low clears both enables without a clock; onoff reads the function row as
        failing unless EN low gives >= 30 dB less output.
      - onoff off_isolation_db; tests/rtl/tb_pa_ctrl.sv (CLK stopped before EN falls)
-     - met: off_isolation_db 92-98 dB (first cut, full run); the Icarus bench passes its stopped-clock case
+     - met: off_isolation_db 88.9-100.1 dB; the Icarus bench passes its stopped-clock case
    * - R10 reference headroom and settling
      - A stacked cascoded beta multiplier needs 1.6-1.8 V at ss_cold and settles late.
      - high
      - Weak inversion with low-voltage cascodes; tau <= 100 ns on VG1 and VG2.
      - startup settle_us at ss_cold VDDB 1.62; psrr rejection_db
-     - met: settle_us 1.195 at ss_cold VDDB 1.62 (first cut, full run); psrr open with the real loads: 27.7 dB at tt VDDB 1.62 (psrr tt vddb 1.62), DRV's off divider on VDDB reaches VG1 through Cc
+     - met: settle_us 1.82 at ss_cold VDDB 1.62; psrr (a stretch row) 32.6-34.0 dB against 40
    * - R11 CI time
      - onoff at ten corner points could take hours on an extracted core.
      - medium
      - Extracted M1 and M2 kept compact, no fault aimed at onoff, CI minutes printed.
      - .ci/run's minutes per part
-     - shown: 25-28 minutes on 8 cores for the first cut; onoff 11-14 minutes a run
+     - open: the full run takes 29.2 minutes and 215 core-minutes on 8 cores (onoff 108, pa
+       94), over CI's budget with the rest (doc/notes/ci-time.md, pending ci-time)
    * - R12 logic in the run
      - Decks tied EN to both enables, a sequence the product never has.
      - medium
@@ -125,14 +136,16 @@ Second read of the first plan
      - The 3f0 trap's capacitor is two MIMs in series with balancing res_high_po; onoff prints
        the peak across every MIM under the drain swing and Cc (project row mim_stress).
      - onoff mim_v_pk
-     - met: mim_v_pk 3.83 V at tt, 4.32 V worst, ff_cold VDDB 1.92 (first cut, full run)
+     - met: mim_v_pk 4.72 V worst (ff_cold VDDB 1.92), after CPT was split as C3 is
+       (doc/notes/load-cpt-mim-stress.md)
    * - 2 the 2f0 feed coil's f0 loss
      - A coil resonating Cd at 2f0 carries ~4 w0 Cd at f0 and takes a fifth to a third of the
        fundamental.
      - medium
      - The 2f0 open is LX in series to a node shorted at 2f0 (doc/notes/load-topology.md).
      - design/loadnet.py; loadz; pa bench loss_network_db
-     - fixed in the topology; loss_network_db 1.17 at tt (pa tt vddb 1.8) against the 1 dB budget
+     - fixed in the topology; loss_network_db 1.44 at tt with the drawn cell's drain
+       capacitance, over the 0.8 dB budget (doc/notes/load-retune.md)
    * - 3 CLK stopped, EN low leaves the bias on
      - BIAS_EN fell only some cycles after EN, and those never come without a clock.
      - high
@@ -165,22 +178,23 @@ Second round, R13-R18
        corners, so M1's Vgd reaches 2.0-2.36 V at ff_hot.
      - high
      - No tuned gate: the switching chain stays, on a rail that follows VDDB's DC, not its tone.
-     - predrv_push: g1_f0_v and VDR at every corner and VDDB end; onoff m1_*_pk
-     - not yet run: the pre-driver on VDR is not built yet
+     - pa bench: g1_f0_v and vdr_run_v at every corner and VDDB end; onoff m1_*_pk
+     - met: g1_f0_v 0.58-0.82 V (1.41x over corners and VDDB), m1_vgd_pk <= 1.531 V
    * - R14 sideband arithmetic
      - Phase and amplitude terms each held 6 dB under the total add up to the total.
      - medium
      - One budget on the sum, p + k/8.69 <= 0.25 /V at tt and 0.4 /V at the worst corner.
      - pa bench: sideband_pm_dbc, sideband_am_dbc, out_sens_per_v
-     - open: out_sens_per_v 1.58 /V at tt, sideband_pm_dbc -37.1 and sideband_am_dbc -55.2 (pa tt vddb 1.8)
+     - met: out_sens_per_v 0.039 /V at tt and 0.072 /V worst (ss_hot VDDB 1.62); sideband_pm_dbc
+       -68.0 and sideband_am_dbc -67.9 dBc at worst
    * - R15 supply-side current source
      - A current source above an inverter saturates while the pull-up is off; its node sits at
        VDDB and the edges move >= 110 ps/V again.
      - high
      - No current source on the supply side of a timing path; the chain runs from a voltage
        rail with a large decap.
-     - predrv_push g1_dtau_ps_per_v
-     - not yet run: the pre-driver on VDR is not built yet
+     - pa bench g1_dtau_ps_per_v (row predrv_dtau)
+     - met: -2.0..+2.0 ps/V against +-20
    * - R16 amplitude at the slow corner
      - At ss_cold the stage turned 1 dB of G1 swing into ~4 dB of output: the sideband was at
        least 58% amplitude.
@@ -188,7 +202,8 @@ Second round, R13-R18
      - The sideband's parts printed; the stage sized so that the output moves <= 2 dB per dB of
        G1 swing at ss_cold; the rail rejects the tone by >= 26 dB.
      - pa bench at ss_cold VDDB 1.62; a recorded G1-swing sweep at ss_cold
-     - not yet run
+     - met: 0.5-0.6 dB of output per dB of G1 swing at ss_cold (doc/notes/pout-vs-g1-swing.md,
+       first pre-driver); out_amp_db_per_v -0.35 dB/V worst, vdr_reject_db >= 27.5
    * - R17 drain waveform
      - M1 conducted 58% of the period and D's fundamental sat 39-48 degrees off anti-phase with
        G1, giving 55% and 39% drain efficiency at tt and ss_hot.
@@ -196,14 +211,16 @@ Second round, R13-R18
      - Stage and load sized at the slow corners: conduction <= 50%, Z(f0) within 15 degrees of
        real with pa_pcell in place, the 3f0 trap held at the cap corners.
      - loadz z1_angle_deg (project row load_f0_angle); pa bench drain_eff_pct, d_g1_angle_deg
-     - open: d_g1_angle_deg 141 (39 degrees off anti-phase), drain_eff_pct 57.8 at tt (pa tt vddb 1.8)
+     - open: z1_angle_deg -12.3..+10.2 (met); d_g1_angle_deg 136.5-165.6, drain_eff_pct 53.4 at
+       ss_hot and 67.2 at tt; Pout at the slow corners still short (pout pending)
    * - R18 mirror ratio
      - The first cut's starving sources copied a small diode 350 and 175 times; one ss_cold
        mismatch sample gave -21.3 dBm.
      - high
      - No mirror ratio above ~10 from a reference of the same unit, each unit its own instance.
      - pout_mc and pae_mc (10 samples at ss_cold and ss_hot)
-     - open: one ss_cold sample at -21.3 dBm (first cut, full run)
+     - met for the mirrors: every sample switches, Pout 10.53-11.88 dBm and PAE 25.6-32.9% over
+       the 20 samples (pae_mc met; pout_mc open with pout)
 
 Third round, R19-R23
 --------------------
@@ -222,32 +239,36 @@ Third round, R19-R23
      - A native follower gives VDR 1.28 V at ss_cold with VDDB 1.62, too low for the chain.
      - high
      - A pfet-pass regulator at ~0.2 V dropout, VDR ~0.875 of VDDB's DC.
-     - predrv_push: VDR idle and running at ss_cold VDDB 1.62; pa bench at ss_cold and ss_hot
-     - not yet run: the regulator is not built yet
+     - vdr_step vdr_idle_v and pa bench vdr_run_v at ss_cold VDDB 1.62; pa bench at ss_cold and
+       ss_hot
+     - met: VDR 1.422 V idle (vdr_step, signoff sim) and 1.418-1.423 V running at VDDB 1.62
    * - R20 follower rejection
      - The follower's gds leaves 17-22 dB of rejection at 20 MHz.
      - high
      - >= 2 nF of MOS decap on VDR in short fingers (pa_decap); the pass device's gds sets the
        rejection; project row vdr_reject >= 26 dB.
-     - predrv_push vdr_reject_db at every corner; pa bench sideband parts
-     - not yet run: the regulator is not built yet
+     - pa bench vdr_reject_db at every corner (row vdr_reject); sideband parts
+     - met: 27.5 dB worst (ff_hot VDDB 1.92), 30.8 at tt
    * - R21 paths around the filter
      - Gate-drain overlap to VDDB and pfet wells on VDDB bring the tone back around the filter.
      - high
      - Every pfet well of the chain on VDR; the target filter ends in >= 30 pF; the pass
        device's gate follows VDDB above the loop's band.
-     - predrv_push g1_dtau_ps_per_v and g1_amp_db_per_v with the tone on VDDB only
-     - not yet run: the regulator is not built yet
+     - pa bench g1_dtau_ps_per_v and g1_amp_db_per_v, the tone on VDDB only
+     - met: +-2.0 ps/V and -0.25..+0.32 dB/V
    * - R22 regulator above its band
      - Above its band a pfet regulator in triode rejects only ~2 dB.
      - high
      - Pass device saturated at the dropout, its gate following VDDB above the band; stability
        by loop gain and a load step's ring-down.
-     - predrv_push vdr_reject_db and vdr_ring_ratio; regloop pm_deg (project row reg_loop)
-     - not yet run: the regulator is not built yet
+     - pa bench vdr_reject_db; vdr_step vdr_ring_ratio; regloop pm_deg (project row reg_loop)
+     - met: reg_loop 59.3-66.9 degrees; vdr_ring_ratio 0.029-0.035 at the five corners
+       (vdr_step, signoff sim; no row, so not in the full run); the planted fault
+       predrv_cbr_small takes reg_loop to 26-30 degrees
    * - R23 enable from an idle rail
      - An idle rail floats to 1.86-1.92 V and overshoots the chain at enable.
      - high
      - A dummy load draws the chain's running current from BIAS_EN until DRV_EN.
      - onoff predrv_v_pk at ff_hot and tt, VDDB 1.92 (project row predrv_stress)
-     - not yet run: the regulator is not built yet
+     - met: predrv_v_pk 1.946 V worst (ss_cold VDDB 1.92), 1.941 at ff_hot VDDB 1.92; VDR comes up
+       late at ss_cold (pending vdr-late-at-ss-cold)

@@ -4,53 +4,78 @@ Hard IP for a short-range radio transceiver: a 2.4 GHz cascode inverse class-F p
 on SKY130, specified to deliver at least 13 dBm into 50 ohm at 25% PAE at the worst corner, from
 a PA rail VDDPA and a bias and driver rail VDDB (shared with logic), each 1.62-1.92 V, over -40
 to 85 C, with a bias reference that rejects the logic rail. It switches on and off with EN
-through its own sequencing logic (pa_ctrl). This first cut works at typical (14.1 dBm, 35.7%
-PAE: schematic, `make`); the slow corners and the rail sidebands are still open (signoff/pending).
+through its own sequencing logic (pa_ctrl). The core (power cell, reference, decoupling) is
+drawn and extracted. At typical it gives 13.3 dBm at 33.8% PAE; PAE, the rail sidebands and every
+stress row hold at every corner, but the output power at the slow corners is still 1.3-2.5 dB
+short (signoff/pending).
 
 ```
- VDDB 1.62-1.92 V (shared with logic)                                  VDDPA 1.62-1.92 V
-   |               |                              |                         |
-RFIN--[pa_inmatch]--IN--[pa_predrv]--DRV--Cc--+--G1               +---------+----------------+
- 50 ohm  L-match,      self-biased stage,     |   |               | pa_load: LF feed at P,    |
- 0 dBm   DC block,     one driving stage,     Rg  M1 nfet_01v8    | LX from D to P, 2f0 trap  |
-         shunt R       off: DRV held mid-rail |   |X              | at P (2f0 open at D), 3f0 |
-                          ^DRV_EN            VG1  M2 nfet_g5v0d10v5 trap at D, CS/CO to 50  |--RFOUT
-                          |                       D--------------------------+                |
- EN, CLK, RST_N--[pa_ctrl]--BIAS_EN--[pa_ref: beta multiplier, start-up, BIAS_OK, VG1, VG2, DBIAS]
-         READY<--'  ^--BIAS_OK-----------------'   |VG1  |VG2      [pa_decap: VG1, VG2, VDDB]
+ VDDB 1.62-1.92 V (shared with logic)                                    VDDPA 1.62-1.92 V
+   |                 |                                 |                       |
+RFIN--[pa_inmatch]--IN--[pa_predrv]--DRV--Cc--+--G1    |         +-------------+--------------+
+ 50 ohm  L-match,       self-biased stage    |   |     |         | pa_load: LF feed at P, LX |
+ 0 dBm   DC block,      and driving stage    Rg  M1 nfet_01v8     | from D to P, 2f0 trap at  |
+         shunt R        on VDR; VDR from a   |   |X              | P (2f0 open at D), 3f0    |
+                        pfet-pass regulator VG1  M2 nfet_g5v0d10v5| trap at D, CS/CO to 50    |--RFOUT
+                        ^DRV_EN ^BIAS_EN          D--------------+---------------------------+
+                        |       |         [pa_pcell]   |VG1 |VG2
+ EN, CLK, RST_N--[pa_ctrl]--+---+--BIAS_EN--[pa_ref: beta multiplier, start-up, BIAS_OK, VG1, VG2, DBIAS]
+         READY<--'  ^--BIAS_OK----------------'      [pa_decap: VG1, VG2, VDDB MIMs; VDR MOS decap]
 ```
 
 ## Results
 
-Schematic figures (transistor level, kit models; no block is drawn yet). "tt" is VDDPA = VDDB
-= 1.8 V at 25 C (VDDB 1.62 / 1.92 where two are given); "worst" is the worst of the five corners
-and both VDDB ends. Runs: **[full]** `signoff run signoff/pa.toml`, **[make]** `make` (the pa
-bench at tt, VDDB 1.8 V).
+"Full run" is `signoff run signoff/pa.toml`: pa_pcell, pa_ref and pa_decap are extracted from
+their layout (Magic, C parasitics) and the rest is schematic, at five corners with VDDB at 1.62
+and 1.92 V and the specification's mismatch samples. "tt" is VDDPA = VDDB = 1.8 V at 25 C
+(VDDB 1.62 / 1.92 where two are given); "worst" is the worst of the five corners and both VDDB
+ends. **[make]** is `make`, the pa bench at tt with VDDB 1.8 V, on the same netlists.
 
 | row | limit | tt | worst (where) | run | state |
 |---|---|---|---|---|---|
-| Pout, 0 dBm drive (function_tt) | >= 13 dBm | **14.08** | 10.67 (ss_hot, VDDB 1.62) | [make], [full] | met at tt; corners pending |
-| PAE, driver and reference counted | >= 25 % | 35.7 | 23.3 (ss_hot, VDDB 1.62) | [make], [full] | met at tt; corners pending |
-| total DC power | <= 140 mW at tt | 68.7 | - | [make] | met |
-| Pout switched on by EN (function) | >= 13 dBm | 13.30 / 14.09 | 8.93 (ss_cold, VDDB 1.62) | [full] onoff | corners pending |
-| EN-low output below on-output | >= 30 dB | 96.6 / 98.1 | 92.1 (ss_cold) | [full] onoff | met |
-| M1 peak abs Vds / Vgs / Vgd | <= 1.95 V | 1.41 / 1.45 / 1.40 | 1.53 / 1.47 / 1.63 (ff) | [full] onoff | met |
-| M2 peak Vdg | <= 5.0 V | 2.55 | 3.05 (ff_cold, VDDB 1.92) | [full] onoff | met |
-| MIM peak voltage (project row) | <= 5.0 V | 3.83 | 4.32 (ff_cold, VDDB 1.92) | [full] onoff | met |
-| reference settled to 1% | <= 2.0 us | 1.145 | 1.212 (ss_hot); 1.199 in 80 mismatch samples | [full] startup | met |
-| sidebands, 20 mV 20 MHz on VDDB | <= -45 dBc | -36.1 | -27.1 (ss_cold, VDDB 1.62) | [make], [full] | open, pending |
-| reference loop, peak gain under unity | >= 3 dB | 7.77 / 7.84 | 7.50 (ff_hot) | [full] refloop | met |
-| pre-driver loop phase margin | >= 45 deg | 89.9 / 93.5 | 84.3 (ss_hot) | [full] drvloop | met |
-| S11 (stretch) | <= -10 dB | -17.2 | -16.5 (ss_hot) | [make], [full] | met |
-| bias rejection of VDDB, DC-20 MHz (stretch) | >= 40 dB | 47.9 / 48.7 | 47.0 (ff_hot, VDDB 1.62) | [full] psrr | met |
-| drain Z(2f0) / Ropt (project row, R3) | >= 3 | 2.91 | 1.66 (ff_cold) | [full] loadz | open, pending |
-| drain Z(3f0) / Ropt (project row, R3) | <= 0.1 | 0.142 | 0.50 (ss_hot) | [full] loadz | open, pending |
-| pre-driver delay against VDDB (project row, R2) | within +-20 ps/V | -111 / -72 | -124 (ff_cold) | [full] predrv_delay | open, pending |
+| Pout, 0 dBm drive | >= 13 dBm | **13.31** [make]; 12.96 / 13.47 | 10.55 (ss_hot, VDDB 1.62) | full | open, pending |
+| PAE, driver and reference counted | >= 25 % | 33.8 [make]; 34.9 / 32.7 | 25.09 (ss_hot, VDDB 1.92) | full | met |
+| total DC power | <= 140 mW at tt | 60.5 | - | [make], full | met |
+| Pout switched on by EN (function) | >= 13 dBm | 12.96 / 13.46 | 10.52 (ss_hot, VDDB 1.62) | full, onoff | open, pending |
+| EN-low output below on-output | >= 30 dB | 94.3 / 94.8 | 88.9 (ff_hot, VDDB 1.62) | full, onoff | met |
+| M1 peak abs Vds / Vgs / Vgd | <= 1.95 V | 1.42 / 1.44 / 1.39 | 1.54 / 1.53 / 1.53 | full, onoff | met |
+| M2 peak Vdg | <= 5.0 V | 3.59 / 3.58 | 4.10 (ff_cold, VDDB 1.62) | full, onoff | met |
+| reference settled to 1% | <= 2.0 us | 1.51 / 1.38 | 1.82 (ss_cold, VDDB 1.62); 1.92 in 80 mismatch samples | full, startup | met |
+| sidebands, 20 mV 20 MHz on VDDB | <= -45 dBc | -68.3 [make] | -63.0 (ss_hot, VDDB 1.62) | [make], full | met |
+| Pout in mismatch (slow corners) | >= 13 dBm | - | 10.53 (ss_hot sample 2) | full | open, pending |
+| PAE in mismatch (slow corners) | >= 25 % | - | 25.6 (ss_hot sample 1) | full | met |
+| reference loop, peak gain under unity | >= 3 dB | 7.77 / 7.83 | 7.50 (ff_hot, VDDB 1.62) | full, refloop | met |
+| pre-driver loop phase margin | >= 45 deg | 94.3 / 96.2 | 88.4 (ss_cold, VDDB 1.62) | full, drvloop | met |
+| S11 (stretch) | <= -10 dB | -18.0 | -13.9 (ss_hot, VDDB 1.92) | [make], full | met |
+| bias rejection of VDDB, DC-20 MHz (stretch) | >= 40 dB | 33.2 / 33.3 | 32.6 (ff_hot, VDDB 1.62) | full, psrr | missed (stretch) |
+| MIM peak voltage (project) | <= 5.0 V | 4.22 / 4.16 | 4.72 (ff_cold, VDDB 1.92) | full, onoff | met |
+| pre-driver's largest terminal voltage (project) | <= 1.95 V | 1.64 / 1.94 | 1.946 (ss_cold, VDDB 1.92) | full, onoff | met |
+| VDR's rejection of the tone (project) | >= 26 dB | 30.8 | 27.5 (ff_hot, VDDB 1.92) | full, pa | met |
+| G1's delay against VDDB (project) | within +-20 ps/V | 1.4 | 2.04 (ff_hot, VDDB 1.62) | full, pa | met |
+| regulator loop phase margin (project) | >= 45 deg | 62.7 / 64.2 | 59.3 (ff_hot, VDDB 1.62) | full, regloop | met |
+| drain Z(f0) angle (project) | within +-15 deg | -2.0 | -12.3 (ss_cold) | full, loadz | met |
+| drain Z(2f0) / Ropt (project) | >= 3 | 2.07 | 1.47 (ss_hot) | full, loadz | open, pending |
+| drain Z(3f0) / Ropt (project) | <= 0.1 | 0.151 | 0.226 (ff_hot) | full, loadz | open, pending |
+| pa_pcell's drain capacitance (pa_pcell.toml) | <= 0.92 pF | - | 1.17 (ss_cold) | signoff run signoff/pa_pcell.toml | open, pending |
 | model, logic bench, flow | see pa.limits.toml | - | - | - | not built yet, pending |
+
+With EN low the PA draws 26-41 uA from VDDPA (the two trap capacitors' balancing dividers) and
+0.04 uA from VDDB before the first enable. In the 150-250 ns after EN falls, VDDB still draws
+6-16 uA at VDDB 1.92 and up to 143 uA at VDDB 1.62 while the regulator's pass gate turns off
+(onoff idle_vddpa_ua and idle_vddb_ua, the worse of the two EN-low windows; full run).
 
 ![pa bench at tt: drain, gate and output waveforms, and the output spectrum with the rail tone's sidebands](doc/pa_tt.png)
 
-The plot is from the pa bench at tt, VDDB 1.8 V (schematic; `make` then `make plots`).
+The plot is from the pa bench at tt, VDDB 1.8 V, with the core extracted (`make` then `make plots`).
+
+![layout of pa_ref](doc/pa_ref_layout.png)
+
+pa_ref as drawn by layout/core.py (`make layout-plot`).
+
+The drawn blocks each have their own configuration (`signoff/pa_ref.toml`, `pa_decap.toml`,
+`pa_pcell.toml`): DRC, LVS and one row on the block alone. pa_ref and pa_decap sign off;
+pa_pcell's drain capacitance is over the bar it was drawn to, and pa_load was retuned for it
+(doc/notes/load-retune.md).
 
 Only `signoff run`'s last line SIGNOFF PASS is a sign-off; with the rows above on the list
 `signoff/pending` it ends SIGNOFF OPEN.
@@ -62,17 +87,22 @@ make          # builds pa_ctrl's Icarus image and runs the whole PA at typical; 
 make test     # the measurement module's, the tables script's and pa_ctrl's tests
 ```
 
-`make` exits non-zero while a row of its run misses (today the sideband row, on the pending list).
+`make` exits non-zero while a row of its run misses; at typical none does. It reads the
+extracted core from `make extract` (run once first: `make rtl extract`, about two minutes).
 
-Also: `make tables` (gm/ID, fT, Ron x W, Cgg/W, Cdd/W of the three devices at tt, ss_cold and
-ff_hot, and an inverter's delay against VDDB, into build/tables), `make signoff` (the whole
-sign-off), and `bash .ci/run` (CI: install, build, tests, then `signoff run` on every
-configuration in signoff/).
+Also: `make layout` (the core's GDS into build/gds, from layout/core.py), `make extract` (Magic's
+extraction of the drawn blocks, compacted into m= instances), `make tables` (gm/ID, fT, Ron x W,
+Cgg/W, Cdd/W of the three devices at tt, ss_cold and ff_hot, and an inverter's delay against
+VDDB, into build/tables), `make crossings` (each block's short benches at the crossings of the
+ranges, outside CI, into doc/crossings.md), `make signoff` (the whole sign-off), and
+`bash .ci/run` (CI: install, build, tests, then `signoff run` on every configuration in
+signoff/).
 
-Tools the project needs: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with
-NumPy and pytest, GNU make, the sky130A kit under `$PDK_ROOT`, and **signoff**, the project's
-sign-off command, installed on the machine. Its last line is the verdict, and only
-**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
+Tools the project needs: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic and Netgen,
+Python 3 with NumPy, pytest and gdstk, GNU make, the sky130A kit under `$PDK_ROOT`, and
+**signoff**, the project's sign-off command, installed on the machine. Its last line is the
+verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on
+the pending list.
 
 ## Changes from the published 5.8 GHz design, and why
 
@@ -97,19 +127,20 @@ A series coil LX runs from the drain to a node P that a series trap shorts at 2f
 drain capacitance form a parallel tank at 2f0 while LX carries only the load's f0 current; the DC
 feed enters at P and is the f0 match's shunt coil. A shunt 2f0 coil would carry about four times
 the drain capacitance's susceptance at f0 and, with Q 15, take a fifth to a third of the
-fundamental (doc/notes/load-topology.md); here the load network keeps 77% of it in the network
-model (design/loadnet.py, drain capacitance 0.75 pF; LX was then retuned in the loadz bench for
-M2 at 2000 um).
+fundamental (doc/notes/load-topology.md). With the drawn cell's 1.17 pF at D and Q-15 coils the
+network loses 1.44 dB at f0 in the pa bench (loss_network_db at tt), and the 2f0 open reaches
+only about twice Ropt (doc/notes/load-retune.md).
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| cells/ | one SPICE subcircuit a block, with the reasons for its sizes; `*_wires` are estimated wire loads |
+| cells/ | one SPICE subcircuit a block, with the reasons for its sizes; `*_wires` are estimated wire loads of the blocks not drawn |
 | benches/ | plain ngspice decks, one a bench |
 | rtl/ | pa_ctrl (SystemVerilog) and its Icarus build |
 | meas/pameas.py | the project's measurements (power at f0, sidebands, S11, PAE, settle time, peaks) |
-| design/ | gmid.py (device tables), loadnet.py (load network model) |
-| signoff/ | pa.limits.toml (locked copy), pa.toml (configuration), pending (what is not met yet) |
+| design/ | gmid.py (device tables), loadnet.py (load network model), crossings.toml (the range crossings' corners) |
+| layout/ | core.py (the drawn core, gdstk), compact.py (merges extracted devices into m= instances), plot.py |
+| signoff/ | pa.limits.toml (locked copy), pa.toml (the whole PA), pa_ref.toml, pa_decap.toml, pa_pcell.toml (the drawn blocks), pending (what is not met yet) |
 | tests/ | tests of the measurements, the tables script and pa_ctrl; cases/, faults/ |
-| doc/ | design_review.rst (the review table, R1-R23 and the second read's cases), notes/ (design failures) |
+| doc/ | design_review.rst (the review table, R1-R23 and the second read's cases), crossings.md (make crossings), notes/ (design failures), plots |

@@ -1,0 +1,35 @@
+# CI over its time budget once the core was extracted
+
+**What failed.** With pa_pcell, pa_ref and pa_decap extracted and the pre-driver on its regulated
+rail, `signoff run signoff/pa.toml -j 8` took 27.5 minutes and 201 core-minutes, which with the
+build, the tests and the three drawn blocks' own configurations is over the 30 minutes on 8 cores
+and 180 core-minutes that CI may take.
+
+**Cause.** Three benches hold almost all of it, each a transient at 2.4 GHz with steps of a few
+picoseconds: onoff (ten runs of 3.25 us, 105 core-minutes), pa (35 runs of 500 ns: ten corner
+points, five at the corners' own VDDB and twenty mismatch samples, 85) and predrv_push (ten runs,
+whose 1 us of settling at 4 ps repeated the pa bench's conditions on a lighter load, ~45 in an
+earlier run). Each run costs ~1.2-1.9 ms a step with 136 transistors, and the carrier's trapezoid
+adds four breakpoints a period, after each of which ngspice shortens the step.
+
+**Changes.**
+
+| change | effect |
+|---|---|
+| G1's AM/PM, VDR's rejection and VDR's running level read from the pa bench, which has the same rails with the real load; predrv_push reduced to vdr_step (VDR's idle level and a load step, no carrier) | predrv_push's ~45 core-minutes gone; vdr_step has no row, so signoff does not run it in CI |
+| onoff's step limit 5 ps -> 10 ps | 15 -> 8 minutes a run alone; Pout in the on-window moved 0.005-0.045 dB, M1's peaks 3 mV, M2's and the MIMs' up to 38 mV (tt VDDB 1.92, ss_cold VDDB 1.62) |
+| KLU in pa and onoff | ~10% a run, figures unchanged |
+| the carrier's corners rounded (tanh of a sine, same 32 ps 10-90% edges and fundamental) | 125k instead of 139k steps in pa and 386k instead of 486k in onoff, but no shorter runs: 94 and 108 core-minutes in the next whole run |
+
+The pa bench's settling (400 ns) and step (4 ps) were kept. Over 300-400 ns instead of 400-500 ns,
+Pout read up to 0.05 dB low and the sideband moved by up to 3.4 dB at the slow corners, and an
+8 ps step read PAE 0.17 points low at ss_cold. With the rounded carrier the sideband figures moved
+from -60..-62 dBc to -63..-71 dBc and G1's delay slope from -5..-7 to -2..+2 ps/V, which says that
+at these levels (0.1% of modulation) the reading is set by the time grid as much as by the
+circuit; both stay far inside their limits.
+
+**Where it stands.** The last whole run took 29.2 minutes and 215 core-minutes. The budget is not
+met and the item stays in signoff/pending (ci-time). The corner points and mismatch samples are
+the specification's, so what is left is the cost of a run: a lighter whole-PA netlist (pa_ref's
+extraction alone holds 73 of the 136 transistors) or a shorter onoff, whose first 1.2 us only wait
+for pa_ctrl's reset and off time. Neither was done here.
