@@ -64,7 +64,7 @@ First round, R1-R12
      - high
      - An AC-coupled ~200 ohm res_high_po at IN holds it near +-0.6 V.
      - pa bench s11_db; onoff predrv_v_pk (row predrv_stress)
-     - met: s11_db -13.9 dB worst (ss_hot VDDB 1.92); predrv_v_pk 1.946 V worst (ss_cold VDDB
+     - met: s11_db -14.4 dB worst (ss_hot, the row's own VDDB); predrv_v_pk 1.946 V worst (ss_cold VDDB
        1.92), thin devices within 1.95 V after CRT and CFF (doc/notes/predrv-rt-kick.md,
        doc/notes/predrv-fbd-kick.md)
    * - R6 enable kick through Cc
@@ -109,7 +109,8 @@ First round, R1-R12
      - Extracted M1 and M2 kept compact, no fault aimed at onoff, CI minutes printed.
      - .ci/run's minutes per part
      - open: the full run takes 29.2 minutes and 215 core-minutes on 8 cores (onoff 108, pa
-       94), over CI's budget with the rest (doc/notes/ci-time.md, pending ci-time)
+       94); .ci/run on a clean clone 38 minutes and 230 core-minutes, over CI's budget
+       (doc/notes/ci-time.md, pending ci-time)
    * - R12 logic in the run
      - Decks tied EN to both enables, a sequence the product never has.
      - medium

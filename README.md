@@ -46,7 +46,7 @@ ends. **[make]** is `make`, the pa bench at tt with VDDB 1.8 V, on the same netl
 | PAE in mismatch (slow corners) | >= 25 % | - | 25.6 (ss_hot sample 1) | full | met |
 | reference loop, peak gain under unity | >= 3 dB | 7.77 / 7.83 | 7.50 (ff_hot, VDDB 1.62) | full, refloop | met |
 | pre-driver loop phase margin | >= 45 deg | 94.3 / 96.2 | 88.4 (ss_cold, VDDB 1.62) | full, drvloop | met |
-| S11 (stretch) | <= -10 dB | -18.0 | -13.9 (ss_hot, VDDB 1.92) | [make], full | met |
+| S11 (stretch) | <= -10 dB | -18.0 | -14.4 (ss_hot) | [make], full | met |
 | bias rejection of VDDB, DC-20 MHz (stretch) | >= 40 dB | 33.2 / 33.3 | 32.6 (ff_hot, VDDB 1.62) | full, psrr | missed (stretch) |
 | MIM peak voltage (project) | <= 5.0 V | 4.22 / 4.16 | 4.72 (ff_cold, VDDB 1.92) | full, onoff | met |
 | pre-driver's largest terminal voltage (project) | <= 1.95 V | 1.64 / 1.94 | 1.946 (ss_cold, VDDB 1.92) | full, onoff | met |

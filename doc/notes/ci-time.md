@@ -28,7 +28,8 @@ from -60..-62 dBc to -63..-71 dBc and G1's delay slope from -5..-7 to -2..+2 ps/
 at these levels (0.1% of modulation) the reading is set by the time grid as much as by the
 circuit; both stay far inside their limits.
 
-**Where it stands.** The last whole run took 29.2 minutes and 215 core-minutes. The budget is not
+**Where it stands.** The last whole run took 29.2 minutes and 215 core-minutes, and `.ci/run` on
+a clean clone 38 minutes and 230 core-minutes (pa.toml 31 of them). The budget is not
 met and the item stays in signoff/pending (ci-time). The corner points and mismatch samples are
 the specification's, so what is left is the cost of a run: a lighter whole-PA netlist (pa_ref's
 extraction alone holds 73 of the 136 transistors) or a shorter onoff, whose first 1.2 us only wait
