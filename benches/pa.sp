@@ -9,7 +9,7 @@
 * edges, A tanh(k sin(w0 t)) / tanh(k) with k = 4.55, from a 50 ohm source whose available power
 * at f0 is 0 dBm: its EMF fundamental is 1.247 A = 0.632 V, so A = 0.5069 V. It has the edges of
 * a 40 ps linear trapezoid without its corners, which as breakpoints forced short steps four
-* times a period. VDDB carries a 20 mV, 20 MHz tone. Rails through 0.2 ohm (VDDPA)
+* times a period (10% fewer steps, though no shorter a run: doc/notes/ci-time.md). VDDB carries a 20 mV, 20 MHz tone. Rails through 0.2 ohm (VDDPA)
 * and 0.5 ohm (VDDB) of source resistance. The run settles for 400 ns (over 5 tau of G1's bias,
 * 10 ns, of the pre-driver's self-bias, ~55 ns, and of the feed's L/R; VDR settles by ~250 ns at
 * ss_cold), then one 100 ns window (2 periods of the tone, 240 of the carrier) is written for

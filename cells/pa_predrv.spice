@@ -57,9 +57,9 @@ XMBX DBIAS BENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * source and the sources bridged by RBR (no DC across it), cascoded low-Vt pfet mirror.
 * RBR (~13 kohm) sets the low-frequency gm, ~70 uS; CBR (11 pF) across it lets the pair's own
 * gm through above ~1.1 MHz, a zero that takes the slope back to one above VDR's own pole (the
-* chain's load against the decap), so the loop crosses at 2-3 MHz. The dominant pole is the pass
-* gate's ~23 pF (with CPG), which the tails' 160 uA slew at ~6 V/us on start-up (half
-* of it started VDR ~0.1 us later, and VG1 settled later with it). RBR trades how
+* chain's load against the decap), so the loop crossed at 2-3 MHz with half these tails. The
+* dominant pole is the pass gate's ~23 pF (with CPG), which the tails' 160 uA slew at ~6 V/us on
+* start-up (half of it started VDR ~0.1 us later, and VG1 settled later with it). RBR trades how
 * fast a sag (the chain's current stepping by 5 mA when the carrier starts) is pulled back
 * against the phase margin: at ss_cold VDR was 4.9 / 3.0 / 2.0% low 400 ns after such a step
 * with 18 / 13 / 9 kohm, and the least margin 63 / 55 / 44 deg. A 1% tail mismatch leaves ~3 mV

@@ -5,9 +5,9 @@ on SKY130, specified to deliver at least 13 dBm into 50 ohm at 25% PAE at the wo
 a PA rail VDDPA and a bias and driver rail VDDB (shared with logic), each 1.62-1.92 V, over -40
 to 85 C, with a bias reference that rejects the logic rail. It switches on and off with EN
 through its own sequencing logic (pa_ctrl). The core (power cell, reference, decoupling) is
-drawn and extracted. At typical it gives 13.3 dBm at 33.8% PAE; PAE, the rail sidebands and every
-stress row hold at every corner, but the output power at the slow corners is still 1.3-2.5 dB
-short (signoff/pending).
+drawn and extracted. At typical it gives 13.3 dBm at 33.8% PAE (`make`, core extracted); PAE,
+the rail sidebands and every stress row hold at every corner, but the output power is short by
+up to 2.5 dB at the slow corners and by 0.04 dB at tt with VDDB 1.62 (full run, signoff/pending).
 
 ```
  VDDB 1.62-1.92 V (shared with logic)                                    VDDPA 1.62-1.92 V
@@ -111,7 +111,7 @@ The stage follows the cascode inverse class-F amplifier first built at 5.8 GHz i
 M.S. thesis, University of Central Florida, 2011), with three changes:
 
 1. **2.4 GHz instead of 5.8 GHz**: SKY130's devices still have gain there (the thick cascode's
-   fT is ~25-29 GHz at its best bias, `make tables`), so the 3f0 harmonic at 7.2 GHz can still be
+   fT is ~25-29 GHz at its best bias in the device tables, `make tables`, schematic), so the 3f0 harmonic at 7.2 GHz can still be
    shaped.
 2. **A thick-oxide cascode over a thin input device**: the drain of an inverse class-F stage
    peaks near pi times the supply, so M2 is an nfet_g5v0d10v5 (drain-gate rating 5 V) over an
@@ -128,7 +128,7 @@ drain capacitance form a parallel tank at 2f0 while LX carries only the load's f
 feed enters at P and is the f0 match's shunt coil. A shunt 2f0 coil would carry about four times
 the drain capacitance's susceptance at f0 and, with Q 15, take a fifth to a third of the
 fundamental (doc/notes/load-topology.md). With the drawn cell's 1.17 pF at D and Q-15 coils the
-network loses 1.44 dB at f0 in the pa bench (loss_network_db at tt), and the 2f0 open reaches
+network loses 1.44 dB at f0 (loss_network_db at tt, full run, core extracted), and the 2f0 open reaches
 only about twice Ropt (doc/notes/load-retune.md).
 
 ## Layout of the repository

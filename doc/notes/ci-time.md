@@ -8,15 +8,15 @@ and 180 core-minutes that CI may take.
 **Cause.** Three benches hold almost all of it, each a transient at 2.4 GHz with steps of a few
 picoseconds: onoff (ten runs of 3.25 us, 105 core-minutes), pa (35 runs of 500 ns: ten corner
 points, five at the corners' own VDDB and twenty mismatch samples, 85) and predrv_push (ten runs,
-whose 1 us of settling at 4 ps repeated the pa bench's conditions on a lighter load, ~45 in an
-earlier run). Each run costs ~1.2-1.9 ms a step with 136 transistors, and the carrier's trapezoid
+whose 1 us of settling at 4 ps repeated the pa bench's conditions on a lighter load; 7.5
+minutes a run alone at tt and ss_cold, so ~75 for ten). Each run costs ~1.2-1.9 ms a step with 136 transistors, and the carrier's trapezoid
 adds four breakpoints a period, after each of which ngspice shortens the step.
 
 **Changes.**
 
 | change | effect |
 |---|---|
-| G1's AM/PM, VDR's rejection and VDR's running level read from the pa bench, which has the same rails with the real load; predrv_push reduced to vdr_step (VDR's idle level and a load step, no carrier) | predrv_push's ~45 core-minutes gone; vdr_step has no row, so signoff does not run it in CI |
+| G1's AM/PM, VDR's rejection and VDR's running level read from the pa bench, which has the same rails with the real load; predrv_push reduced to vdr_step (VDR's idle level and a load step, no carrier) | predrv_push's ~75 core-minutes gone; vdr_step has no row, so signoff does not run it in CI |
 | onoff's step limit 5 ps -> 10 ps | 15 -> 8 minutes a run alone; Pout in the on-window moved 0.005-0.045 dB, M1's peaks 3 mV, M2's and the MIMs' up to 38 mV (tt VDDB 1.92, ss_cold VDDB 1.62) |
 | KLU in pa and onoff | ~10% a run, figures unchanged |
 | the carrier's corners rounded (tanh of a sine, same 32 ps 10-90% edges and fundamental) | 125k instead of 139k steps in pa and 386k instead of 486k in onoff, but no shorter runs: 94 and 108 core-minutes in the next whole run |
