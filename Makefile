@@ -6,7 +6,7 @@
 #   make signoff  the whole sign-off (signoff run signoff/pa.toml); only SIGNOFF PASS signs off
 #   make crossings each block's short benches at the range crossings (outside CI), doc/crossings.md
 #   make layout   the drawn core's GDS (build/gds), which signoff/pa_ref.toml, pa_decap.toml and pa_pcell.toml read
-#   make extract  Magic's extraction of the drawn blocks, compacted with m= (make runs it when needed)
+#   make extract  Magic's extraction of the drawn blocks, compacted with m= and mult= (make runs it when needed)
 #   make layout-plot  the picture of pa_ref's layout as doc/pa_ref_layout.png (KLayout's Python)
 PYTHON ?= python3
 PYTHON_EXE ?= python3

@@ -32,7 +32,7 @@ XRPB MQ VSS VSS sky130_fd_pr__res_high_po w=0.35 l=54
 * LF 1.21 nH: DC feed (1.2 ohm, plus 1.9 ohm in LX) and the shunt L of the match
 XLF VDDPA P pa_coil L=1.214n F=2.4e9
 * CS 6.3 pF (4 x 1.6 pF): DC block and the match's series C, -10.5 ohm at f0
-XCS P RFOUT sky130_fd_pr__cap_mim_m3_1 w=28.01 l=28.01 m=4
+XCS P RFOUT sky130_fd_pr__cap_mim_m3_1 w=28.01 l=28.01 m=4 mult=4
 * CO 0.05 pF: shunt C of the match at RFOUT, beside the pad's wire
 XCO RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05
 XW D P RFOUT VSS pa_load_wires

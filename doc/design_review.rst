@@ -218,7 +218,8 @@ Second round, R13-R18
      - The first cut's starving sources copied a small diode 350 and 175 times; one ss_cold
        mismatch sample gave -21.3 dBm.
      - high
-     - No mirror ratio above ~10 from a reference of the same unit, each unit its own instance.
+     - No mirror ratio above ~10 from a reference of the same unit; a unit's copies carry the kit's
+       mismatch of their number (mult).
      - pout_mc and pae_mc (10 samples at ss_cold and ss_hot)
      - met for the mirrors: every sample switches, Pout 10.53-11.88 dBm and PAE 25.6-32.9% over
        the 20 samples (pae_mc met; pout_mc open with pout)

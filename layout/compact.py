@@ -2,7 +2,9 @@
 
 Devices of one model and size whose terminals sit on the same nets become one instance with m=
 (a MOSFET's source and drain may be exchanged; its junction areas and perimeters are averaged, so
-their totals stay). Capacitors between the same two nets become one, with the sum of their values.
+their totals stay) and the same mult=, which gives the kit's mismatch of that many devices (sigma
+over sqrt(mult)), what their separate draws average to. Capacitors between the same two nets
+become one, with the sum of their values.
 """
 import sys
 from pathlib import Path
@@ -50,6 +52,7 @@ def compact(text):
                     raise ValueError("a device needs two nets and a model")
                 model, nets = positional[-1], positional[:-1]
                 count = number(params.pop("m", "1"))
+                params.pop("mult", None)
                 mos = len(nets) == 4 and "fet" in model
                 if mos and nets[2] < nets[0]:
                     nets = [nets[2], nets[1], nets[0], nets[3]]
@@ -87,7 +90,8 @@ def compact(text):
         words = [f"X{n}", *nets, model]
         words += [f"{j}={entry[j] / m:.6g}" for j in JUNCTION if j in entry]
         words += [f"{p}={v:.6g}" for p, v in size]
-        words.append(f"m={m:.0f}" if m == int(m) else f"m={m:g}")
+        count = f"{m:.0f}" if m == int(m) else f"{m:g}"
+        words += [f"m={count}", f"mult={count}"]
         out.append(" ".join(words))
     for n, (pair, value) in enumerate(sorted(caps.items())):
         out.append(f"C{n} {pair[0]} {pair[1]} {value:.6g}")

@@ -32,6 +32,8 @@ def test_parallel_fingers_merge():
     (x,) = devices(out)
     params = dict(w.split("=") for w in x if "=" in w)
     assert params["m"] == "3"
+    # the kit's mismatch of three devices, not one draw shared by three
+    assert params["mult"] == "3"
     assert float(params["w"]) == 5 and float(params["l"]) == 0.15
     # X1 is X0 with source and drain exchanged: its areas follow its terminals
     assert float(params["ad"]) * 3 == pytest.approx(0.725 * 3)
@@ -47,6 +49,15 @@ def test_other_nets_or_sizes_stay_apart():
     out = compact.compact(text)
     assert len(devices(out)) == 3
     assert all(dict(w.split("=") for w in x if "=" in w)["m"] == "1" for x in devices(out))
+
+
+def test_mult_follows_the_merged_count():
+    # a device that already carries m=2 mult=2 merges with two single ones into m=4 mult=4
+    text = FINGERS.replace("X2 D G S B sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.15",
+                           "X2 D G S B sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.15 m=2 mult=2")
+    (x,) = devices(compact.compact(text))
+    params = dict(w.split("=") for w in x if "=" in w)
+    assert (params["m"], params["mult"]) == ("4", "4")
 
 
 def test_garbled_line_fails(tmp_path):

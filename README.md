@@ -91,12 +91,12 @@ make test     # the measurement module's, the tables script's and pa_ctrl's test
 extracted core from `make extract` (run once first: `make rtl extract`, about two minutes).
 
 Also: `make layout` (the core's GDS into build/gds, from layout/core.py), `make extract` (Magic's
-extraction of the drawn blocks, compacted into m= instances), `make tables` (gm/ID, fT, Ron x W,
-Cgg/W, Cdd/W of the three devices at tt, ss_cold and ff_hot, and an inverter's delay against
-VDDB, into build/tables), `make crossings` (each block's short benches at the crossings of the
-ranges, outside CI, into doc/crossings.md), `make signoff` (the whole sign-off), and
-`bash .ci/run` (CI: install, build, tests, then `signoff run` on every configuration in
-signoff/).
+extraction of the drawn blocks, compacted into m= instances that keep their mismatch), `make
+tables` (gm/ID, fT, Ron x W, Cgg/W, Cdd/W of the three devices at tt, ss_cold and ff_hot, and an
+inverter's delay against VDDB, into build/tables), `make crossings` (each block's short benches
+at the crossings of the ranges, outside CI, into doc/crossings.md), `make signoff` (the whole
+sign-off), and `bash .ci/run` (CI: install, build, tests, then `signoff run` on every
+configuration in signoff/).
 
 Tools the project needs: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic and Netgen,
 Python 3 with NumPy, pytest and gdstk, GNU make, the sky130A kit under `$PDK_ROOT`, and
@@ -140,7 +140,7 @@ only about twice Ropt (doc/notes/load-retune.md).
 | rtl/ | pa_ctrl (SystemVerilog) and its Icarus build |
 | meas/pameas.py | the project's measurements (power at f0, sidebands, S11, PAE, settle time, peaks) |
 | design/ | gmid.py (device tables), loadnet.py (load network model), crossings.toml (the range crossings' corners) |
-| layout/ | core.py (the drawn core, gdstk), compact.py (merges extracted devices into m= instances), plot.py |
+| layout/ | core.py (the drawn core, gdstk), compact.py (merges extracted devices into m= instances, mult= for their mismatch), plot.py |
 | signoff/ | pa.limits.toml (locked copy), pa.toml (the whole PA), pa_ref.toml, pa_decap.toml, pa_pcell.toml (the drawn blocks), pending (what is not met yet) |
 | tests/ | tests of the measurements, the tables script and pa_ctrl; cases/, faults/ |
 | doc/ | design_review.rst (the review table, R1-R23 and the second read's cases), crossings.md (make crossings), notes/ (design failures), plots |
