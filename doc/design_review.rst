@@ -80,7 +80,7 @@ First round, R1-R12
        a planted fault that stops the start-up.
      - startup at every corner and VDDB end, 20 mismatch samples at ss_cold and ff_hot;
        tests/faults/ref_startup_dead.patch in the faults check
-     - met: settle_us 1.19-1.82 us, 1.92 us worst of 80 mismatch samples (doc/notes/ref-settle-vdr-start.md);
+     - met: settle_us 1.19-1.82 us, 1.87 us worst of 80 mismatch samples (doc/notes/ref-settle-vdr-start.md);
        the planted schematic fault no longer reaches the drawn pa_ref and is pending, the layout
        fault of pa_ref.toml is caught by LVS
    * - R8 opposite rails
@@ -108,9 +108,10 @@ First round, R1-R12
      - medium
      - Extracted M1 and M2 kept compact, no fault aimed at onoff, CI minutes printed.
      - .ci/run's minutes per part
-     - open: the full run takes 29.2 minutes and 215 core-minutes on 8 cores (onoff 108, pa
-       94); .ci/run on a clean clone 38 minutes and 230 core-minutes, over CI's budget
-       (doc/notes/ci-time.md, pending ci-time)
+     - met: the full run takes 15.6 minutes and 94 core-minutes on 8 cores (onoff 46, pa 41)
+       once the pre-driver's 90 unit instances became three with m= and mult=
+       (doc/notes/ci-time.md, doc/notes/mismatch-mult.md); .ci/run on a clean clone CI_MIN
+       minutes and CI_CORE core-minutes
    * - R12 logic in the run
      - Decks tied EN to both enables, a sequence the product never has.
      - medium
@@ -221,7 +222,7 @@ Second round, R13-R18
      - No mirror ratio above ~10 from a reference of the same unit; a unit's copies carry the kit's
        mismatch of their number (mult).
      - pout_mc and pae_mc (10 samples at ss_cold and ss_hot)
-     - met for the mirrors: every sample switches, Pout 10.53-11.88 dBm and PAE 25.6-32.9% over
+     - met for the mirrors: every sample switches, Pout 10.41-11.85 dBm and PAE 25.5-32.7% over
        the 20 samples (pae_mc met; pout_mc open with pout)
 
 Third round, R19-R23

@@ -40,10 +40,10 @@ ends. **[make]** is `make`, the pa bench at tt with VDDB 1.8 V, on the same netl
 | EN-low output below on-output | >= 30 dB | 94.3 / 94.8 | 88.9 (ff_hot, VDDB 1.62) | full, onoff | met |
 | M1 peak abs Vds / Vgs / Vgd | <= 1.95 V | 1.42 / 1.44 / 1.39 | 1.54 / 1.53 / 1.53 | full, onoff | met |
 | M2 peak Vdg | <= 5.0 V | 3.59 / 3.58 | 4.10 (ff_cold, VDDB 1.62) | full, onoff | met |
-| reference settled to 1% | <= 2.0 us | 1.51 / 1.38 | 1.82 (ss_cold, VDDB 1.62); 1.92 in 80 mismatch samples | full, startup | met |
+| reference settled to 1% | <= 2.0 us | 1.51 / 1.38 | 1.82 (ss_cold, VDDB 1.62); 1.87 in 80 mismatch samples | full, startup | met |
 | sidebands, 20 mV 20 MHz on VDDB | <= -45 dBc | -68.3 [make] | -63.0 (ss_hot, VDDB 1.62) | [make], full | met |
-| Pout in mismatch (slow corners) | >= 13 dBm | - | 10.53 (ss_hot sample 2) | full | open, pending |
-| PAE in mismatch (slow corners) | >= 25 % | - | 25.6 (ss_hot sample 1) | full | met |
+| Pout in mismatch (slow corners) | >= 13 dBm | - | 10.41 (ss_hot sample 5) | full | open, pending |
+| PAE in mismatch (slow corners) | >= 25 % | - | 25.5 (ss_hot sample 5) | full | met |
 | reference loop, peak gain under unity | >= 3 dB | 7.77 / 7.83 | 7.50 (ff_hot, VDDB 1.62) | full, refloop | met |
 | pre-driver loop phase margin | >= 45 deg | 94.3 / 96.2 | 88.4 (ss_cold, VDDB 1.62) | full, drvloop | met |
 | S11 (stretch) | <= -10 dB | -18.0 | -14.4 (ss_hot) | [make], full | met |
@@ -84,7 +84,7 @@ Only `signoff run`'s last line SIGNOFF PASS is a sign-off; with the rows above o
 
 ```
 make          # builds pa_ctrl's Icarus image and runs the whole PA at typical; prints its figures
-make test     # the measurement module's, the tables script's and pa_ctrl's tests
+make test     # tests of the measurements, the tables script, the compactor and pa_ctrl
 ```
 
 `make` exits non-zero while a row of its run misses; at typical none does. It reads the
@@ -142,5 +142,5 @@ only about twice Ropt (doc/notes/load-retune.md).
 | design/ | gmid.py (device tables), loadnet.py (load network model), crossings.toml (the range crossings' corners) |
 | layout/ | core.py (the drawn core, gdstk), compact.py (merges extracted devices into m= instances, mult= for their mismatch), plot.py |
 | signoff/ | pa.limits.toml (locked copy), pa.toml (the whole PA), pa_ref.toml, pa_decap.toml, pa_pcell.toml (the drawn blocks), pending (what is not met yet) |
-| tests/ | tests of the measurements, the tables script and pa_ctrl; cases/, faults/ |
+| tests/ | tests of the measurements, the tables script, the compactor (and the kit's mismatch of m= copies) and pa_ctrl; cases/, faults/ |
 | doc/ | design_review.rst (the review table, R1-R23 and the second read's cases), crossings.md (make crossings), notes/ (design failures), plots |

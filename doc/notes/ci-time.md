@@ -8,9 +8,10 @@ and 180 core-minutes that CI may take.
 **Cause.** Three benches hold almost all of it, each a transient at 2.4 GHz with steps of a few
 picoseconds: onoff (ten runs of 3.25 us, 105 core-minutes), pa (35 runs of 500 ns: ten corner
 points, five at the corners' own VDDB and twenty mismatch samples, 85) and predrv_push (ten runs,
-whose 1 us of settling at 4 ps repeated the pa bench's conditions on a lighter load; 7.5
-minutes a run alone at tt and ss_cold, so ~75 for ten). Each run costs ~1.2-1.9 ms a step with 136 transistors, and the carrier's trapezoid
-adds four breakpoints a period, after each of which ngspice shortens the step.
+whose 1 us of settling at 4 ps repeated the pa bench's conditions on a lighter load; 7.5 minutes a
+run alone at tt and ss_cold, so ~75 for ten). Each run costs ~1.2-1.9 ms a step with 164 transistor
+instances, and the carrier's trapezoid adds four breakpoints a period, after each of which ngspice
+shortens the step.
 
 **Changes.**
 
@@ -22,15 +23,17 @@ adds four breakpoints a period, after each of which ngspice shortens the step.
 | the carrier's corners rounded (tanh of a sine, same 32 ps 10-90% edges and fundamental) | 125k instead of 139k steps in pa and 386k instead of 486k in onoff, but no shorter runs: 94 and 108 core-minutes in the next whole run |
 
 The pa bench's settling (400 ns) and step (4 ps) were kept. Over 300-400 ns instead of 400-500 ns,
-Pout read up to 0.05 dB low and the sideband moved by up to 3.4 dB at the slow corners, and an
-8 ps step read PAE 0.17 points low at ss_cold. With the rounded carrier the sideband figures moved
-from -60..-62 dBc to -63..-71 dBc and G1's delay slope from -5..-7 to -2..+2 ps/V, which says that
-at these levels (0.1% of modulation) the reading is set by the time grid as much as by the
-circuit; both stay far inside their limits.
+Pout read up to 0.05 dB low and the sideband moved by up to 3.4 dB at the slow corners, and an 8 ps
+step read PAE 0.17 points low at ss_cold. With the rounded carrier the sideband figures moved from
+-60..-62 dBc to -63..-71 dBc and G1's delay slope from -5..-7 to -2..+2 ps/V, which says that at
+these levels (0.1% of modulation) the reading is set by the time grid as much as by the circuit;
+both stay far inside their limits.
 
-**Where it stands.** The last whole run took 29.2 minutes and 215 core-minutes, and `.ci/run` on
-a clean clone 38 minutes and 230 core-minutes (pa.toml 31 of them). The budget is not
-met and the item stays in signoff/pending (ci-time). The corner points and mismatch samples are
-the specification's, so what is left is the cost of a run: a lighter whole-PA netlist (pa_ref's
-extraction alone holds 73 of the 136 transistors) or a shorter onoff, whose first 1.2 us only wait
-for pa_ctrl's reset and off time. Neither was done here.
+**The fix that closed it.** 90 of pa_top's 164 transistor instances were the pre-driver's bias
+diode and error-amplifier tails, one 2/2 unit each, kept apart so that each drew its own mismatch.
+One instance with m= and mult= of the count draws the same mismatch (doc/notes/mismatch-mult.md),
+so they became three, and a whole-PA run costs about half: in the next whole run the pa bench's 35
+runs took 41 core-minutes (94 before) and onoff's ten 46 (108), with every row's worst at the
+corner points as before to the digits printed (the mismatch samples moved); `signoff run
+signoff/pa.toml` took 15.6 minutes and 94 core-minutes in all. CI's own time on a clean clone is in
+doc/design_review.rst (R11).

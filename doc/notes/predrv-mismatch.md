@@ -18,3 +18,7 @@ the reference's loop for it, and the sample still failed, which ruled that out.
 **Fix.** Not yet made (row pout_mc stays on signoff/pending): the mirror's reference devices
 should be as large as the ratio they set needs (a diode of many units, each mismatch drawn on
 its own), or the starving should go with the pre-driver's next cut (R2).
+
+**Later.** MNSA (m=350) and MPSB (m=175) each took one mismatch draw with a single copy's spread,
+19 and 13 times that of so many devices (doc/notes/mismatch-mult.md), so the sample also
+overstated the mirror's error. The starving mirrors are gone (R18, doc/design_review.rst).
