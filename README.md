@@ -96,7 +96,7 @@ tables` (gm/ID, fT, Ron x W, Cgg/W, Cdd/W of the three devices at tt, ss_cold an
 inverter's delay against VDDB, into build/tables), `make crossings` (each block's short benches
 at the crossings of the ranges, outside CI, into doc/crossings.md), `make signoff` (the whole
 sign-off), and `bash .ci/run` (CI: install, build, tests, then `signoff run` on every
-configuration in signoff/).
+configuration in signoff/; 22 minutes and 110 core-minutes on 8 cores on a clean clone).
 
 Tools the project needs: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic and Netgen,
 Python 3 with NumPy, pytest and gdstk, GNU make, the sky130A kit under `$PDK_ROOT`, and

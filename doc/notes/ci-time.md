@@ -35,5 +35,5 @@ One instance with m= and mult= of the count draws the same mismatch (doc/notes/m
 so they became three, and a whole-PA run costs about half: in the next whole run the pa bench's 35
 runs took 41 core-minutes (94 before) and onoff's ten 46 (108), with every row's worst at the
 corner points as before to the digits printed (the mismatch samples moved); `signoff run
-signoff/pa.toml` took 15.6 minutes and 94 core-minutes in all. CI's own time on a clean clone is in
-doc/design_review.rst (R11).
+signoff/pa.toml` took 15.6 minutes and 94 core-minutes in all. .ci/run on a clean clone then took 22
+minutes and 110 core-minutes (user and system time), within its budget.
