@@ -1,7 +1,9 @@
 """The kit's mismatch of m= copies, which layout/compact.py and the schematics rely on: one
 instance with m=N mult=N draws the mismatch of N separate units (sigma / sqrt(N)), while m=N alone
-shares one unit's draw among all N."""
+shares one unit's draw among all N. Every copy in cells/ carries its mult."""
+import glob
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -73,3 +75,20 @@ def test_mult_gives_the_mismatch_of_the_units():
     assert 1 / 1.5 < spread["b"] / spread["a"] < 1.5
     # m=16 alone: one unit's draw for all sixteen, sqrt(16) = 4 times the spread
     assert 2.5 < spread["c"] / spread["a"] < 7
+
+
+def test_every_schematic_copy_carries_its_mult():
+    """Each instance of cells/*.spice with m=N also gives mult=N, so its draw is that of N."""
+    cells = glob.glob(os.path.join(os.path.dirname(__file__), "..", "cells", "*.spice"))
+    if not cells:
+        pytest.fail("no cells/*.spice found")
+    wrong = []
+    for path in cells:
+        for line in open(path):
+            if line[:1] not in "xX":
+                continue
+            m = re.search(r"\sm=(\S+)", line)
+            mult = re.search(r"\smult=(\S+)", line)
+            if m and (mult is None or mult.group(1) != m.group(1)):
+                wrong.append(f"{os.path.basename(path)}: {line.split()[0]}")
+    assert not wrong, wrong
