@@ -8,13 +8,16 @@
 #   make layout   the drawn core's GDS (build/gds), which signoff/pa_ref.toml, pa_decap.toml and pa_pcell.toml read
 #   make extract  Magic's extraction of the drawn blocks, compacted with m= and mult= (make runs it when needed)
 #   make layout-plot  the picture of pa_ref's layout as doc/pa_ref_layout.png (KLayout's Python)
+#   make spectra  the model's fits at seven corners and its long records: rail sideband spectra,
+#                 Pout and PAE against supplies and temperature, the noise estimate (outside CI,
+#                 ~30 core-minutes); doc/model_spectra.md and doc/model_*.png
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 # the extracted core, which every whole-PA run reads; made again when the layout or a drawn
 # block's netlist changes
 EXTRACT_STAMP := build/extracted/.done
 
-.PHONY: all pa plots test tables signoff crossings layout extract layout-plot clean
+.PHONY: all pa plots test tables signoff crossings layout extract layout-plot spectra clean
 all: pa
 
 include rtl/build.mk
@@ -51,6 +54,12 @@ crossings: rtl $(EXTRACT_STAMP)
 	  echo "status column says schematic), from \`signoff sim design/crossings.toml ... --corner $(CROSSINGS)\`,"; \
 	  echo "run outside CI. Corners are defined in design/crossings.toml."; echo; \
 	  cat build/signoff/crossings/spec/table.md; } > doc/crossings.md
+
+MODEL_CORNERS := tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot
+spectra: rtl $(EXTRACT_STAMP)
+	signoff sim design/model_points.toml model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/signoff/spectra
+	$(PYTHON) model/spectra.py build/signoff/spectra/spec/model doc
 
 layout:
 	$(PYTHON) layout/core.py build/gds
