@@ -11,16 +11,20 @@
 #   make spectra  the model's fits at seven corners and its long records: rail sideband spectra,
 #                 Pout and PAE against supplies and temperature, the noise estimate (outside CI,
 #                 ~30 core-minutes); doc/model_spectra.md and doc/model_*.png
+#   make flow    pa_ctrl through the stock OpenROAD flow (flow/run.sh); make flow-plot draws it
+#   make tone-check  the pa bench with VDDB's tone at 1 MHz over a 1 us window, at ss_hot (outside
+#                 CI, ~5 minutes): the transistors' side of the model's low-frequency sidebands
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 # the extracted core, which every whole-PA run reads; made again when the layout or a drawn
 # block's netlist changes
 EXTRACT_STAMP := build/extracted/.done
 
-.PHONY: all pa plots test tables signoff crossings layout extract layout-plot spectra clean
+.PHONY: all pa plots test tables signoff crossings layout extract layout-plot spectra tone-check clean
 all: pa
 
 include rtl/build.mk
+include flow/build.mk
 
 # the pa bench at typical with VDDB 1.8 V and no mismatch sample (about 1.5 minutes); it prints
 # every figure and exits non-zero while a row misses (signoff/pending lists those)
@@ -60,6 +64,15 @@ spectra: rtl $(EXTRACT_STAMP)
 	signoff sim design/model_points.toml model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) \
 	  --out build/signoff/spectra
 	$(PYTHON) model/spectra.py build/signoff/spectra/spec/model doc
+
+# benches/pa.sp with the tone at 1 MHz, run to 2.4 us and judged over 1.4-2.4 us (one tone period)
+tone-check: rtl $(EXTRACT_STAMP)
+	@mkdir -p build/tone
+	sed -e 's/sin({vddb} 0.02 20meg 0 0 0)/sin({vddb} 0.02 1meg 0 0 0)/' \
+	  -e 's/^tran 1p 500n 0 4p/tran 1p 2400n 0 4p/' -e 's/from=400n to=500n/from=1400n to=2400n/g' \
+	  benches/pa.sp > build/tone/pa_tone_1mhz.sp
+	grep -q '1meg' build/tone/pa_tone_1mhz.sp && grep -q '^tran 1p 2400n' build/tone/pa_tone_1mhz.sp
+	-signoff sim design/tone_check.toml pa_tone_1mhz --corner ss_hot --samples 0
 
 layout:
 	$(PYTHON) layout/core.py build/gds
