@@ -1,7 +1,8 @@
 * pa_ctrl_io: pa_ctrl (rtl/pa_ctrl.sv) in the analog decks, run by Icarus through d_cosim.
 *
 * Ports: EN CLK RST_N BIAS_OK (inputs, 0 / VDDB), BIAS_EN DRV_EN READY (outputs), VDDB VSS.
-* Inputs:  adc_bridge at VDDB/2 (the deck's .param vddb), 50 ps as an input buffer's delay.
+* Inputs:  adc_bridge at VDDB/2 (the deck's .param vddb), 50 ps as an input buffer's delay;
+*          each pin carries the gate of a minimum inverter, the load of a logic input.
 * Logic:   d_cosim with simulation="ivlng" on the Icarus image build/rtl/pa_ctrl.vvp
 *          (`make rtl`, from rtl/build.mk). One input vector in pa_ctrl's port order
 *          (CLK RST_N EN BIAS_OK) and one output vector (BIAS_EN DRV_EN READY).
@@ -28,6 +29,18 @@
 * ---- inputs: threshold at VDDB/2
 ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(EN VSS) %vd(BIAS_OK VSS)] [d_clk d_rst_n d_en d_bias_ok] pa_ctrl_in
 .model pa_ctrl_in adc_bridge in_low={vddb/2} in_high={vddb/2} rise_delay=50p fall_delay=50p
+
+* ---- input loads: the bridge draws nothing, so each pin drives the gate of a sky130hd-like
+* ---- minimum inverter (n 0.65 / p 1.0, L 0.15), about 2 fF, with its crowbar current on VDDB.
+* ---- Each output is a node of its own.
+XMNIC l_clk CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPIC l_clk CLK VDDB VDDB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNIR l_rst_n RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPIR l_rst_n RST_N VDDB VDDB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNIE l_en EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPIE l_en EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNIB l_bias_ok BIAS_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPIB l_bias_ok BIAS_OK VDDB VDDB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- logic (model pa_ctrl_vvp from the deck, see above)
 alogic [d_clk d_rst_n d_en d_bias_ok] [d_bias_en d_drv_en d_ready] pa_ctrl_vvp

@@ -4,11 +4,13 @@
 // Inputs EN, BIAS_OK and the release of RST_N are asynchronous to CLK (32 MHz, 31.25 ns).
 // On:  BIAS_EN rises once the synchronised EN is high and BIAS_EN has been low for OFF_MIN
 //      cycles; DRV_EN rises N_ON cycles after BIAS_EN while the synchronised BIAS_OK is high.
+//      Should the synchronised BIAS_OK fall after it was high with BIAS_EN, the bias is taken
+//      as disturbed: DRV_EN waits N_ON cycles again from the synchronised BIAS_OK's return.
 // Off: EN low or RST_N low clears BIAS_EN and DRV_EN at once, with no clock edge (a stopped
 //      clock must not keep the PA transmitting); the clear is released synchronously, two
 //      edges after EN and RST_N are both high again. The decay of VG1 and VG2 (~100 ns) is far
 //      slower than the load's ring-down, so dropping both enables together is a safe order.
-//      The synchronised BIAS_OK falling clears DRV_EN.
+//      The synchronised BIAS_OK falling clears DRV_EN on the next edge.
 // READY = DRV_EN and the synchronised BIAS_OK.
 module pa_ctrl #(
     // 32 cycles = 1.0 us at 32 MHz: pa_ref's start-up circuit re-arms only after the bias
@@ -95,16 +97,31 @@ module pa_ctrl #(
     else if (off_done) BIAS_EN <= 1'b1;
   end
 
-  // ---- Settling wait after BIAS_EN.
+  // ---- BIAS_OK lost while BIAS_EN is high.
+  // bok_seen is set by an edge that sees BIAS_EN and the synchronised BIAS_OK both high. A
+  // BIAS_OK still low from the last off time, as after any enable, is not a loss, so the first
+  // wait keeps its timing when the reference is slow to report.
+  logic bok_seen;
+  logic bok_lost;
+
+  always_ff @(posedge CLK or negedge en_s) begin
+    if (!en_s) bok_seen <= 1'b0;
+    else if (BIAS_EN & bok_s) bok_seen <= 1'b1;
+  end
+  assign bok_lost = bok_seen & ~bok_s;
+
+  // ---- Settling wait after BIAS_EN, and again after a loss of BIAS_OK.
   // on_cnt is 0 on the edge that raises BIAS_EN and counts one per edge after it, saturating
   // at N_ON - 1. On the edge where on_cnt == N_ON - 1, N_ON whole periods have passed since
-  // the edge that raised BIAS_EN, and DRV_EN may rise there (40 cycles = 1.25 us).
+  // the edge that raised BIAS_EN, and DRV_EN may rise there (40 cycles = 1.25 us). After a
+  // loss it is held at 0 while the synchronised BIAS_OK stays low, so the count starts again
+  // on the edge where BIAS_OK's return reaches bok_s.
   logic [OnW-1:0] on_cnt;
   logic           on_done;
 
   always_ff @(posedge CLK or negedge en_s) begin
     if (!en_s) on_cnt <= '0;
-    else if (!BIAS_EN) on_cnt <= '0;
+    else if (!BIAS_EN || bok_lost) on_cnt <= '0;
     else if (!on_done) on_cnt <= on_cnt + 1'b1;
   end
   assign on_done = (on_cnt == OnW'(N_ON - 1));

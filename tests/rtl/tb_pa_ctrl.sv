@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
 // Self-checking bench of pa_ctrl (Icarus): reset with no unknown outputs, power-up and
-// re-enable waits, the settling wait before DRV_EN, BIAS_OK loss, turn-off with CLK stopped,
+// re-enable waits, the settling wait before DRV_EN, BIAS_OK loss and the new wait after it,
+// turn-off with CLK stopped,
 // and short off pulses at several phases against CLK. Prints "N passed, N failed" and ends
 // with $fatal when anything failed.
 module tb_pa_ctrl;
@@ -84,13 +85,21 @@ module tb_pa_ctrl;
           $sformatf("on: DRV_EN %0.2f cycles after BIAS_EN, expected %0d", (t_drv_rise - t_bias_rise) / TCLK, N_ON));
     #1 check(READY === 1'b1, "on: READY with DRV_EN and BIAS_OK");
 
-    // ---- BIAS_OK lost: DRV_EN and READY fall within 3 edges, BIAS_EN stays; back again.
+    // ---- BIAS_OK lost: DRV_EN and READY fall within 3 edges, BIAS_EN stays. On its return
+    // DRV_EN waits N_ON periods from the edge where the synchronised BIAS_OK rises, which is
+    // N_ON + 1 to N_ON + 2 periods after BIAS_OK itself.
     @(negedge CLK) BIAS_OK = 1'b0;
     cycles(3);
     #1 check(!DRV_EN && !READY && BIAS_EN, "BIAS_OK low: DRV_EN and READY cleared, BIAS_EN kept");
     BIAS_OK = 1'b1;
+    t0 = $realtime;
     cycles(4);
-    #1 check(DRV_EN && READY, "BIAS_OK back: DRV_EN and READY again");
+    #1 check(!DRV_EN && !READY, "BIAS_OK back: DRV_EN still low after 4 cycles");
+    wait (DRV_EN === 1'b1);
+    check($realtime - t0 > (N_ON + 1) * TCLK && $realtime - t0 <= (N_ON + 2) * TCLK,
+          $sformatf("BIAS_OK back: DRV_EN %0.2f cycles after BIAS_OK, expected %0d to %0d",
+                    ($realtime - t0) / TCLK, N_ON + 1, N_ON + 2));
+    #1 check(READY === 1'b1 && BIAS_EN === 1'b1, "BIAS_OK back: READY with DRV_EN");
 
     // ---- Turn-off with CLK stopped: EN low clears both enables with no clock edge.
     @(negedge CLK) clk_run = 1'b0;
