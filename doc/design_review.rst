@@ -96,7 +96,8 @@ First round, R1-R12
      - EN low or RST_N low clears both enables without a clock; onoff reads the function row as
        failing unless EN low gives >= 30 dB less output.
      - onoff off_isolation_db; tests/rtl/tb_pa_ctrl.sv (CLK stopped before EN falls)
-     - met: off_isolation_db 88.9-100.1 dB; the Icarus bench passes its stopped-clock case
+     - met: off_isolation_db 88.9-100.1 dB; the Icarus bench passes its stopped-clock case, and
+       so does the logic bench (Icarus and Verilator, tests/rtl/tb_pa_ctrl_rand.sv)
    * - R10 reference headroom and settling
      - A stacked cascoded beta multiplier needs 1.6-1.8 V at ss_cold and settles late.
      - high

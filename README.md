@@ -8,6 +8,8 @@ through its own sequencing logic (pa_ctrl). The core (power cell, reference, dec
 drawn and extracted. At typical it gives 13.3 dBm at 33.8% PAE (`make`, core extracted); PAE,
 the rail sidebands and every stress row hold at every corner, but the output power is short by
 up to 2.5 dB at the slow corners and by 0.04 dB at tt with VDDB 1.62 (full run, signoff/pending).
+A Python model fitted from block runs at each corner follows the transistors' output power
+within 0.07 dB. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ```
  VDDB 1.62-1.92 V (shared with logic)                                    VDDPA 1.62-1.92 V
@@ -29,7 +31,10 @@ RFIN--[pa_inmatch]--IN--[pa_predrv]--DRV--Cc--+--G1    |         +-------------+
 their layout (Magic, C parasitics) and the rest is schematic, at five corners with VDDB at 1.62
 and 1.92 V and the specification's mismatch samples. "tt" is VDDPA = VDDB = 1.8 V at 25 C
 (VDDB 1.62 / 1.92 where two are given); "worst" is the worst of the five corners and both VDDB
-ends. **[make]** is `make`, the pa bench at tt with VDDB 1.8 V, on the same netlists.
+ends. **[make]** is `make`, the pa bench at tt with VDDB 1.8 V, on the same netlists. "spectra"
+is `make spectra` (the model bench at seven corners), "logic" and "flow" are the command
+benches of those names in the full run. The datasheet gives every row with its least, typical
+and largest value.
 
 | row | limit | tt | worst (where) | run | state |
 |---|---|---|---|---|---|
@@ -57,7 +62,9 @@ ends. **[make]** is `make`, the pa bench at tt with VDDB 1.8 V, on the same netl
 | drain Z(2f0) / Ropt (project) | >= 3 | 2.07 | 1.47 (ss_hot) | full, loadz | open, pending |
 | drain Z(3f0) / Ropt (project) | <= 0.1 | 0.151 | 0.226 (ff_hot) | full, loadz | open, pending |
 | pa_pcell's drain capacitance (pa_pcell.toml) | <= 0.92 pF | - | 1.17 (ss_cold) | signoff run signoff/pa_pcell.toml | open, pending |
-| model, logic bench, flow | see pa.limits.toml | - | - | - | not built yet, pending |
+| model against the transistors, Pout (model_pout) | <= 0.5 dB | 0.014 | 0.066 (ss_cold) | spectra (seven corners) | met |
+| pa_ctrl's bench, Icarus and Verilator (logic_bench) / unknown outputs after reset (logic_reset) | 0 / 0 | 0 / 0 | - | logic | met |
+| pa_ctrl routed: setup / hold slack, slow and fast, 5% derate; violations | >= 0 ns / >= 0 ns; 0 | - | 4.27 / 0.156 ns; 0 | flow | met |
 
 With EN low the PA draws 26-41 uA from VDDPA (the two trap capacitors' balancing dividers) and
 0.04 uA from VDDB before the first enable. In the 150-250 ns after EN falls, VDDB still draws
@@ -84,7 +91,7 @@ Only `signoff run`'s last line SIGNOFF PASS is a sign-off; with the rows above o
 
 ```
 make          # builds pa_ctrl's Icarus image and runs the whole PA at typical; prints its figures
-make test     # tests of the measurements, the tables script, the compactor and pa_ctrl
+make test     # the project's tests (pytest) and pa_ctrl's directed bench in Icarus
 ```
 
 `make` exits non-zero while a row of its run misses; at typical none does. It reads the
@@ -94,12 +101,18 @@ Also: `make layout` (the core's GDS into build/gds, from layout/core.py), `make 
 extraction of the drawn blocks, compacted into m= instances that keep their mismatch), `make
 tables` (gm/ID, fT, Ron x W, Cgg/W, Cdd/W of the three devices at tt, ss_cold and ff_hot, and an
 inverter's delay against VDDB, into build/tables), `make crossings` (each block's short benches
-at the crossings of the ranges, outside CI, into doc/crossings.md), `make signoff` (the whole
+at the crossings of the ranges, outside CI, into doc/crossings.md), `make spectra` (the model at
+seven corners and its long records: rail sideband spectra, Pout and PAE against the supplies and
+temperature, the noise estimate, outside CI, into doc/model_spectra.md and doc/model_*.png),
+`make tone-check` (the pa bench with the rail tone at 1 MHz), `make flow` and `make flow-plot`
+(pa_ctrl through the stock OpenROAD flow, and its picture), `make signoff` (the whole
 sign-off), and `bash .ci/run` (CI: install, build, tests, then `signoff run` on every
 configuration in signoff/; 22 minutes and 110 core-minutes on 8 cores on a clean clone).
 
-Tools the project needs: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic and Netgen,
-Python 3 with NumPy, pytest and gdstk, GNU make, the sky130A kit under `$PDK_ROOT`, and
+Tools the project needs: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys
+(with read_slang), OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, Magic and
+Netgen, Python 3 with NumPy, pytest and gdstk (matplotlib for the plots), GNU make, the sky130A
+kit under `$PDK_ROOT`, and
 **signoff**, the project's sign-off command, installed on the machine. Its last line is the
 verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on
 the pending list.
@@ -138,9 +151,11 @@ only about twice Ropt (doc/notes/load-retune.md).
 | cells/ | one SPICE subcircuit a block, with the reasons for its sizes; `*_wires` are estimated wire loads of the blocks not drawn |
 | benches/ | plain ngspice decks, one a bench |
 | rtl/ | pa_ctrl (SystemVerilog) and its Icarus build |
+| model/ | the model of the output (pamodel.py), its block runs (blocks.py, decks/), its bench (bench.py) and long records (spectra.py) |
+| flow/ | pa_ctrl through OpenROAD-flow-scripts on sky130hd: config, SDC, run.sh, timing and antenna scripts |
 | meas/pameas.py | the project's measurements (power at f0, sidebands, S11, PAE, settle time, peaks) |
-| design/ | gmid.py (device tables), loadnet.py (load network model), crossings.toml (the range crossings' corners) |
+| design/ | gmid.py (device tables), loadnet.py (load network model), crossings.toml (the range crossings' corners), model_points.toml (the model's seven corners), tone_check.toml, datasheet_tables.py (the datasheet's results table) |
 | layout/ | core.py (the drawn core, gdstk), compact.py (merges extracted devices into m= instances, mult= for their mismatch), plot.py |
 | signoff/ | pa.limits.toml (locked copy), pa.toml (the whole PA), pa_ref.toml, pa_decap.toml, pa_pcell.toml (the drawn blocks), pending (what is not met yet) |
-| tests/ | tests of the measurements, the tables script, the compactor (and the kit's mismatch of m= copies) and pa_ctrl; cases/, faults/ |
-| doc/ | design_review.rst (the review table, R1-R23 and the second read's cases), crossings.md (make crossings), notes/ (design failures), plots |
+| tests/ | tests of the measurements, the tables script, the compactor, the model's fit, the flow's and the logic bench's report readers, the datasheet table, the kit's mismatch of m= copies and noise of res_high_po; rtl/ (pa_ctrl's benches), cases/, fixtures/, faults/ |
+| doc/ | datasheet.md, model_spectra.md (make spectra), design_review.rst (the review table, R1-R23 and the second read's cases), crossings.md (make crossings), notes/ (design failures), plots |
