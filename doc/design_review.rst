@@ -109,10 +109,11 @@ First round, R1-R12
      - medium
      - Extracted M1 and M2 kept compact, no fault aimed at onoff, CI minutes printed.
      - .ci/run's minutes per part
-     - met: the full run takes 15.6 minutes and 94 core-minutes on 8 cores (onoff 46, pa 41)
+     - met: the full run took 15.6 minutes and 94 core-minutes on 8 cores (onoff 46, pa 41)
        once the pre-driver's 90 unit instances became three with m= and mult=
-       (doc/notes/ci-time.md, doc/notes/mismatch-mult.md); .ci/run on a clean clone 22
-       minutes and 110 core-minutes (user and system time), within CI's 30 and 180
+       (doc/notes/ci-time.md, doc/notes/mismatch-mult.md); with the model, logic and flow
+       benches added it takes 18 minutes, and .ci/run on a clean clone 26 minutes and 133
+       core-minutes (user and system time), within CI's 30 and 180
    * - R12 logic in the run
      - Decks tied EN to both enables, a sequence the product never has.
      - medium

@@ -44,7 +44,7 @@ and largest value.
 | Pout switched on by EN (function) | >= 13 dBm | 12.96 / 13.46 | 10.52 (ss_hot, VDDB 1.62) | full, onoff | open, pending |
 | EN-low output below on-output | >= 30 dB | 94.3 / 94.8 | 88.9 (ff_hot, VDDB 1.62) | full, onoff | met |
 | M1 peak abs Vds / Vgs / Vgd | <= 1.95 V | 1.42 / 1.44 / 1.39 | 1.54 / 1.53 / 1.53 | full, onoff | met |
-| M2 peak Vdg | <= 5.0 V | 3.59 / 3.58 | 4.10 (ff_cold, VDDB 1.62) | full, onoff | met |
+| M2 peak Vdg | <= 5.0 V | 3.59 / 3.58 | 4.11 (ff_cold, VDDB 1.62) | full, onoff | met |
 | reference settled to 1% | <= 2.0 us | 1.51 / 1.38 | 1.82 (ss_cold, VDDB 1.62); 1.87 in 80 mismatch samples | full, startup | met |
 | sidebands, 20 mV 20 MHz on VDDB | <= -45 dBc | -68.3 [make] | -63.0 (ss_hot, VDDB 1.62) | [make], full | met |
 | Pout in mismatch (slow corners) | >= 13 dBm | - | 10.41 (ss_hot sample 5) | full | open, pending |
@@ -53,7 +53,7 @@ and largest value.
 | pre-driver loop phase margin | >= 45 deg | 94.3 / 96.2 | 88.4 (ss_cold, VDDB 1.62) | full, drvloop | met |
 | S11 (stretch) | <= -10 dB | -18.0 | -14.4 (ss_hot) | [make], full | met |
 | bias rejection of VDDB, DC-20 MHz (stretch) | >= 40 dB | 33.2 / 33.3 | 32.6 (ff_hot, VDDB 1.62) | full, psrr | missed (stretch) |
-| MIM peak voltage (project) | <= 5.0 V | 4.22 / 4.16 | 4.72 (ff_cold, VDDB 1.92) | full, onoff | met |
+| MIM peak voltage (project) | <= 5.0 V | 4.22 / 4.16 | 4.73 (ff_cold, VDDB 1.92) | full, onoff | met |
 | pre-driver's largest terminal voltage (project) | <= 1.95 V | 1.64 / 1.94 | 1.946 (ss_cold, VDDB 1.92) | full, onoff | met |
 | VDR's rejection of the tone (project) | >= 26 dB | 30.8 | 27.5 (ff_hot, VDDB 1.92) | full, pa | met |
 | G1's delay against VDDB (project) | within +-20 ps/V | 1.4 | 2.04 (ff_hot, VDDB 1.62) | full, pa | met |
@@ -62,13 +62,13 @@ and largest value.
 | drain Z(2f0) / Ropt (project) | >= 3 | 2.07 | 1.47 (ss_hot) | full, loadz | open, pending |
 | drain Z(3f0) / Ropt (project) | <= 0.1 | 0.151 | 0.226 (ff_hot) | full, loadz | open, pending |
 | pa_pcell's drain capacitance (pa_pcell.toml) | <= 0.92 pF | - | 1.17 (ss_cold) | signoff run signoff/pa_pcell.toml | open, pending |
-| model against the transistors, Pout (model_pout) | <= 0.5 dB | 0.014 | 0.066 (ss_cold) | spectra (seven corners) | met |
+| model against the transistors, Pout (model_pout) | <= 0.5 dB | 0.014 | 0.066 (ss_cold) | full; spectra (seven corners) | met |
 | pa_ctrl's bench, Icarus and Verilator (logic_bench) / unknown outputs after reset (logic_reset) | 0 / 0 | 0 / 0 | - | logic | met |
 | pa_ctrl routed: setup / hold slack, slow and fast, 5% derate; violations | >= 0 ns / >= 0 ns; 0 | - | 4.27 / 0.156 ns; 0 | flow | met |
 
 With EN low the PA draws 26-41 uA from VDDPA (the two trap capacitors' balancing dividers) and
 0.04 uA from VDDB before the first enable. In the 150-250 ns after EN falls, VDDB still draws
-6-16 uA at VDDB 1.92 and up to 143 uA at VDDB 1.62 while the regulator's pass gate turns off
+6.5-16.5 uA at VDDB 1.92 and up to 143 uA at VDDB 1.62 while the regulator's pass gate turns off
 (onoff idle_vddpa_ua and idle_vddb_ua, the worse of the two EN-low windows; full run).
 
 ![pa bench at tt: drain, gate and output waveforms, and the output spectrum with the rail tone's sidebands](doc/pa_tt.png)
@@ -107,7 +107,7 @@ temperature, the noise estimate, outside CI, into doc/model_spectra.md and doc/m
 `make tone-check` (the pa bench with the rail tone at 1 MHz), `make flow` and `make flow-plot`
 (pa_ctrl through the stock OpenROAD flow, and its picture), `make signoff` (the whole
 sign-off), and `bash .ci/run` (CI: install, build, tests, then `signoff run` on every
-configuration in signoff/; 22 minutes and 110 core-minutes on 8 cores on a clean clone).
+configuration in signoff/; 26 minutes and 133 core-minutes on 8 cores on a clean clone).
 
 Tools the project needs: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys
 (with read_slang), OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, Magic and

@@ -37,3 +37,8 @@ runs took 41 core-minutes (94 before) and onoff's ten 46 (108), with every row's
 corner points as before to the digits printed (the mismatch samples moved); `signoff run
 signoff/pa.toml` took 15.6 minutes and 94 core-minutes in all. .ci/run on a clean clone then took 22
 minutes and 110 core-minutes (user and system time), within its budget.
+
+**With the model, logic and flow benches.** The model's bench (about 4 core-minutes a corner),
+the logic bench, the flow and two more planted faults brought `signoff run signoff/pa.toml` to
+18 minutes (1093 s) and .ci/run on a clean clone to 26 minutes (1568 s) and 133 core-minutes,
+still within 30 and 180.
