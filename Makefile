@@ -11,6 +11,7 @@
 #   make spectra  the model's fits at seven corners and its long records: rail sideband spectra,
 #                 Pout and PAE against supplies and temperature, the noise estimate (outside CI,
 #                 ~30 core-minutes); doc/model_spectra.md and doc/model_*.png
+#   make logic   pa_ctrl's logic bench: the random bench in Icarus and Verilator, the reset test
 #   make flow    pa_ctrl through the stock OpenROAD flow (flow/run.sh); make flow-plot draws it
 #   make tone-check  the pa bench with VDDB's tone at 1 MHz over a 1 us window, at ss_hot (outside
 #                 CI, ~5 minutes): the transistors' side of the model's low-frequency sidebands

@@ -40,7 +40,7 @@ Each figure names its source and the run that made it.
 | tone-check | `make tone-check`: the pa bench with VDDB's tone at 1 MHz, ss_hot, VDDB 1.62 V | transistors, as the full run |
 
 The results table and the other full-run figures come from CI's run on a clean clone of the
-commit that added this datasheet; later commits changed only documents. The model's bench runs
+commit that added this datasheet; the commits after it changed documents and comments only. The model's bench runs
 there at the five locked corners, and the spectra run adds tt at -40 and 85 C.
 
 ## Pins
