@@ -154,15 +154,16 @@ Second read of the first plan
      - BIAS_EN fell only some cycles after EN, and those never come without a clock.
      - high
      - pa_ctrl clears BIAS_EN and DRV_EN asynchronously; the release is synchronous.
-     - tests/rtl/tb_pa_ctrl.sv; ctrl_cosim off_clear_ns with CLK stopped
+     - tests/rtl/tb_pa_ctrl.sv; ctrl_cosim off_clear_ns with CLK stopped; the logic bench
      - met: off_clear_ns 0.775 ns (ctrl_cosim tt); the Icarus bench passes its stopped-clock
-       checks
+       checks, and so does the logic bench in Icarus and Verilator (logic_bench 0, full run)
    * - 4 short off time leaves the reference stuck
      - A one-cycle BIAS_EN low could miss the start-up's re-arm.
      - high
      - BIAS_EN stays low for at least 32 cycles (1 us) before it rises again, after reset too.
-     - tests/rtl/tb_pa_ctrl.sv; ctrl_cosim min_bias_off_us
-     - met: min_bias_off_us 1.021 after a 4-cycle EN pulse (ctrl_cosim tt)
+     - tests/rtl/tb_pa_ctrl.sv; ctrl_cosim min_bias_off_us; the logic bench
+     - met: min_bias_off_us 1.021 after a 4-cycle EN pulse (ctrl_cosim tt); the logic bench's
+       off-time checks pass, and its planted off-by-one fault (ctrl_off_min_short) is caught
 
 Second round, R13-R18
 ---------------------

@@ -63,7 +63,7 @@ def unwrap_deg(deg, centre):
 
 @dataclass
 class Params:
-    """One corner's fitted parameters (volts, radians, watts, kelvin-free degrees C)."""
+    """One corner's fitted parameters (volts, amperes, watts, radians; temperatures in C)."""
     corner: str
     temp: float
     vddpa_c: float
@@ -159,16 +159,13 @@ def fit(corner, temp, ref_points, ref_temps, stage, drive, ac=None):
     # the output's log-slope against the drive, from the same runs: only DRV reaches the stage
     ln_a = [math.log(p["g1_v"] / a_g1c) for p in drive]
     if np.ptp(ln_a) < 1e-4:
-        # the rail moves the drive too little to fit a slope: take it as one (linear stage)
-        s, si, theta_a = 1.0, 0.0, 0.0
-        res["drive_slope_note"] = 1.0
-    else:
-        _, s, res["drive_slope_db"] = fit_line(ln_a, [math.log(p["out_v"] / centre["out_v"])
-                                                       for p in drive])
-        _, si, _ = fit_line(ln_a, [math.log(p["p_vddpa_w"] / centre["p_vddpa_w"]) for p in drive])
-        st = unwrap_deg([p["out_deg"] - p["g1_deg"] for p in drive], theta_0)
-        _, theta_a_deg, _ = fit_line(ln_a, st)
-        theta_a = math.radians(theta_a_deg)
+        raise FitError("VDDB moves G1's amplitude too little to fit the drive's slope")
+    _, s, res["drive_slope_db"] = fit_line(ln_a, [math.log(p["out_v"] / centre["out_v"])
+                                                   for p in drive])
+    _, si, _ = fit_line(ln_a, [math.log(p["p_vddpa_w"] / centre["p_vddpa_w"]) for p in drive])
+    st = unwrap_deg([p["out_deg"] - p["g1_deg"] for p in drive], theta_0)
+    _, theta_a_deg, _ = fit_line(ln_a, st)
+    theta_a = math.radians(theta_a_deg)
 
     # bias from the reference
     vb = [p["vddb"] for p in ref_points]

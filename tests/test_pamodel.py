@@ -110,6 +110,11 @@ def test_fit_refuses_garbled_or_missing_runs():
     del missing[2]["g1_deg"]
     with pytest.raises(KeyError):
         pamodel.fit("tt", 25.0, refs, temps, stage, missing)
+    flat = [dict(p) for p in drive]
+    for p in flat:
+        p["g1_v"] = A_C
+    with pytest.raises(pamodel.FitError):
+        pamodel.fit("tt", 25.0, refs, temps, stage, flat)
     dead = [dict(p) for p in drive]
     dead[1]["out_v"] = 0.0
     with pytest.raises(pamodel.FitError):

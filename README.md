@@ -9,7 +9,7 @@ drawn and extracted. At typical it gives 13.3 dBm at 33.8% PAE (`make`, core ext
 the rail sidebands and every stress row hold at every corner, but the output power is short by
 up to 2.5 dB at the slow corners and by 0.04 dB at tt with VDDB 1.62 (full run, signoff/pending).
 A Python model fitted from block runs at each corner follows the transistors' output power
-within 0.07 dB. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+within 0.07 dB (`make spectra`, seven corners, core extracted). The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ```
  VDDB 1.62-1.92 V (shared with logic)                                    VDDPA 1.62-1.92 V

@@ -9,8 +9,8 @@ from an on-chip beta-multiplier reference that rejects VDDB, and the pre-driver 
 own regulated rail VDR. A small controller, pa_ctrl, sequences the bias and the driver from EN.
 
 It meets its efficiency, stress, sideband, settling and DC power rows at every corner. It does not
-yet meet its output power at the slow corners (10.55 dBm at worst against 13 dBm), nor the 2f0
-and 3f0 drain impedance targets. The results table below shows every row with its status.
+yet meet its output power at the slow corners (10.55 dBm at worst against 13 dBm, full run, core
+extracted), nor the 2f0 and 3f0 drain impedance targets. The results table below shows every row with its status.
 
 ```
  VDDB 1.62-1.92 V (shared with logic)                                    VDDPA 1.62-1.92 V
@@ -186,7 +186,7 @@ A tone on VDDB reaches the output almost entirely through the pre-driver's rail 
 then moves G1's phase by 60-80 degrees per volt of VDR and its amplitude by 0.15-0.4 per volt,
 so most of the sideband is phase. The regulator's target follows VDDB's DC by design (VDR is
 0.875 VDDB), and its two RC sections at about 2 MHz cut the tone only above that. A 20 mV tone
-below about 1 MHz therefore gives -38 to -41 dBc, above the -45 dBc that the 20 MHz row allows.
+below about 1 MHz therefore gives -37.6 to -40.4 dBc, above the -45 dBc that the 20 MHz row allows.
 The transistors agree at 1 MHz: the pa bench with the tone moved to 1 MHz gives -44.9 dBc at
 ss_hot with VDDB 1.62 V, where the model gives -45.6 dBc (`make tone-check`, transistors, core
 extracted). Above about 3 MHz the sideband stays under -55 dBc. At 20 MHz the model gives -69 to -70 dBc
@@ -198,10 +198,10 @@ VG1 and VG2 add less than -70 dBc at any frequency, because the reference's casc
 VDDB.
 
 A tone on VDDPA acts on the drain directly. The output's amplitude follows the load line,
-V_out = g (VDDPA - V_k), and VG2 follows VDDPA through its divider, so a 20 mV tone gives about
--41 to -44 dBc at every frequency up to 100 MHz, almost all of it amplitude. No row judges
-VDDPA's ripple. An integrator who shares VDDPA with a noisy supply should keep its ripple under
-about 10 mV for -47 dBc or better.
+V_out = g (VDDPA - V_k), and VG2 follows VDDPA through its divider, so a 20 mV tone gives
+about -40 to -46 dBc at every frequency up to 100 MHz (model, spectra run), almost all of it
+amplitude. No row judges VDDPA's ripple. An integrator who shares VDDPA with a noisy supply
+should keep its ripple under about 10 mV for -46 dBc or better.
 
 ![model: worse sideband against the tone's frequency, 20 mV on VDDB and on VDDPA](model_sidebands.png)
 
@@ -230,6 +230,9 @@ points, a VG1 and a VG2 step, and run at three VDDB points. The same bench then 
 at the corner and compares. Over the seven corners of the spectra run the model's Pout lies
 within 0.07 dB of the transistors' (row model_pout, 0.5 dB).
 
+Model and transistors at three of the corners (spectra run; the transistors' figure is the pa
+bench's, core extracted):
+
 | corner | Pout, model | Pout, transistors | g | V_k | s (dB/dB) |
 |---|---|---|---|---|---|
 | tt | 13.33 dBm | 13.31 dBm | 0.987 | 0.31 V | 0.27 |
@@ -249,8 +252,8 @@ turns them into the output's phase and amplitude noise by the model's slopes.
 
 | offset | 1 kHz | 100 kHz | 1 MHz | 10 MHz |
 |---|---|---|---|---|
-| phase noise, worst corner (estimate, dBc/Hz) | -118.6 | -134.0 | -138.7 | -160.9 |
-| amplitude noise, worst corner (estimate, dBc/Hz) | | | -148.0 | |
+| phase noise, worst corner (estimate, model, spectra run, dBc/Hz) | -118.6 | -134.0 | -138.7 | -160.9 |
+| amplitude noise, worst corner (estimate, model, spectra run, dBc/Hz) | | | -148.0 | |
 
 The estimate leaves out the chain's own switching noise and the carrier source's noise. VDR's
 noise dominates, through the chain's phase slope.
