@@ -19,13 +19,13 @@ XPD in drv drv_en bias_en dbias vdr vddb 0 pa_predrv
 RDE vddb drv_en 1k
 * DBIAS from pa_ref, with pa_decap (VDR's decap); BIAS_EN held at VDDB through 1 kohm
 RBE vddb bias_en 1k
-XREF bias_en rvg1 rvg2 bias_ok dbias vddb vdd 0 pa_ref
-XDEC rvg1 rvg2 vdr vddb 0 pa_decap
+XREF bias_en rvg1 rvxt bias_ok dbias vddb vdd 0 0 pa_ref
+XDEC rvg1 vdd vdr vddb 0 pa_decap
 .nodeset v(xref.vp)={vddb-0.8}
 XPC drv vg1 vg2 d 0 pa_pcell
 VVG1 vg1s 0 0.65
 RVG1 vg1s vg1 2k
-VVG2 vg2 0 1.71
+VVG2 vg2 0 {0.65*vdd+0.95}
 RD vdd d 50
 * test currents: at RFC's inner node rb and at IN
 I1 0 xpd.xrfc.rb dc 0 ac 1

@@ -32,7 +32,7 @@ RRST rst_src rst_n 1k
 VEN en_src 0 pwl(0 0 1u 0 1.0002u {vddb} 2.95u {vddb} 2.9502u 0)
 REN en_src en 1k
 XCTL en clk rst_n bias_ok bias_en drv_en ready vddb 0 pa_ctrl_io
-XPA rfin rfout vddpa vddb 0 bias_en drv_en bias_ok pa_top
+XPA rfin rfout vddpa vddb 0 bias_en drv_en bias_ok clk pa_top
 RL rfout 0 50
 * the core's and the load's stressed nodes, then every pre-driver node (device peaks)
 .save v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.xcore.vg2) v(xpa.drv)

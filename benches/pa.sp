@@ -1,7 +1,8 @@
 * pa: the whole PA (pa_top) from its settled bias, carrier and rail tone present
 *
 * BIAS_EN is held at VDDB through 1 kohm, and DRV_EN rises through 1 kohm at 5 ns, as pa_ctrl
-* raises it once the bias has settled (no logic acts in this run): the operating point is the
+* raises it once the bias has settled (no logic acts in this run); CLK, pa_ctrl's 32 MHz, runs
+* pa_boost's pump from 50 ohm with 200 ps edges. The operating point is the
 * state just before, with the pre-driver's dummy load holding its rail VDR at the running
 * current, and the chain takes over from it. Held high from the start, the chain would begin
 * from its DC state, whose current differs from the running one, and VDR would still be slewing
@@ -9,14 +10,16 @@
 * edges, A tanh(k sin(w0 t)) / tanh(k) with k = 4.55, from a 50 ohm source whose available power
 * at f0 is 0 dBm: its EMF fundamental is 1.247 A = 0.632 V, so A = 0.5069 V. It has the edges of
 * a 40 ps linear trapezoid without its corners, which as breakpoints forced short steps four
-* times a period (10% fewer steps, though no shorter a run: doc/notes/ci-time.md). VDDB carries a 20 mV, 20 MHz tone. Rails through 0.2 ohm (VDDPA)
-* and 0.5 ohm (VDDB) of source resistance. The run settles for 400 ns (over 5 tau of G1's bias,
-* 10 ns, of the pre-driver's self-bias, ~55 ns, and of the feed's L/R; VDR settles by ~250 ns at
-* ss_cold), then one 100 ns window (2 periods of the tone, 240 of the carrier) is written for
-* meas/pameas.py (post).
+* times a period (10% fewer steps, though no shorter a run: doc/notes/ci-time.md). VDDB carries
+* a 20 mV, 20 MHz tone. Rails through 0.2 ohm (VDDPA) and 0.5 ohm (VDDB) of source resistance.
+* The run settles for 350 ns (over 5 tau of G1's bias, 10 ns, of the pre-driver's self-bias,
+* ~55 ns, and of the feed's L/R; VDR settles by ~250 ns at ss_cold), then one 250 ns window
+* (600 periods of the carrier, 5 of the tone and 8 of the clock, so that the clock's spur reads
+* apart from the tone's sidebands) is written for meas/pameas.py (post).
 * .nodeset guides the reference's self-biased loop into its on state, so that the operating
-* point never rests on the beta multiplier's zero-current state; the startup and onoff benches
-* show the reference starting from power-down.
+* point never rests on the beta multiplier's zero-current state; .ic starts VBST and VG2 near
+* their pumped level, since a pump has no pumped operating point. The startup and onoff benches
+* show the reference and the pump starting from power-down.
 .include $ROOT/cells/pa_core.spice
 .include $ROOT/cells/pa_top.spice
 .param amp=0.5069 kedge=4.55
@@ -30,24 +33,28 @@ VIN rf_r rfin 0
 RBE vddb bias_en 1k
 VDE de_src 0 pwl(0 0 5n 0 5.2n {vddb})
 RDE de_src drv_en 1k
-XPA rfin rfout vddpa vddb 0 bias_en drv_en bias_ok pa_top
+VCK ck_src 0 pulse(0 {vddb} 5n 200p 200p 15.425n 31.25n)
+RCK ck_src clk 50
+XPA rfin rfout vddpa vddb 0 bias_en drv_en bias_ok clk pa_top
 RL rfout 0 50
 * BIAS_OK's next stage: pa_ctrl's synchroniser input, a minimum inverter
 XIN1 bok_n bias_ok vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN2 bok_n bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 .nodeset v(xpa.xcore.xref.vp)={vddb-0.8}
+.ic v(xpa.xcore.vbst)={2*vdd-0.3} v(xpa.xcore.vg2)={0.65*vdd+0.95}
 .save v(rfout) v(rfin) i(VIN) i(VPA) i(VB) v(vddpa) v(vddb) v(xpa.d) v(xpa.xcore.xpc.g1)
-+ v(xpa.xcore.xpc.x) i(l.xpa.xload.xlx.l1) i(l.xpa.xload.xl3.l1) v(xpa.vdr)
++ v(xpa.xcore.xpc.x) i(l.xpa.xload.xlx.l1) i(l.xpa.xload.xl3.l1) v(xpa.vdr) v(xpa.xcore.vg2)
++ v(xpa.xcore.vbst)
 .option klu
 .control
 set num_threads=1
-tran 1p 500n 0 4p
+tran 1p 600n 0 4p
 let ipa = -i(VPA)
 let ib = -i(VB)
 let iin = i(VIN)
-meas tran vd_pk max v(xpa.d) from=400n to=500n
-meas tran vd_avg avg v(xpa.d) from=400n to=500n
-meas tran vpa_avg avg v(vddpa) from=400n to=500n
+meas tran vd_pk max v(xpa.d) from=350n to=600n
+meas tran vd_avg avg v(xpa.d) from=350n to=600n
+meas tran vpa_avg avg v(vddpa) from=350n to=600n
 if (vd_pk > 0) & (vpa_avg > 0)
   let drop = vpa_avg - vd_avg
   echo "vd_pk_v = $&vd_pk"
@@ -61,6 +68,6 @@ set wr_vecnames
 let ilx = i(l.xpa.xload.xlx.l1)
 let il3 = i(l.xpa.xload.xl3.l1)
 wrdata pa.dat v(rfout) v(rfin) iin v(vddpa) ipa v(vddb) ib v(xpa.d) v(xpa.xcore.xpc.g1)
-+ v(xpa.xcore.xpc.x) ilx il3 v(xpa.vdr)
++ v(xpa.xcore.xpc.x) ilx il3 v(xpa.vdr) v(xpa.xcore.vg2) v(xpa.xcore.vbst)
 .endc
 .end

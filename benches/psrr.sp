@@ -18,7 +18,9 @@ XDP bias_en ctl vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.5
 RDE drv_en 0 1k
 RS rfin 0 50
 RL rfout 0 50
-XPA rfin rfout vdda vddb 0 bias_en drv_en bias_ok pa_top
+* CLK at rest: .ac linearises at an operating point, where pa_boost's pump stands still
+RCK clk 0 50
+XPA rfin rfout vdda vddb 0 bias_en drv_en bias_ok clk pa_top
 XLN okb bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XLP okb bias_ok vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

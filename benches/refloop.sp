@@ -14,8 +14,8 @@ VCTL ctl 0 DC 0
 XDN bias_en ctl 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.1885 as=0.377 pd=1.88 ps=3.76
 XDP bias_en ctl vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
-XREF bias_en vg1 vg2 bias_ok dbias vddb vdda 0 vp vpg pa_ref_core
-XDEC vg1 vg2 0 vddb 0 pa_decap
+XREF bias_en vg1 vxt bias_ok dbias vddb vdda 0 0 vp vpg pa_ref_core
+XDEC vg1 vdda 0 vddb 0 pa_decap
 LBRK vp vpg 1e9
 CBRK vpg vinj 1
 VINJ vinj 0 DC 0 AC 1
@@ -24,7 +24,6 @@ VINJ vinj 0 DC 0 AC 1
 XRG vg1 g1 0 sky130_fd_pr__res_high_po w=0.69 l=4.0
 XCC g1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=2
 XM1 0 g1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=60
-XM2 0 vg2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=120
 XLN okb bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XLP okb bias_ok vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VIDB dbias dbt 0

@@ -8,7 +8,8 @@
 * phase margin over every unity crossing of |T|, and ncross.
 * DRV_EN is low, so VDR carries the dummy load (the chain's running current), as from BIAS_EN
 * until DRV_EN; a load step's ring-down is vdr_step's. DBIAS comes from
-* pa_ref with pa_decap (which also holds VDR's MOS decap); pa_pcell loads DRV.
+* pa_ref with pa_decap (which also holds VDR's MOS decap); pa_pcell loads DRV, its VG2 from a bench
+* source at pa_boost's pumped level.
 VB vddb 0 dc {vddb}
 VPA vddpa 0 dc {vdd}
 RBE vddb bias_en 1k
@@ -17,7 +18,10 @@ VRF rfin 0 dc 0
 XIM rfin in 0 pa_inmatch
 XPD in drv drv_en bias_en dbias vdr vddb 0 pa_predrv
 XPC drv vg1 vg2 d 0 pa_pcell
-XREF bias_en vg1 vg2 bias_ok dbias vddb vddpa 0 pa_ref
+XREF bias_en vg1 vxt bias_ok dbias vddb vddpa 0 0 pa_ref
+* VG2 from a bench source at pa_boost's pumped level (the pump is not in this bench)
+VVG2 vg2_s 0 {0.65*vdd+0.95}
+RVG2 vg2_s vg2 1k
 XDEC vg1 vg2 vdr vddb 0 pa_decap
 RD vddpa d 50
 XIN1 bok_n bias_ok vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -2,7 +2,7 @@
 *
 * The chain as in the whole PA, without the carrier: 50 ohm source at rest -> pa_inmatch ->
 * pa_predrv -> pa_pcell, whose drain is fed from VDDPA through 50 ohm; pa_ref with pa_decap gives
-* DBIAS, VG1 and VG2 (pa_decap also holds VDR's MOS decap). BIAS_EN is held at VDDB through
+* DBIAS and VG1 (pa_decap also holds VDR's MOS decap), a bench source VG2 at its pumped level. BIAS_EN is held at VDDB through
 * 1 kohm and DRV_EN pulled low, so the dummy load runs, as between BIAS_EN and DRV_EN. VDDB
 * carries a 20 mV, 20 MHz tone; VDDPA is quiet. A ~1.2 kohm res_high_po load (~1.3 mA) is
 * switched onto VDR at 1 us and the rail's ring-down is written to vdr_step.dat with the
@@ -24,7 +24,10 @@ RDL drv_en 0 10
 
 * core without its load
 XPC drv vg1 vg2 d 0 pa_pcell
-XREF bias_en vg1 vg2 bias_ok dbias vddb vddpa 0 pa_ref
+XREF bias_en vg1 vxt bias_ok dbias vddb vddpa 0 0 pa_ref
+* VG2 from a bench source at pa_boost's pumped level (the pump is not in this bench)
+VVG2 vg2_s 0 {0.65*vdd+0.95}
+RVG2 vg2_s vg2 1k
 XDEC vg1 vg2 vdr vddb 0 pa_decap
 RD vddpa d 50
 * BIAS_OK's next stage: a minimum inverter

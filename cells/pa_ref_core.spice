@@ -1,7 +1,7 @@
 * pa_ref_core: the circuit of pa_ref (cells/pa_ref.spice describes it), with the PMOS mirror's
 * diode node VP and MP1's gate VPG as two ports; pa_ref joins them, the refloop bench opens them.
 * Figures in the comments are from the tt/ss_cold/ff_hot operating points at VDDB 1.62 V.
-.subckt pa_ref_core BIAS_EN VG1 VG2 BIAS_OK DBIAS VDDB VDDPA VSS VP VPG
+.subckt pa_ref_core BIAS_EN VG1 VXT BIAS_OK DBIAS VDDB VDDPA VSS NDIV VP VPG
 
 * ---- Beta multiplier core, I = 20 uA a branch at tt ----
 * The core current sets the rejection of VDDB from ~1 to 20 MHz: there the VG1 ripple is about
@@ -113,35 +113,31 @@ XMDVCN VCN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * VG1 to VSS: 3/0.15 discharges VG1's ~23 pF in tens of ns; M1 off.
 XMDVG1 VG1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* ---- VG2: res_high_po divider from VDDPA, ratio 0.99 ----
-* Bottom units: w 1.41, l 10.93 -> ~2.8 kohm, 19 of them (53 kohm, ~30 uA at 1.62 V). The top unit
-* is a short one (l 1.0, ~0.5 kohm, most of it the contact head), so VG2 sits at 0.99 VDDPA:
-* M2 needs the overdrive at ss (0.95 gave 0.55 dB less Pout at ss_hot). Thevenin ~0.5 kohm,
-* tau ~14 ns with VG2's ~27 pF. At l 0.5 the drawn body between the contact slots falls under
-* Magic's 0.35 um xhrpoly width.
-XRT VDDPA VG2 VSS sky130_fd_pr__res_high_po w=1.41 l=1.0
-XRB1 VG2 D1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB2 D1 D2 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB3 D2 D3 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB4 D3 D4 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB5 D4 D5 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB6 D5 D6 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB7 D6 D7 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB8 D7 D8 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB9 D8 D9 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB10 D9 D10 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB11 D10 D11 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB12 D11 D12 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB13 D12 D13 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB14 D13 D14 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB15 D14 D15 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB16 D15 D16 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB17 D16 D17 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB18 D17 D18 VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-XRB19 D18 NDIV VSS sky130_fd_pr__res_high_po w=1.41 l=10.93
-* Foot switch: nfet_01v8 5/0.15 (~0.1 kohm, 0.2% of the bottom leg); gate at VDDB logic level.
-* Off, VG2 rises to VDDPA and the switch holds <= 1.92 V, within its rating; a PMOS at the top
-* gated from VDDB logic could leak when VDDPA exceeds VDDB.
-XMDIV NDIV BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* ---- VXT: the level under the VG2 leg (pa_boost), res_high_po divider from VDDPA ----
+* 20 equal units, w 1.41, l 3.0 (~0.96 kohm each, ~19 kohm in all): VXT after the 7th from the
+* top, 0.65 VDDPA. VG2 stands one thick replica Vgs above it, so X's top follows VDDPA and M2's
+* threshold. ~95 uA at 1.8 V keeps the Thevenin near 4.4 kohm, so the replica's current moves VXT
+* little. The foot NDIV goes to pa_boost's thick-oxide switch: the leg reaches VBST, and a thin
+* switch here would see it once opened.
+XRD1 VDDPA DV1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD2 DV1 DV2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD3 DV2 DV3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD4 DV3 DV4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD5 DV4 DV5 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD6 DV5 DV6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD7 DV6 VXT VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD8 VXT DV8 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD9 DV8 DV9 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD10 DV9 DV10 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD11 DV10 DV11 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD12 DV11 DV12 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD13 DV12 DV13 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD14 DV13 DV14 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD15 DV14 DV15 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD16 DV15 DV16 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD17 DV16 DV17 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD18 DV17 DV18 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD19 DV18 DV19 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD20 DV19 NDIV VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
 
 .ends pa_ref_core

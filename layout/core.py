@@ -402,17 +402,14 @@ def pa_ref():
     cells = {}
 
     # row 0: res_high_po. Rs, the cascode bias legs' Rcn and Rcp, ROK (eight equal bars in
-    # series), the VG2 divider (twenty equal units, VG2 between RT and RB1)
+    # series), the VXT divider (twenty equal units, VXT below the seventh)
     rok = [("ROK%d" % k, 0.69, 31.625, f"_K{k - 1}" if k % 2 else f"_K{k}",
             f"_K{k}" if k % 2 else f"_K{k - 1}") for k in range(1, 9)]
     rok[0] = ("ROK1", 0.69, 31.625, "VOK", "_K1")
     rok[-1] = ("ROK8", 0.69, 31.625, "VSS", "_K7")
-    divider = [("RT", 1.41, 1.0, "VDDPA", "VG2")]
-    for k in range(1, 20):
-        ends = ("_D%d" % k, "_D%d" % (k - 1)) if k % 2 else ("_D%d" % (k - 1), "_D%d" % k)
-        divider.append(("RB%d" % k, 1.41, 10.93, *ends))
-    divider[1] = ("RB1", 1.41, 10.93, "_D1", "VG2")
-    divider[-1] = ("RB19", 1.41, 10.93, "NDIV", "_D18")
+    ends = ["VDDPA"] + ["_V%d" % k for k in range(1, 7)] + ["VXT"] + ["_V%d" % k for k in range(8, 20)] + ["NDIV"]
+    divider = [("RD%d" % k, 1.41, 3.0, *((ends[k], ends[k - 1]) if k % 2 else (ends[k - 1], ends[k])))
+               for k in range(1, 21)]
     res = Block("pa_ref_res")
     box = res_row(res, 0.0, [("RS", 2.0, 22.0, "NS", "VSS"),
                              ("RCN", 0.69, 41.3, "NCN", "VSS"),
@@ -442,7 +439,6 @@ def pa_ref():
         ("MDVN", 1.0, 0.15, 1, ("VSS", "VN", "ENB")),
         ("MDVCN", 1.0, 0.15, 1, ("VSS", "VCN", "ENB")),
         ("MDVG1", 3.0, 0.15, 1, ("VSS", "VG1", "ENB")),
-        ("MDIV", 5.0, 0.15, 1, ("VSS", "NDIV", "BIAS_EN")),
         dummy_n, half_n("MND", ("NCN", "VCN", "VCN")), half_n("MN4", ("NC4", "VCP", "VCN")), dummy_n,
         half_n("MNC1", ("NA1", "VN", "VCN")), half_n("MNC2", ("NB2", "VP", "VCN")), dummy_n,
         ("MK", 2.0, 0.5, 1, ("KS", "VP", "S"))]}], "n"))
@@ -493,7 +489,7 @@ def pa_ref():
 
     # VG1 and VP take the edges and the neighbours that they can live with: VG1 beside VSS,
     # VP between VCP and VDDB, which VP follows above its pole
-    spine_order = ["VG1", "VSS", "VCN", "VN", "NA1", "NB2", "NS", "NCN", "NC4", "NDIV", "VG2",
+    spine_order = ["VG1", "VSS", "VCN", "VN", "NA1", "NB2", "NS", "NCN", "NC4", "NDIV", "VXT",
                    "VDDPA", "BIAS_EN", "ENB", "KS", "S", "BIAS_OK", "OKB", "VOK", "DBIAS", "PK",
                    "PB", "PR", "PB2", "PA1", "NCP", "VCP", "VP", "VDDB"]
     spine_x0 = right + 2.0
@@ -505,7 +501,7 @@ def pa_ref():
             (("VCN", "VSS"), (cap_x, cap_top - 98.0, 30.0, 30.0)),
             (("VDDB", "S"), (cap_x, cap_top - 107.0, 5.0, 5.0))]
     spine, channels, reach = wire(top, rows, spine_order, caps, spine_x0,
-                                  ["BIAS_EN", "VG1", "VG2", "BIAS_OK", "DBIAS", "VDDB", "VDDPA", "VSS"])
+                                  ["BIAS_EN", "VG1", "VXT", "BIAS_OK", "DBIAS", "VDDB", "VDDPA", "VSS", "NDIV"])
 
     # VP's wires face VDDB rather than the substrate: one nwell under the mirror row, the upper
     # part of the channel below it (from VP's and VCP's tracks up, so VG1's and VN's stay over

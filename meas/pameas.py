@@ -260,6 +260,16 @@ def drain_figures(t, vd, i_load, vx, pdc_w, pout_w, f0, t0, t1):
     }
 
 
+def coil_loss_w(t, v_a, v_b, i, t0, t1):
+    """Power that a coil's series resistance takes: the mean of (v_a - v_b) i over the window,
+    v_a and v_b the resistor's ends and i the current from a to b."""
+    p = mean_power(t, np.asarray(v_a) - np.asarray(v_b), i, t0, t1)
+    scale = mean_power(t, np.abs(np.asarray(v_a) - np.asarray(v_b)), np.abs(i), t0, t1)
+    if p < -1e-3 * max(scale, 1e-30):
+        raise MeasError(f"a resistor gives power ({p:g} W): current against its voltage")
+    return max(p, 0.0)
+
+
 def s11_db(t, v, i, f0, t0, t1, z0=50.0):
     """Reflection at a port from its voltage and the current flowing into it."""
     a = phasor(t, (v + z0 * i) / 2, f0, t0, t1)
@@ -578,6 +588,9 @@ def cmd_pa(args):
     print(f"s11_db = {s11_db(t, vin, iin, args.f0, t0, t1, args.z0):.3f}")
     if args.fm:
         print(f"sideband_dbc = {sideband_dbc(t, vout, args.f0, args.fm, t0, t1):.3f}")
+    if args.fspur:
+        spurs = [sideband_dbc(t, vout, args.f0, f, t0, t1) for f in args.fspur]
+        print(f"spur_dbc = {worst(spurs):.3f}")
     if args.rail:
         if not args.fm:
             raise MeasError("--rail needs --fm")
@@ -617,6 +630,21 @@ def onoff_pout(t, v, f0, on, offs, r_load=50.0, isolation_db=30.0, failing=-99.0
         iso.append(p_on - p_off)
     least = worst(iso, larger_is_worse=False)
     return (p_on if least >= isolation_db else failing), p_on, least
+
+
+def cmd_coils(args):
+    """Each coil's series-resistance loss and their sum, in mW."""
+    data = read_wrdata(args.data)
+    t = column(data, args.scale)
+    total = 0.0
+    for spec in args.coil:
+        name, rest = spec.split("=", 1)
+        ends, current = rest.rsplit(":", 1)
+        va, vb = ends.split("~")
+        p = coil_loss_w(t, column(data, va), column(data, vb), column(data, current), args.t0, args.t1)
+        total += p
+        print(f"loss_{name}_mw = {p * 1e3:.3f}")
+    print(f"loss_coils_mw = {total * 1e3:.3f}")
 
 
 def cmd_onoff(args):
@@ -773,6 +801,8 @@ def main(argv=None):
     a.add_argument("--t1", type=float, required=True)
     a.add_argument("--f0", type=float, default=2.4e9)
     a.add_argument("--fm", type=float, default=0.0, help="rail tone frequency, 0 for none")
+    a.add_argument("--fspur", type=float, action="append", default=None,
+                   help="offset of a spur from the carrier, such as a clock's (given again for more)")
     a.add_argument("--rload", type=float, default=50.0)
     a.add_argument("--z0", type=float, default=50.0)
     a.add_argument("--vout", required=True)
@@ -788,6 +818,13 @@ def main(argv=None):
     a.add_argument("--gate", default=None, help="v(G1): D's fundamental against G1's")
     a.add_argument("--drain-supply", default=None, help="V:I of VDDPA")
     a.set_defaults(func=cmd_pa)
+    c = sub.add_parser("coils", help="loss in each coil's series resistance")
+    c.add_argument("--data", required=True)
+    c.add_argument("--scale", default="time")
+    c.add_argument("--t0", type=float, required=True)
+    c.add_argument("--t1", type=float, required=True)
+    c.add_argument("coil", nargs="+", help="NAME=V(A)~V(B):I, I the current from A to B")
+    c.set_defaults(func=cmd_coils)
     o = sub.add_parser("onoff", help="on-window Pout, failing unless EN low isolates 30 dB")
     o.add_argument("--data", required=True)
     o.add_argument("--scale", default="time")

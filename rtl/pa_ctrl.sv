@@ -11,7 +11,8 @@
 //      edges after EN and RST_N are both high again. The decay of VG1 and VG2 (~100 ns) is far
 //      slower than the load's ring-down, so dropping both enables together is a safe order.
 //      The synchronised BIAS_OK falling clears DRV_EN on the next edge.
-// READY = DRV_EN and the synchronised BIAS_OK.
+// READY = DRV_EN and BIAS_OK, synchronised and as it comes: BIAS_OK falls when VG2 droops,
+//      as after the clock stops, and READY must then fall although no edge comes.
 module pa_ctrl #(
     // 32 cycles = 1.0 us at 32 MHz: pa_ref's start-up circuit re-arms only after the bias
     // has been off this long, so no off pulse, however short, may give BIAS_EN a shorter
@@ -134,6 +135,8 @@ module pa_ctrl #(
     else DRV_EN <= BIAS_EN & on_done & bok_s;
   end
 
-  assign READY = DRV_EN & bok_s;
+  // The unsynchronised term only ever clears READY early; READY is a status for logic that
+  // synchronises it, so a runt on it is harmless.
+  assign READY = DRV_EN & bok_s & BIAS_OK;
 
 endmodule

@@ -682,3 +682,91 @@ def test_ac_rejection_command_reads_complex_columns(tmp_path, capsys):
     assert capsys.readouterr().out.strip() == "rejection_db = 40.000"
     assert pm.main(["acreject", "--data", str(path), "--rail", "v(vddb)", "--node", "v(vg2)",
                     "--name", "rejection_db"]) == 2
+
+
+# ---- the pump clock's spur beside the rail tone's sideband (a 250 ns window holds whole periods
+# ---- of 2.4 GHz, 20 MHz and 32 MHz)
+
+def _two_offsets(a20, a32, t):
+    return (np.cos(2 * np.pi * F0 * t) + a20 * np.cos(2 * np.pi * (F0 + 20e6) * t)
+            + a20 * np.cos(2 * np.pi * (F0 - 20e6) * t) + a32 * np.cos(2 * np.pi * (F0 - 32e6) * t))
+
+
+@pytest.mark.parametrize("db20,db32", [(-48.0, -60.0), (-60.0, -48.0)])
+def test_spur_reads_the_clock_offset_alone(db20, db32):
+    t = grid(250e-9, 1000000)
+    v = _two_offsets(10 ** (db20 / 20), 10 ** (db32 / 20), t)
+    assert pm.sideband_dbc(t, v, F0, 32e6, 0.0, 250e-9) == pytest.approx(db32, abs=0.1)
+    assert pm.sideband_dbc(t, v, F0, 20e6, 0.0, 250e-9) == pytest.approx(db20, abs=0.1)
+
+
+def test_spur_needs_whole_clock_periods():
+    t = grid(250e-9, 1000000)
+    v = _two_offsets(0.004, 0.001, t)
+    with pytest.raises(pm.MeasError):
+        pm.sideband_dbc(t, v, F0, 32e6, 0.0, 100e-9)
+
+
+def _pa_file(path, t, vout):
+    cols = {"time": t, "v(rfout)": vout, "v(rfin)": 0.1 * np.cos(2 * np.pi * F0 * t),
+            "iin": 0.002 * np.cos(2 * np.pi * F0 * t), "v(vddpa)": np.full_like(t, 1.8),
+            "ipa": np.full_like(t, 0.03)}
+    with open(path, "w") as fh:
+        fh.write(" ".join(cols) + "\n")
+        for row in zip(*cols.values()):
+            fh.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+
+
+@pytest.mark.parametrize("order", [[20e6, 32e6], [32e6, 20e6]])
+def test_pa_spur_is_the_worst_offset_in_either_order(tmp_path, capsys, order):
+    t = grid(250e-9, 600000)
+    v = 2.0 * _two_offsets(10 ** (-48 / 20), 10 ** (-60 / 20), t)
+    path = tmp_path / "pa.dat"
+    _pa_file(path, t, v)
+    args = ["pa", "--data", str(path), "--t0", "0", "--t1", "250e-9", "--vout", "v(rfout)",
+            "--vin", "v(rfin)", "--iin", "iin", "--supply", "v(vddpa):ipa"]
+    for f in order:
+        args += ["--fspur", str(f)]
+    assert pm.main(args) == 0
+    out = capsys.readouterr().out
+    assert "spur_dbc = -48.0" in out
+
+
+# ---- a coil's series-resistance loss
+
+def test_coil_loss_known_answer():
+    # 2 ohm with 10 mA DC and 30 mA peak at f0: 0.2 mW + 0.9 mW
+    t = grid(10e-9)
+    i = 0.01 + 0.03 * np.cos(2 * np.pi * F0 * t)
+    v_b = 1.0 + 0.5 * np.sin(2 * np.pi * F0 * t)
+    v_a = v_b + 2.0 * i
+    assert pm.coil_loss_w(t, v_a, v_b, i, 0.0, 10e-9) == pytest.approx(1.1e-3, rel=0.01)
+
+
+def test_coil_loss_swapped_current_fails():
+    t = grid(10e-9)
+    i = 0.01 + 0.03 * np.cos(2 * np.pi * F0 * t)
+    with pytest.raises(pm.MeasError):
+        pm.coil_loss_w(t, 2.0 * i, np.zeros_like(t), -i, 0.0, 10e-9)
+
+
+def test_coils_command_sums_and_refuses_a_missing_column(tmp_path, capsys):
+    t = grid(10e-9, 20000)
+    i1 = 0.02 * np.cos(2 * np.pi * F0 * t)
+    i2 = 0.01 * np.ones_like(t)
+    cols = {"time": t, "v(a1)": 3.0 * i1, "v(b1)": np.zeros_like(t), "i1": i1,
+            "v(a2)": 1.0 + 5.0 * i2, "v(b2)": np.ones_like(t), "i2": i2}
+    path = tmp_path / "c.dat"
+    with open(path, "w") as fh:
+        fh.write(" ".join(cols) + "\n")
+        for row in zip(*cols.values()):
+            fh.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+    assert pm.main(["coils", "--data", str(path), "--t0", "0", "--t1", "10e-9",
+                    "one=v(a1)~v(b1):i1", "two=v(a2)~v(b2):i2"]) == 0
+    out = capsys.readouterr().out
+    # 3 ohm at 20 mA peak: 0.6 mW; 5 ohm at 10 mA DC: 0.5 mW
+    assert "loss_one_mw = 0.600" in out
+    assert "loss_two_mw = 0.500" in out
+    assert "loss_coils_mw = 1.100" in out
+    assert pm.main(["coils", "--data", str(path), "--t0", "0", "--t1", "10e-9",
+                    "one=v(a1)~v(nope):i1"]) == 2

@@ -101,6 +101,16 @@ module tb_pa_ctrl;
                     ($realtime - t0) / TCLK, N_ON + 1, N_ON + 2));
     #1 check(READY === 1'b1 && BIAS_EN === 1'b1, "BIAS_OK back: READY with DRV_EN");
 
+    // ---- CLK stopped while on: BIAS_OK falling (VG2 drooping with the pump stopped) clears
+    // READY with no clock edge; DRV_EN waits for an edge. BIAS_OK back before the clock.
+    @(negedge CLK) clk_run = 1'b0;
+    #100 BIAS_OK = 1'b0;
+    #1 check(!READY && DRV_EN && BIAS_EN, "CLK stopped: BIAS_OK low cleared READY with no edge");
+    #100 BIAS_OK = 1'b1;
+    #1 check(READY === 1'b1, "CLK stopped: READY back with BIAS_OK");
+    clk_run = 1'b1;
+    cycles(3);
+
     // ---- Turn-off with CLK stopped: EN low clears both enables with no clock edge.
     @(negedge CLK) clk_run = 1'b0;
     #100 EN = 1'b0;

@@ -154,7 +154,8 @@ module tb_pa_ctrl_rand;
   endfunction
 
   function automatic logic [2:0] model_out(model_t s);
-    return {s.bias_en, s.drv_en, s.drv_en & s.bok_pipe[1]};
+    // READY also takes BIAS_OK as it comes, so that a stopped clock cannot hold it high
+    return {s.bias_en, s.drv_en, s.drv_en & s.bok_pipe[1] & BIAS_OK};
   endfunction
 
   // ---- The set of states the design may be in
