@@ -1,6 +1,6 @@
 * pa_boost_wires: estimated wire loads of pa_boost until it is drawn (then this cell is dropped).
 * Plain C to VSS, met1-met3 at ~0.1 fF/um.
-.subckt pa_boost_wires T1 T2 B1 B2 VBST VG2 VXT DG OKC VSS
+.subckt pa_boost_wires T1 T2 B1 B2 VBST VG2 VXT DG OKC OS GS VSS
 * T1, T2: flying caps' top plates to the four switches, ~60 um each of met4
 CT1 T1 VSS 6f
 CT2 T2 VSS 6f
@@ -18,4 +18,7 @@ CVXT VXT VSS 10f
 CDG DG VSS 10f
 * OKC: the detector's sense node, ~30 um
 COKC OKC VSS 3f
+* OS, GS: the stacked nodes of the two NAND gates, ~10 um each
+COS OS VSS 1f
+CGS GS VSS 1f
 .ends pa_boost_wires
