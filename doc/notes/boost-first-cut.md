@@ -82,7 +82,15 @@ the end of each window, VG2 settles in 1.92 us (ss_cold) and 1.91 us (ss_hot) fr
 in 0.61 and 0.66 us after the re-enable. VG1 settles in 1.83 and 1.68 us from the ramp in the
 same runs.
 
+## pa and psrr benches
+
+The pa bench (its .ic as it stands, tap 13 copy) gave a spur at the clock's offset of -88.5 dBc
+at ss_hot and -84.0 dBc at tt (VDDB 1.62 V), with VG2 at 2.052 and 2.214 V in the window, and
+11.49 and 13.29 dBm. The psrr bench (CLK at rest, so VG2 sits at its unpumped operating point)
+gave 54.3-57.1 dB at VG2 at ss_cold and ff_hot, both VDDB ends. Its row reads 32.57-33.23 dB,
+which is VG1's.
+
 ## Not run
 
-The onoff and pa benches (and so the spur at 32 MHz on the output), psrr with the pump, mismatch
-samples, and any run with the drawn divider's tap moved in the layout.
+The onoff bench, mismatch samples, the pa bench at other corners, and any run with the drawn
+divider's tap moved in the layout.
