@@ -15,7 +15,7 @@ XMCN CKP CKN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 
 * level shift to VDDPA
 * The pump runs from VDDPA alone, so VBST does not follow VDDB; only the clock's edges cross.
-* The slow pull-ups leave both plates low for ~3-5 ns at each edge, which keeps the doubler's
+* The weak pull-ups leave both plates low for a few ns at each edge, which keeps the doubler's
 * reverse current small.
 XMLN1 LSN CKP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLN2 LSP CKN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -53,7 +53,8 @@ XMDP2 DGB DG VBST VBST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2
 XMPD VDDPA DG VBST VBST sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * divider foot
-* Gate from the VBST level shifter: ~3 V of drive keeps the foot's ~40 ohm out of VXT's ratio.
+* Gate from the VBST level shifter: ~3 V of drive keeps the foot small beside the divider's
+* 19 kohm, so it does not move VXT's ratio.
 * FG lags DG by ~40 ns, so the foot opens only after VBST has fallen below VG2: with the foot
 * opening at once, VXT jumped to VDDPA while the leg still fed VG2, which rose by 13 mV (tt).
 XRFG DG FG VSS sky130_fd_pr__res_high_po w=0.35 l=140
