@@ -770,6 +770,49 @@ def cmd_level(args):
         print(f"{name} = {float(np.mean(vv)):.6g}")
 
 
+def rise_over(t, v, ref, after):
+    """How far v rises in the window after (t0, t1) over its peak in the window ref: a
+    negative figure means it stayed under."""
+    sel_ref = (t >= ref[0]) & (t <= ref[1])
+    sel_after = (t >= after[0]) & (t <= after[1])
+    if np.count_nonzero(sel_ref) < 2 or np.count_nonzero(sel_after) < 2:
+        raise MeasError(f"fewer than two samples in {ref} or {after}")
+    return float(np.max(v[sel_after]) - np.max(v[sel_ref]))
+
+
+def first_fall(t, v, level, t0, t1):
+    """Time from t0 until v first falls through level inside [t0, t1] (interpolated); the
+    whole window, t1 - t0, if it never does. v must start above level."""
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 2:
+        raise MeasError(f"fewer than two samples in {t0:g}..{t1:g} s")
+    tt, vv = t[sel], v[sel]
+    if vv[0] <= level:
+        raise MeasError(f"the signal is already at or under {level:g} at {t0:g} s")
+    below = np.nonzero(vv <= level)[0]
+    if below.size == 0:
+        return t1 - t0
+    k = below[0]
+    ta = tt[k - 1] + (level - vv[k - 1]) * (tt[k] - tt[k - 1]) / (vv[k] - vv[k - 1])
+    return float(ta - t0)
+
+
+def cmd_rise(args):
+    data = read_wrdata(args.data)
+    t = column(data, args.scale)
+    ref = [float(x) for x in args.ref.split(":")]
+    after = [float(x) for x in args.after.split(":")]
+    val = rise_over(t, column(data, args.sig), ref, after)
+    print(f"{args.name} = {val * 1e3:.3f}")
+
+
+def cmd_fall(args):
+    data = read_wrdata(args.data)
+    t = column(data, args.scale)
+    val = first_fall(t, column(data, args.sig), args.level, args.t0, args.t1)
+    print(f"{args.name} = {val * 1e6:.4f}")
+
+
 def cmd_acreject(args):
     data = read_wrdata(args.data)
     f = column(data, args.scale)
@@ -908,6 +951,23 @@ def main(argv=None):
     lv.add_argument("--t1", type=float, required=True)
     lv.add_argument("pair", nargs="+", help="NAME=COLUMN")
     lv.set_defaults(func=cmd_level)
+    ri = sub.add_parser("rise", help="a signal's peak after an event over its peak before, mV")
+    ri.add_argument("--data", required=True)
+    ri.add_argument("--scale", default="time")
+    ri.add_argument("--sig", required=True)
+    ri.add_argument("--ref", required=True, help="T0:T1 of the window before")
+    ri.add_argument("--after", required=True, help="T0:T1 of the window after")
+    ri.add_argument("--name", required=True)
+    ri.set_defaults(func=cmd_rise)
+    fa = sub.add_parser("fall", help="time until a signal first falls through a level, us")
+    fa.add_argument("--data", required=True)
+    fa.add_argument("--scale", default="time")
+    fa.add_argument("--sig", required=True)
+    fa.add_argument("--level", type=float, required=True)
+    fa.add_argument("--t0", type=float, required=True)
+    fa.add_argument("--t1", type=float, required=True)
+    fa.add_argument("--name", required=True)
+    fa.set_defaults(func=cmd_fall)
     args = p.parse_args(argv)
     try:
         args.func(args)

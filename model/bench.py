@@ -33,13 +33,13 @@ def levels_around(centre):
 
 
 def whole_pa(runner):
-    """benches/pa.sp as signoff runs it (rail tone included): Pout at f0 over 400-500 ns."""
+    """benches/pa.sp as signoff runs it (rail tone included): Pout at f0 over 350-600 ns."""
     text = (blocks.ROOT / "benches" / "pa.sp").read_text()
     folder, _ = runner.run("whole_pa", text, {}, [])
     data = blocks.pameas.read_wrdata(folder / "pa.dat")
     t = blocks.pameas.column(data, "time")
     return blocks.pameas.power_dbm(t, blocks.pameas.column(data, "v(rfout)"), blocks.F0,
-                                   400e-9, 500e-9)
+                                   350e-9, 600e-9)
 
 
 def fit_corner(runner, corner, vdd, vddb, temp, ref_temps=()):
@@ -49,17 +49,20 @@ def fit_corner(runner, corner, vdd, vddb, temp, ref_temps=()):
     ref_points = [blocks.ref_point(runner, f"b{v:.2f}", vdd, v, temp) for v in vb_levels]
     ref_t = [blocks.ref_point(runner, f"t{t:+.0f}", vdd, vddb, t) for t in ref_temps]
     ref_c = ref_points[0]
+    vdd_alt = vdd - 0.1 if vdd > 0.5 * (RAIL_LO + RAIL_HI) else vdd + 0.1
+    ref_pa = blocks.ref_point(runner, f"pa{vdd_alt:.2f}", vdd_alt, vddb, temp)
     vg1, vg2 = ref_c["vg1"], ref_c["vg2"]
-    r2 = vg2 / vdd
-    stage_levels = [(v, vg1, r2 * v) for v in pa_levels]
+    r2 = (ref_pa["vg2"] - vg2) / (vdd_alt - vdd)
+    stage_levels = [(v, vg1, vg2 + r2 * (v - vdd)) for v in pa_levels]
     stage_levels += [(vdd, vg1 + VG1_STEP, vg2), (vdd, vg1, vg2 + VG2_STEP)]
     stage = blocks.drive_run(runner, "stage", vddb, ref_c["i_dbias"], stage_levels)
     drive = [stage[0]]
     for point in ref_points[1:]:
         drive += blocks.drive_run(runner, f"vddb{point['vddb']:.2f}", point["vddb"],
                                   point["i_dbias"], [(vdd, vg1, vg2)])
-    params = pamodel.fit(corner, temp, ref_points, ref_t, stage, drive)
-    return params, {"ref": ref_points, "ref_temps": ref_t, "stage": stage, "drive": drive}
+    params = pamodel.fit(corner, temp, ref_points, ref_t, stage, drive, ref_pa)
+    return params, {"ref": ref_points, "ref_temps": ref_t, "ref_pa": ref_pa, "stage": stage,
+                    "drive": drive}
 
 
 def main(argv=None):

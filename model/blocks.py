@@ -95,14 +95,25 @@ def read_echo(log, name):
 
 # ---------------------------------------------------------------- the reference
 
+REF_STOP_US, REF_FROM_US = 1.5, 1.0   # the window holds 16 periods of the pump's clock
+
+
 def ref_point(runner, tag, vdd, vddb, temp):
-    """pa_ref's outputs at one point: VG1, VG2, DBIAS's current and its own supply currents."""
-    control = [f"option temp={temp}", "op",
-               "let i_dbias = i(VAM)",
-               "let i_ref_b = -i(VBC) - i(VAM)",
-               "let i_ref_pa = -i(VPAC)",
-               'echo "vg1 = $&v(xcore.vg1)"', 'echo "vg2 = $&v(xcore.vg2)"',
-               'echo "bias_ok = $&v(bias_ok)"',
+    """pa_ref's and pa_boost's outputs at one point: VG1, VG2, DBIAS's current and their own
+    supply currents, means over a window of the pump running (a pump has no operating point:
+    the run starts from .ic near its pumped level)."""
+    window = f"from={REF_FROM_US}u to={REF_STOP_US}u"
+    control = [f"option temp={temp}", f"tran 0.5n {REF_STOP_US}u",
+               f"meas tran vg1 avg v(xcore.vg1) {window}",
+               f"meas tran vg2 avg v(xcore.vg2) {window}",
+               f"meas tran bias_ok avg v(bias_ok) {window}",
+               f"meas tran i_dbias avg i(VAM) {window}",
+               f"meas tran i_core_b avg i(VBC) {window}",
+               f"meas tran i_core_pa avg i(VPAC) {window}",
+               "let i_ref_b = -i_core_b - i_dbias",
+               "let i_ref_pa = -i_core_pa",
+               'echo "vg1 = $&vg1"', 'echo "vg2 = $&vg2"',
+               'echo "bias_ok = $&bias_ok"',
                'echo "i_dbias = $&i_dbias"', 'echo "i_ref_b = $&i_ref_b"',
                'echo "i_ref_pa = $&i_ref_pa"']
     _, log = runner.run(f"ref_{tag}", (DECKS / "ref.cir").read_text(),

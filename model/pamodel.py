@@ -6,7 +6,7 @@ The output's complex amplitude is built from the three blocks that set it:
                 phase = phi_g1 + theta_0 + theta_pa dVDDPA + theta_a ln(a_g1 / a_g1c)
                         + theta_1 dVG1 + theta_2 dVG2
     drive:      a_g1, phi_g1 and VDR against VDDB (the chain runs from VDR = f(VDDB))
-    bias:       VG1 = vg1_c + k1b dVDDB + k1t dT,  VG2 = r2 VDDPA + dVG2
+    bias:       VG1 = vg1_c + k1b dVDDB + k1t dT,  VG2 = vg2_0 + r2 VDDPA + dVG2
 
 where g and V_k are the drain's load line (its slope and knee, the output's fundamental
 against the drain supply), a_g1 the fundamental at M1's gate, s the output's log-slope against
@@ -97,20 +97,22 @@ class Params:
     vg1_c: float
     k1b: float
     k1t: float
+    vg2_0: float           # VG2's law against VDDPA: the pump's leg stands on 0.65 VDDPA
     r2: float
-    p_ref_b: float         # reference's own VDDB current (A)
-    p_ref_pa: float        # its VDDPA current, the VG2 divider (A)
+    p_ref_b: float         # reference's and pump's own VDDB current (A)
+    p_ref_pa: float        # their VDDPA current: the VXT divider and the pump (A)
     residuals: dict = field(default_factory=dict)
 
     def to_dict(self):
         return asdict(self)
 
 
-def fit(corner, temp, ref_points, ref_temps, stage, drive, ac=None):
+def fit(corner, temp, ref_points, ref_temps, stage, drive, ref_pa=None):
     """Parameters from block runs.
 
     ref_points: pa_ref at several VDDB, the corner's temperature; ref_temps: at the corner's
-    VDDB and several temperatures (may be empty: k1t = 0). stage: the drive run's windows at the
+    VDDB and several temperatures (may be empty: k1t = 0); ref_pa: one more at another VDDPA,
+    which gives VG2's slope against VDDPA. stage: the drive run's windows at the
     corner's VDDB, in order: centre, two more VDDPA levels, VG1 stepped, VG2 stepped. drive: the
     windows at the corner's VDDPA and the other VDDB levels, the centre included."""
     if len(stage) != 5:
@@ -124,7 +126,7 @@ def fit(corner, temp, ref_points, ref_temps, stage, drive, ac=None):
             raise FitError("a block run shows no carrier")
     res = {}
 
-    # load line at the corner's VDDB (VG2 follows VDDPA as its divider does)
+    # load line at the corner's VDDB (VG2 follows VDDPA as the pump's leg does)
     trio = [centre, lo, hi]
     g, v_k, res["load_line_v"] = fit_load_line([p["vddpa"] for p in trio],
                                                [p["out_v"] for p in trio])
@@ -175,7 +177,11 @@ def fit(corner, temp, ref_points, ref_temps, stage, drive, ac=None):
     else:
         k1t = 0.0
     ref_c = min(ref_points, key=lambda p: abs(p["vddb"] - vddb_c))
-    r2 = ref_c["vg2"] / ref_c["vdd"]
+    if ref_pa is None or abs(ref_pa["vdd"] - ref_c["vdd"]) < 1e-3:
+        raise FitError("VG2's slope needs a reference run at a second VDDPA")
+    _finite(ref_pa["vg2"], ref_c["vg2"])
+    r2 = (ref_pa["vg2"] - ref_c["vg2"]) / (ref_pa["vdd"] - ref_c["vdd"])
+    vg2_0 = ref_c["vg2"] - r2 * ref_c["vdd"]
 
     return Params(
         corner=corner, temp=temp, vddpa_c=vddpa_c, vddb_c=vddb_c,
@@ -184,7 +190,7 @@ def fit(corner, temp, ref_points, ref_temps, stage, drive, ac=None):
         j0=j0, j1=j1, si=si, c1=c1,
         a_g1c=a_g1c, a_g1_b=a_g1_b, phi_g1c=math.radians(phi0), phi_g1_b=math.radians(phi_b),
         vdr_c=vdr0, vdr_b=vdr_b, p_drv_c=pd0, p_drv_b=pd_b, p_in=centre["p_in_w"],
-        vg1_c=centre["vg1"], k1b=k1b, k1t=k1t, r2=r2,
+        vg1_c=centre["vg1"], k1b=k1b, k1t=k1t, vg2_0=vg2_0, r2=r2,
         p_ref_b=ref_c["i_ref_b"], p_ref_pa=ref_c["i_ref_pa"], residuals=res)
 
 
@@ -193,7 +199,7 @@ def fit(corner, temp, ref_points, ref_temps, stage, drive, ac=None):
 def bias(p, vddpa, vddb, temp, d_vg1=0.0, d_vg2=0.0):
     """VG1 and VG2 that the reference gives."""
     vg1 = p.vg1_c + p.k1b * (vddb - p.vddb_c) + p.k1t * (temp - p.temp) + d_vg1
-    vg2 = p.r2 * vddpa + d_vg2
+    vg2 = p.vg2_0 + p.r2 * vddpa + d_vg2
     return vg1, vg2
 
 
@@ -214,7 +220,7 @@ def output(p, vddpa, vddb, temp=None, d_vg1=0.0, d_vg2=0.0, vdr=None):
     if a_g1 <= 0 or vddpa <= p.v_k:
         return 0j
     dv1 = vg1 - p.vg1_c
-    dv2 = vg2 - p.r2 * vddpa
+    dv2 = vg2 - (p.vg2_0 + p.r2 * vddpa)
     ln_a = math.log(a_g1 / p.a_g1c)
     amp = p.g * (vddpa - p.v_k) * math.exp(p.s * ln_a + p.b1 * dv1 + p.b2 * dv2)
     phase = (phi_g1 + p.theta_0 + p.theta_pa * (vddpa - p.vddpa_c) + p.theta_a * ln_a

@@ -770,3 +770,31 @@ def test_coils_command_sums_and_refuses_a_missing_column(tmp_path, capsys):
     assert "loss_coils_mw = 1.100" in out
     assert pm.main(["coils", "--data", str(path), "--t0", "0", "--t1", "10e-9",
                     "one=v(a1)~v(nope):i1"]) == 2
+
+
+# ---- a stopped clock: VG2 never over its on level, READY's fall
+
+def test_rise_over_known_answer_and_sign():
+    t = np.linspace(0.0, 4e-6, 4001)
+    v = np.where(t < 2e-6, 2.05 + 0.002 * np.sin(2 * np.pi * 32e6 * t), 2.05 - 0.1 * (t - 2e-6) / 1e-6)
+    # the drooping part never reaches the on window's ripple peak: negative, by the ripple
+    assert pm.rise_over(t, v, (1e-6, 2e-6), (2e-6, 4e-6)) == pytest.approx(-0.002, abs=2e-4)
+    up = np.where(t < 2e-6, 2.05, 2.05 + 0.03)
+    assert pm.rise_over(t, up, (1e-6, 1.99e-6), (2e-6, 4e-6)) == pytest.approx(0.03, abs=1e-6)
+
+
+def test_rise_over_empty_window_fails():
+    t = np.linspace(0.0, 1e-6, 11)
+    with pytest.raises(pm.MeasError):
+        pm.rise_over(t, np.ones_like(t), (0.0, 0.05e-6), (0.5e-6, 1e-6))
+
+
+def test_first_fall_known_time_edge_and_never():
+    t = np.linspace(0.0, 2e-6, 2001)
+    v = np.where(t < 1.25e-6, 1.8, 0.0)
+    assert pm.first_fall(t, v, 0.9, 1e-6, 2e-6) == pytest.approx(0.25e-6, abs=2e-9)
+    # a rising edge is not a fall: the window's length
+    rising = np.where(t < 1.25e-6, 0.0, 1.8)
+    with pytest.raises(pm.MeasError):
+        pm.first_fall(t, rising, 0.9, 1e-6, 2e-6)
+    assert pm.first_fall(t, np.full_like(t, 1.8), 0.9, 1e-6, 2e-6) == pytest.approx(1e-6)

@@ -21,11 +21,19 @@ PHI_C, PHI_B = math.radians(175), math.radians(-12)                       # rad,
 VDR_B = 0.875
 
 
+# VG2's law against VDDPA: the pump's leg, a replica's Vgs over 0.65 VDDPA
+VG2_0, R2 = 0.95, 0.65
+
+
+def law(vddpa):
+    return VG2_0 + R2 * vddpa
+
+
 def point(vddpa, vddb, vg1=0.67, vg2=None, vddb_c=1.8, vddpa_c=1.8):
-    vg2 = 0.99 * vddpa if vg2 is None else vg2
+    vg2 = law(vddpa) if vg2 is None else vg2
     a = A_C + A_B * (vddb - vddb_c)
     out = (G * (vddpa - VK) * (a / A_C) ** S * math.exp(B1 * (vg1 - 0.67)
-                                                        + B2 * (vg2 - 0.99 * vddpa)))
+                                                        + B2 * (vg2 - law(vddpa))))
     phi_g1 = PHI_C + PHI_B * (vddb - vddb_c)
     out_ph = phi_g1 + TH0 + THPA * (vddpa - vddpa_c) + TH1 * (vg1 - 0.67)
     return {"vddpa": vddpa, "vddb": vddb, "vg1": vg1, "vg2": vg2,
@@ -35,20 +43,20 @@ def point(vddpa, vddb, vg1=0.67, vg2=None, vddb_c=1.8, vddpa_c=1.8):
             "p_in_w": 1e-3, "vdr": VDR_B * vddb}
 
 
-def ref_point(vddb, temp=25.0):
-    return {"vddb": vddb, "vdd": 1.8, "temp": temp, "vg1": 0.67 + 0.002 * (vddb - 1.8)
-            - 4e-4 * (temp - 25), "vg2": 0.99 * 1.8, "i_ref_b": 1e-4, "i_ref_pa": 1.9e-3,
+def ref_point(vddb, temp=25.0, vdd=1.8):
+    return {"vddb": vddb, "vdd": vdd, "temp": temp, "vg1": 0.67 + 0.002 * (vddb - 1.8)
+            - 4e-4 * (temp - 25), "vg2": law(vdd), "i_ref_b": 1e-4, "i_ref_pa": 1.9e-3,
             "i_dbias": 2e-5, "bias_ok": vddb}
 
 
 def runs(order=(0, 1, 2)):
     trio = [point(1.8, 1.8), point(1.62, 1.8), point(1.92, 1.8)]
-    stage = [trio[i] for i in order] + [point(1.8, 1.8, vg1=0.69), point(1.8, 1.8, vg2=1.832)]
+    stage = [trio[i] for i in order] + [point(1.8, 1.8, vg1=0.69), point(1.8, 1.8, vg2=law(1.8) + 0.05)]
     drive = [point(1.8, 1.8), point(1.62, 1.8 - 0.18 + 0.0), point(1.8, 1.92)]
     drive[1] = point(1.8, 1.62)
     refs = [ref_point(v) for v in (1.8, 1.62, 1.92)]
     temps = [ref_point(1.8, t) for t in (-40, 25, 85)]
-    return refs, temps, stage, drive
+    return refs, temps, stage, drive, ref_point(1.8, vdd=1.7)
 
 
 def test_load_line_known_answer_either_order():
@@ -69,8 +77,8 @@ def test_load_line_refuses_falling_or_flat():
 
 
 def test_fit_recovers_known_stage_drive_and_bias():
-    refs, temps, stage, drive = runs()
-    p = pamodel.fit("tt", 25.0, refs, temps, stage, drive)
+    refs, temps, stage, drive, ref_pa = runs()
+    p = pamodel.fit("tt", 25.0, refs, temps, stage, drive, ref_pa)
     assert p.g == pytest.approx(G * (1 - 0.0), rel=1e-6)
     assert p.v_k == pytest.approx(VK, abs=1e-6)
     assert p.s == pytest.approx(S, rel=1e-3)
@@ -81,6 +89,7 @@ def test_fit_recovers_known_stage_drive_and_bias():
     assert p.theta_pa == pytest.approx(THPA, rel=1e-6)
     assert p.theta_1 == pytest.approx(TH1, rel=1e-3)
     assert p.k1t == pytest.approx(-4e-4, rel=1e-6)
+    assert p.r2 == pytest.approx(R2, rel=1e-6) and p.vg2_0 == pytest.approx(VG2_0, rel=1e-6)
     assert p.vdr_b == pytest.approx(VDR_B, rel=1e-9)
     # the model gives back a point that was not the centre, with the reference's VG1 at that
     # VDDB (0.002 V/V higher), which the drive run held at the centre's
@@ -99,26 +108,30 @@ def test_fit_does_not_depend_on_the_order_of_the_vddpa_levels():
 
 
 def test_fit_refuses_garbled_or_missing_runs():
-    refs, temps, stage, drive = runs()
+    refs, temps, stage, drive, ref_pa = runs()
+    with pytest.raises(pamodel.FitError):
+        pamodel.fit("tt", 25.0, refs, temps, stage, drive)
+    with pytest.raises(pamodel.FitError):
+        pamodel.fit("tt", 25.0, refs, temps, stage, drive, ref_point(1.8))
     bad = [dict(p) for p in stage]
     bad[1]["out_v"] = float("nan")
     with pytest.raises(pamodel.FitError):
-        pamodel.fit("tt", 25.0, refs, temps, bad, drive)
+        pamodel.fit("tt", 25.0, refs, temps, bad, drive, ref_pa)
     with pytest.raises(pamodel.FitError):
-        pamodel.fit("tt", 25.0, refs, temps, stage[:4], drive)
+        pamodel.fit("tt", 25.0, refs, temps, stage[:4], drive, ref_pa)
     missing = [dict(p) for p in drive]
     del missing[2]["g1_deg"]
     with pytest.raises(KeyError):
-        pamodel.fit("tt", 25.0, refs, temps, stage, missing)
+        pamodel.fit("tt", 25.0, refs, temps, stage, missing, ref_pa)
     flat = [dict(p) for p in drive]
     for p in flat:
         p["g1_v"] = A_C
     with pytest.raises(pamodel.FitError):
-        pamodel.fit("tt", 25.0, refs, temps, stage, flat)
+        pamodel.fit("tt", 25.0, refs, temps, stage, flat, ref_pa)
     dead = [dict(p) for p in drive]
     dead[1]["out_v"] = 0.0
     with pytest.raises(pamodel.FitError):
-        pamodel.fit("tt", 25.0, refs, temps, stage, dead)
+        pamodel.fit("tt", 25.0, refs, temps, stage, dead, ref_pa)
 
 
 def test_rail_sideband_of_a_known_phase_and_amplitude_slope():
