@@ -16,7 +16,7 @@
 VSB vddb_s 0 DC {vddb} PWL(0 0 1u {vddb})
 RSB vddb_s vddb 0.5
 VSPA vdd_s 0 DC {vdd} PWL(0 0 1u {vdd} 15u {vdd} 16u 0 17u 0 18u {vdd})
-RSPA vdd_s vdda 0.5
+RSPA vdd_s vddpa 0.5
 
 * BIAS_EN driver: inverter like a logic output (inv_2-sized) on VDDB
 VCTL ctl 0 DC 0 PWL(0 0 5u 0 5.001u {vddb} 7u {vddb} 7.001u 0)
@@ -32,14 +32,14 @@ RCK ck_gated clk 50
 RDE drv_en 0 1k
 RS rfin 0 50
 RL rfout 0 50
-XPA rfin rfout vdda vddb 0 bias_en drv_en bias_ok clk pa_top
+XPA rfin rfout vddpa vddb 0 bias_en drv_en bias_ok clk pa_top
 
 * BIAS_OK into a CMOS logic input
 XLN okb bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XLP okb bias_ok vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .save v(xpa.xcore.vg2) v(xpa.xcore.vbst) v(xpa.xcore.vxt) v(xpa.xcore.ndiv) v(xpa.xcore.refok)
-+ v(bias_ok) v(bias_en) v(clk) v(vdda) v(vddb) i(VSPA) i(VSB)
++ v(bias_ok) v(bias_en) v(clk) v(vddpa) v(vddb) i(VSPA) i(VSB)
 + v(xpa.xcore.xbst.ckn) v(xpa.xcore.xbst.ckp) v(xpa.xcore.xbst.gs) v(xpa.xcore.xbst.enb)
 + v(xpa.xcore.xbst.lsn) v(xpa.xcore.xbst.lsp) v(xpa.xcore.xbst.pa) v(xpa.xcore.xbst.pb)
 + v(xpa.xcore.xbst.b1) v(xpa.xcore.xbst.b2) v(xpa.xcore.xbst.t1) v(xpa.xcore.xbst.t2)
@@ -65,7 +65,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=7
 wrdata boost.dat v(xpa.xcore.vg2) v(xpa.xcore.vbst) v(xpa.xcore.vxt) v(xpa.xcore.ndiv)
-+ v(xpa.xcore.refok) v(bias_ok) v(bias_en) v(clk) v(vdda) v(vddb) ipa ib
++ v(xpa.xcore.refok) v(bias_ok) v(bias_en) v(clk) v(vddpa) v(vddb) ipa ib
 + v(xpa.xcore.xbst.ckn) v(xpa.xcore.xbst.ckp) v(xpa.xcore.xbst.gs) v(xpa.xcore.xbst.enb)
 + v(xpa.xcore.xbst.lsn) v(xpa.xcore.xbst.lsp) v(xpa.xcore.xbst.pa) v(xpa.xcore.xbst.pb)
 + v(xpa.xcore.xbst.b1) v(xpa.xcore.xbst.b2) v(xpa.xcore.xbst.t1) v(xpa.xcore.xbst.t2)

@@ -25,7 +25,7 @@ XDEC rvg1 vdd vdr vddb 0 pa_decap
 XPC drv vg1 vg2 d 0 pa_pcell
 VVG1 vg1s 0 0.65
 RVG1 vg1s vg1 2k
-VVG2 vg2 0 {0.65*vdd+0.95}
+VVG2 vg2 0 {0.64*vdd+1.05}
 RD vdd d 50
 * test currents: at RFC's inner node rb and at IN
 I1 0 xpd.xrfc.rb dc 0 ac 1

@@ -1,14 +1,14 @@
 * loadz: the impedance at M2's drain, pa_load with pa_pcell's drain capacitance in place (R3)
 *
 * pa_pcell biased as in the pa bench's quiescent state (VG1 from a bench source through the
-* cell's own Rg, VG2 at 0.99 VDDPA, DRV held at its mid-rail through 1 kohm), pa_load fed from
+* cell's own Rg, VG2 at pa_boost's level 0.64 VDDPA + 1.05 V, DRV held at its mid-rail through 1 kohm), pa_load fed from
 * {vdd} through 0.2 ohm and loaded by 50 ohm. An AC current of 1 A into D reads Z(D) directly.
 * Figures: Z(f0) as Ropt = Re Z, its reactance, magnitude and angle; |Z| at 2f0 and 3f0 as ratios
 * to Ropt.
 VPA pa_src 0 {vdd}
 RPA pa_src vddpa 0.2
 VG1 vg1 0 0.63
-VG2 vg2 0 {0.99*vdd}
+VG2 vg2 0 {0.64*vdd+1.05}
 VDRV drv_s 0 {vddb/2}
 RDRV drv_s drv 1k
 IAC 0 d dc 0 ac 1

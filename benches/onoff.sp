@@ -34,13 +34,19 @@ REN en_src en 1k
 XCTL en clk rst_n bias_ok bias_en drv_en ready vddb 0 pa_ctrl_io
 XPA rfin rfout vddpa vddb 0 bias_en drv_en bias_ok clk pa_top
 RL rfout 0 50
-* the core's and the load's stressed nodes, then every pre-driver node (device peaks)
+* the core's and the load's stressed nodes, every pre-driver node and every pump node (device peaks)
 .save v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.xcore.vg2) v(xpa.drv)
 + v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.q) v(xpa.xload.mq) v(xpa.xload.p) v(ready) v(bias_en) v(drv_en)
 + v(vddb) v(xpa.dbias) v(xpa.in) v(xpa.vdr) v(xpa.xdrv.an) v(xpa.xdrv.ap) v(xpa.xdrv.benb)
 + v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.xdrv.dm) v(xpa.xdrv.enb) v(xpa.xdrv.enbr) v(xpa.xdrv.enr)
 + v(xpa.xdrv.fbd) v(xpa.xdrv.ncb) v(xpa.xdrv.pg) v(xpa.xdrv.pm) v(xpa.xdrv.ref) v(xpa.xdrv.rt)
 + v(xpa.xdrv.s1) v(xpa.xdrv.s2) v(xpa.xdrv.sa) v(xpa.xdrv.sb) v(xpa.xdrv.vcb) i(VPA) i(VB)
++ v(clk) v(bias_ok) v(vddpa) v(xpa.xcore.ndiv) v(xpa.xcore.refok) v(xpa.xcore.vbst) v(xpa.xcore.vxt)
++ v(xpa.xcore.xbst.b1) v(xpa.xcore.xbst.b2) v(xpa.xcore.xbst.ckn) v(xpa.xcore.xbst.ckp) v(xpa.xcore.xbst.dg)
++ v(xpa.xcore.xbst.dgb) v(xpa.xcore.xbst.enb) v(xpa.xcore.xbst.fg) v(xpa.xcore.xbst.gs) v(xpa.xcore.xbst.lsn)
++ v(xpa.xcore.xbst.lsp) v(xpa.xcore.xbst.okb) v(xpa.xcore.xbst.okc) v(xpa.xcore.xbst.okn) v(xpa.xcore.xbst.os)
++ v(xpa.xcore.xbst.pa) v(xpa.xcore.xbst.pb) v(xpa.xcore.xbst.ps) v(xpa.xcore.xbst.t1) v(xpa.xcore.xbst.t2)
++ v(xpa.xcore.xbst.vg2ok)
 .option klu
 .control
 set num_threads=1
@@ -64,5 +70,11 @@ wrdata onoff.dat v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.
 + v(xpa.xdrv.c2) v(xpa.xdrv.dm) v(xpa.xdrv.enb) v(xpa.xdrv.enbr) v(xpa.xdrv.enr) v(xpa.xdrv.fbd)
 + v(xpa.xdrv.ncb) v(xpa.xdrv.pg) v(xpa.xdrv.pm) v(xpa.xdrv.ref) v(xpa.xdrv.rt) v(xpa.xdrv.s1)
 + v(xpa.xdrv.s2) v(xpa.xdrv.sa) v(xpa.xdrv.sb) v(xpa.xdrv.vcb) ipa ib
++ v(clk) v(bias_ok) v(vddpa) v(xpa.xcore.ndiv) v(xpa.xcore.refok) v(xpa.xcore.vbst) v(xpa.xcore.vxt)
++ v(xpa.xcore.xbst.b1) v(xpa.xcore.xbst.b2) v(xpa.xcore.xbst.ckn) v(xpa.xcore.xbst.ckp) v(xpa.xcore.xbst.dg)
++ v(xpa.xcore.xbst.dgb) v(xpa.xcore.xbst.enb) v(xpa.xcore.xbst.fg) v(xpa.xcore.xbst.gs) v(xpa.xcore.xbst.lsn)
++ v(xpa.xcore.xbst.lsp) v(xpa.xcore.xbst.okb) v(xpa.xcore.xbst.okc) v(xpa.xcore.xbst.okn) v(xpa.xcore.xbst.os)
++ v(xpa.xcore.xbst.pa) v(xpa.xcore.xbst.pb) v(xpa.xcore.xbst.ps) v(xpa.xcore.xbst.t1) v(xpa.xcore.xbst.t2)
++ v(xpa.xcore.xbst.vg2ok)
 .endc
 .end

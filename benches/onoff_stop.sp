@@ -31,6 +31,12 @@ RL rfout 0 50
 .save v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.xcore.vg2) v(xpa.xcore.vbst)
 + v(xpa.drv) v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.q) v(xpa.xload.mq) v(xpa.xload.p) v(ready)
 + v(bias_en) v(drv_en) v(bias_ok) v(vddb) v(vddpa) i(VPA) i(VB)
++ v(clk) v(xpa.xcore.ndiv) v(xpa.xcore.refok) v(xpa.xcore.vxt)
++ v(xpa.xcore.xbst.b1) v(xpa.xcore.xbst.b2) v(xpa.xcore.xbst.ckn) v(xpa.xcore.xbst.ckp) v(xpa.xcore.xbst.dg)
++ v(xpa.xcore.xbst.dgb) v(xpa.xcore.xbst.enb) v(xpa.xcore.xbst.fg) v(xpa.xcore.xbst.gs) v(xpa.xcore.xbst.lsn)
++ v(xpa.xcore.xbst.lsp) v(xpa.xcore.xbst.okb) v(xpa.xcore.xbst.okc) v(xpa.xcore.xbst.okn) v(xpa.xcore.xbst.os)
++ v(xpa.xcore.xbst.pa) v(xpa.xcore.xbst.pb) v(xpa.xcore.xbst.ps) v(xpa.xcore.xbst.t1) v(xpa.xcore.xbst.t2)
++ v(xpa.xcore.xbst.vg2ok)
 .option klu
 .control
 set num_threads=1
@@ -43,5 +49,11 @@ set numdgt=8
 wrdata onoff_stop.dat v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.xcore.vg2)
 + v(xpa.xcore.vbst) v(xpa.drv) v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.q) v(xpa.xload.mq)
 + v(xpa.xload.p) v(ready) v(bias_en) v(drv_en) v(bias_ok) v(vddb) v(vddpa) ipa ib
++ v(clk) v(xpa.xcore.ndiv) v(xpa.xcore.refok) v(xpa.xcore.vxt)
++ v(xpa.xcore.xbst.b1) v(xpa.xcore.xbst.b2) v(xpa.xcore.xbst.ckn) v(xpa.xcore.xbst.ckp) v(xpa.xcore.xbst.dg)
++ v(xpa.xcore.xbst.dgb) v(xpa.xcore.xbst.enb) v(xpa.xcore.xbst.fg) v(xpa.xcore.xbst.gs) v(xpa.xcore.xbst.lsn)
++ v(xpa.xcore.xbst.lsp) v(xpa.xcore.xbst.okb) v(xpa.xcore.xbst.okc) v(xpa.xcore.xbst.okn) v(xpa.xcore.xbst.os)
++ v(xpa.xcore.xbst.pa) v(xpa.xcore.xbst.pb) v(xpa.xcore.xbst.ps) v(xpa.xcore.xbst.t1) v(xpa.xcore.xbst.t2)
++ v(xpa.xcore.xbst.vg2ok)
 .endc
 .end

@@ -41,7 +41,7 @@ RL rfout 0 50
 XIN1 bok_n bias_ok vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN2 bok_n bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 .nodeset v(xpa.xcore.xref.vp)={vddb-0.8}
-.ic v(xpa.xcore.vbst)={2*vdd-0.3} v(xpa.xcore.vg2)={0.65*vdd+0.95}
+.ic v(xpa.xcore.vbst)={1.5*vdd+0.49} v(xpa.xcore.vg2)={0.64*vdd+1.05}
 .save v(rfout) v(rfin) i(VIN) i(VPA) i(VB) v(vddpa) v(vddb) v(xpa.d) v(xpa.xcore.xpc.g1)
 + v(xpa.xcore.xpc.x) i(l.xpa.xload.xlx.l1) i(l.xpa.xload.xl3.l1) v(xpa.vdr) v(xpa.xcore.vg2)
 + v(xpa.xcore.vbst)

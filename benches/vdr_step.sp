@@ -26,7 +26,7 @@ RDL drv_en 0 10
 XPC drv vg1 vg2 d 0 pa_pcell
 XREF bias_en vg1 vxt bias_ok dbias vddb vddpa 0 0 pa_ref
 * VG2 from a bench source at pa_boost's pumped level (the pump is not in this bench)
-VVG2 vg2_s 0 {0.65*vdd+0.95}
+VVG2 vg2_s 0 {0.64*vdd+1.05}
 RVG2 vg2_s vg2 1k
 XDEC vg1 vg2 vdr vddb 0 pa_decap
 RD vddpa d 50

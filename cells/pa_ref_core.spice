@@ -114,25 +114,25 @@ XMDVCN VCN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 XMDVG1 VG1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---- VXT: the level under the VG2 leg (pa_boost), res_high_po divider from VDDPA ----
-* 20 equal units, w 1.41, l 3.0 (~0.96 kohm each, ~19 kohm in all): VXT after the 7th from the
-* top, 0.65 VDDPA. VG2 stands one thick replica Vgs above it, so X's top follows VDDPA and M2's
-* threshold. ~95 uA at 1.8 V keeps the Thevenin near 4.4 kohm, so the replica's current moves VXT
-* little. The foot NDIV goes to pa_boost's thick-oxide switch: the leg reaches VBST, and a thin
-* switch here would see it once opened.
+* 20 equal units, w 1.41, l 3.0 (~0.96 kohm each, ~19 kohm in all): VXT after the 13th from the
+* top, 0.35 VDDPA. VG2 stands one thick replica Vgs above it (~1 V with its body effect), so X's
+* top follows VDDPA and M2's threshold. ~95 uA at 1.8 V keeps the Thevenin near 4.4 kohm, so the
+* replica's current moves VXT little. The foot NDIV goes to pa_boost's thick-oxide switch: the
+* leg reaches VBST, and a thin switch here would see it once opened.
 XRD1 VDDPA DV1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
 XRD2 DV1 DV2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
 XRD3 DV2 DV3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
 XRD4 DV3 DV4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
 XRD5 DV4 DV5 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
 XRD6 DV5 DV6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
-XRD7 DV6 VXT VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
-XRD8 VXT DV8 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD7 DV6 DV7 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD8 DV7 DV8 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
 XRD9 DV8 DV9 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
 XRD10 DV9 DV10 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
 XRD11 DV10 DV11 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
 XRD12 DV11 DV12 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
-XRD13 DV12 DV13 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
-XRD14 DV13 DV14 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD13 DV12 VXT VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
+XRD14 VXT DV14 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
 XRD15 DV14 DV15 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
 XRD16 DV15 DV16 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
 XRD17 DV16 DV17 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0

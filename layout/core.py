@@ -402,12 +402,12 @@ def pa_ref():
     cells = {}
 
     # row 0: res_high_po. Rs, the cascode bias legs' Rcn and Rcp, ROK (eight equal bars in
-    # series), the VXT divider (twenty equal units, VXT below the seventh)
+    # series), the VXT divider (twenty equal units, VXT below the thirteenth)
     rok = [("ROK%d" % k, 0.69, 31.625, f"_K{k - 1}" if k % 2 else f"_K{k}",
             f"_K{k}" if k % 2 else f"_K{k - 1}") for k in range(1, 9)]
     rok[0] = ("ROK1", 0.69, 31.625, "VOK", "_K1")
     rok[-1] = ("ROK8", 0.69, 31.625, "VSS", "_K7")
-    ends = ["VDDPA"] + ["_V%d" % k for k in range(1, 7)] + ["VXT"] + ["_V%d" % k for k in range(8, 20)] + ["NDIV"]
+    ends = ["VDDPA"] + ["_V%d" % k for k in range(1, 13)] + ["VXT"] + ["_V%d" % k for k in range(14, 20)] + ["NDIV"]
     divider = [("RD%d" % k, 1.41, 3.0, *((ends[k], ends[k - 1]) if k % 2 else (ends[k - 1], ends[k])))
                for k in range(1, 21)]
     res = Block("pa_ref_res")

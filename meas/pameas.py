@@ -824,7 +824,8 @@ def cmd_acreject(args):
 
 
 def main(argv=None):
-    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    # @FILE reads arguments from FILE, one a line (long device lists of a stress figure)
+    p = argparse.ArgumentParser(description=__doc__.splitlines()[0], fromfile_prefix_chars="@")
     sub = p.add_subparsers(dest="cmd", required=True)
     s = sub.add_parser("settle", help="settling time against the intended state")
     s.add_argument("--data", required=True)

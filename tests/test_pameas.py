@@ -798,3 +798,20 @@ def test_first_fall_known_time_edge_and_never():
     with pytest.raises(pm.MeasError):
         pm.first_fall(t, rising, 0.9, 1e-6, 2e-6)
     assert pm.first_fall(t, np.full_like(t, 1.8), 0.9, 1e-6, 2e-6) == pytest.approx(1e-6)
+
+
+def test_stress_reads_its_device_list_from_a_file(tmp_path):
+    d = _stress_data()
+    path = tmp_path / "s.dat"
+    with open(path, "w") as fh:
+        fh.write(" ".join(d) + "\n")
+        for row in zip(*d.values()):
+            fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    args = tmp_path / "devices.args"
+    args.write_text("MA=d1,g1,0\n")
+    out = subprocess.run([sys.executable, PAMEAS, "stress", "--data", str(path), "--name", "pk",
+                          f"@{args}"], capture_output=True, text=True)
+    assert out.returncode == 0 and "pk = 1.900" in out.stdout
+    missing = subprocess.run([sys.executable, PAMEAS, "stress", "--data", str(path), "--name",
+                              "pk", f"@{tmp_path / 'none.args'}"], capture_output=True, text=True)
+    assert missing.returncode != 0

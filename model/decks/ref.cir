@@ -29,4 +29,4 @@ RL rfout 0 50
 XIN1 bok_n bias_ok vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN2 bok_n bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 .nodeset v(xcore.xref.vp)={vddb-0.8}
-.ic v(xcore.vbst)={2*vdd-0.3} v(xcore.vg2)={0.65*vdd+0.95}
+.ic v(xcore.vbst)={1.5*vdd+0.49} v(xcore.vg2)={0.64*vdd+1.05}
