@@ -95,38 +95,46 @@ XMPOFM PM BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * ---- dummy load: the chain's running current while DRV_EN is low (VDR neither floats up while
 * idle nor steps when the chain starts); with BIAS_EN low it also discharges VDR
-XRDUM VDR DM VSS sky130_fd_pr__res_high_po w=8 l=3.6
-XMNDUM DM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=8 mult=8
+XRDUM VDR DM VSS sky130_fd_pr__res_high_po w=10 l=3.6
+XMNDUM DM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=10 mult=10
 
-* ---- chain on VDR: INV_P -> AP (gate of MPD), INV_N -> AN (gate of MND); every chain pfet has
-* its well on VDR, since a well on VDDB would carry the tone into the thresholds
-* Low-Vt throughout: pfet_01v8's |Vt| reaches ~0.95 V at ss_cold, too close to a 1.42 V rail for
+* ---- chain on VDR: INV_P -> AP, INV_N -> AN, then the gate stage and the driving stage; every
+* chain pfet has its well on VDR, since a well on VDDB would carry the tone into the thresholds
+* Low-Vt input stage: pfet_01v8's |Vt| reaches ~0.95 V at ss_cold, too close to a 1.42 V rail for
 * IN's +-0.55 V to switch it (pfet_01v8_lvt's shortest L is 0.35).
-* INV_P (64/32 um, for MPD's ~1.2 pF of gate): strong pfet, trip above mid; INV_N (32/24 um):
-* strong nfet, trip below mid. On IN's rise AN falls
-* (MND off) before AP falls (MPD on), and the other way round on its fall.
-XMPA AP IN VDR VDR sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=8 mult=8
-XMNA AP IN SA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=8 mult=8
-XMNAF SA ENR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=10 mult=10
-XMPBH SB ENBR VDR VDR sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=12 mult=12
-XMPB AN IN SB VDR sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=4 mult=4
-XMNB AN IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=6 mult=6
+* INV_P (32/16 um): strong pfet, trip above mid; INV_N (64/48 um): strong nfet, trip below mid.
+* On IN's rise AN falls before AP, and AP rises before AN on its fall.
+XMPA AP IN VDR VDR sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=4 mult=4
+XMNA AP IN SA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=4 mult=4
+XMNAF SA ENR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=5 mult=5
+XMPBH SB ENBR VDR VDR sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=24 mult=24
+XMPB AN IN SB VDR sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=8 mult=8
+XMNB AN IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=12 mult=12
 * self-bias: RFA, RFB (~11 k each) average AP and AN into FB; RFC (~3 k) returns it to IN
 XRFA AP FB VSS sky130_fd_pr__res_high_po w=0.35 l=10
 XRFB AN FB VSS sky130_fd_pr__res_high_po w=0.35 l=10
 XRFC FB IN VSS sky130_fd_pr__res_high_po w=0.35 l=2
-* off pulls: AP to VDR, AN to VSS (driving stage tri-stated); small, DC only
+* off pulls: AP to VDR and AN to VSS, which turn MND and MPD off through the gate stage; DC only
 XMPX AP ENR VDR VDR sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNX AN ENBR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- driving stage: DRV rail to rail (VSS to VDR) into Cc; MPD 320 um, MND 100 um complete
-* DRV's swing within the half period at ss_cold (240 um of MPD left DRV 0.4 V short of VDR)
-XMPD DRV AP VDR VDR sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=32 mult=32
-XMND DRV AN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=10 mult=10
+* ---- gate stage: AN -> GP, AP -> GN
+* Crossed, so that INV_N's early fall turns MPD off and INV_P's early rise turns MND off (break
+* before make). Its pfets are pfet_01v8 at L 0.15: with their gates swinging rail to rail they
+* give the low-Vt pfet's current for less than half its gate.
+XMPE GP AN VDR VDR sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=8 mult=8
+XMNE GP AN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=5 mult=5
+XMPF GN AP VDR VDR sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=6 mult=6
+XMNF GN AP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=4 mult=4
+
+* ---- driving stage: DRV rail to rail (VSS to VDR) into Cc
+* MPD 360 um and MND 130 um hold the pre-driver within its power at tt; wider gains little G1.
+XMPD DRV GP VDR VDR sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=36 mult=36
+XMND DRV GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=13 mult=13
 * off divider: 2 x ~10 k res_high_po, DRV at VDR/2 (the running average of DRV); 40 k let DRV
 * trail VDR's start by ~0.1 us and push its step through Cc into VG1 later (startup, ss_cold)
 XRD1 VDR DRV VSS sky130_fd_pr__res_high_po w=0.35 l=10
 XRD2 DRV VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10
 
-XW IN AP AN SA SB FB DRV PG PM REF TA S1 S2 FBD VDR VSS pa_predrv_wires
+XW IN AP AN GP GN SA SB FB DRV PG PM REF TA S1 S2 FBD VDR VSS pa_predrv_wires
 .ends pa_predrv

@@ -1,12 +1,15 @@
 * pa_predrv_wires: estimated wire loads of pa_predrv until it is drawn (then this cell is dropped).
 * Plain C to VSS, met1-met3 at ~0.1 fF/um.
-.subckt pa_predrv_wires IN AP AN SA SB FB DRV PG PM REF TA S1 S2 FBD VDR VSS
+.subckt pa_predrv_wires IN AP AN GP GN SA SB FB DRV PG PM REF TA S1 S2 FBD VDR VSS
 * IN: input pin to the four stage-1 gates and RFC, ~50 um of met2
 CIN IN VSS 5f
-* AP: INV_P's drains to MPD's gate strap (24 cells), ~100 um of met1/met2
-CAP AP VSS 10f
-* AN: INV_N's drains to MND's gate strap (10 cells), ~60 um of met1/met2
-CAN AN VSS 6f
+* AP, AN: the input stage's drains to the gate stage, ~40 um each of met1/met2
+CAP AP VSS 4f
+CAN AN VSS 4f
+* GP: the gate stage to MPD's gate strap (36 cells), ~100 um of met1/met2
+CGP GP VSS 10f
+* GN: the gate stage to MND's gate strap (13 cells), ~60 um of met1/met2
+CGN GN VSS 6f
 * SA, SB: INV_P's footer and INV_N's header rails, ~30 um each of met1
 CSA SA VSS 3f
 CSB SB VSS 3f
