@@ -90,7 +90,9 @@ XMPASS VDR PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=8.7 as=11.6 
 * tone across VSG drives the pass device's gm, the larger term at ff_hot without CPG); more
 * would slow the gate's start-up
 XCPG PG VDDB sky130_fd_pr__cap_mim_m3_1 w=62 l=62
-XMPOFF PG BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MPOFF lifts the pass gate within ~0.1 us, so that VDDB stops feeding the dummy load soon after
+* BIAS_EN falls
+XMPOFF PG BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPOFM PM BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- dummy load: the chain's running current while DRV_EN is low (VDR neither floats up while
