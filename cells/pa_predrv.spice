@@ -97,7 +97,9 @@ XMPOFM PM BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * ---- dummy load: the chain's running current while DRV_EN is low (VDR neither floats up while
 * idle nor steps when the chain starts); with BIAS_EN low it also discharges VDR
-XRDUM VDR DM VSS sky130_fd_pr__res_high_po w=10 l=3.6
+* RDUM is a little under the chain's current at tt: its own current rises at the low-R corners,
+* where the chain's does not
+XRDUM VDR DM VSS sky130_fd_pr__res_high_po w=9.6 l=3.6
 XMNDUM DM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=10 mult=10
 
 * ---- chain on VDR: INV_P -> AP, INV_N -> AN, then the gate stage and the driving stage; every
