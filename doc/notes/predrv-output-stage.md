@@ -72,13 +72,18 @@ The committed cell (run 10 with its wire estimates, and a dummy load 20% larger 
 | pa ff_hot 1.92 | 14.18 dBm, PAE 30.5%, G1 0.859 V, S11 -20.2 dB, sideband -67.2 dBc, dtau +2.3 ps/V, vdr_reject 27.6 dB |
 | pa tt 1.8 (run 10's netlist) | 13.98 dBm, PAE 33.9%, G1 0.817 V, running 18.0 mW |
 | pa ff_cold 1.92 (run 10's netlist) | 14.90 dBm, PAE 35.2%, G1 0.860 V, running 20.9 mW |
-| vdr_step tt 1.8 / ff_hot 1.92 / ff_cold 1.92 | predrv_idle_mw 17.9 / 22.8 / 24.3 (with RDUM w 10, before it became 9.6) |
+| vdr_step tt 1.8 / ff_cold 1.92 | predrv_idle_mw 17.2 / 23.5 (17.9 / 24.3 with RDUM w 10) |
+| vdr_step ff_hot 1.92 | predrv_idle_mw 22.8 with RDUM w 10 (not run with w 9.6) |
+| onoff tt / ss_cold / ff_hot, VDDB 1.92 | predrv_v_pk 1.944 / 1.946 / 1.942 V; on-window 14.07 / 13.14 / 14.19 dBm; M1 Vgd 1.38 / 1.48 / 1.53 V, Vds 1.42 / 1.08 / 1.54 V; EN-low VDDB 4.4 / 4.3 / 6.1 uA |
 | regloop ss_cold 1.62 / 1.92, ff_hot 1.62 / 1.92 | pm 68.6 / 69.4 / 65.4 / 66.7 deg; pass gate at 0.39 V at ss_cold 1.62 |
 | drvloop ss_cold 1.62 / 1.92, ff_hot 1.62 / 1.92 | pm 94.5 / 97.6 / 97.0 / 97.4 deg, no encirclement |
 
 The dummy load is a resistor, so its current rises at the low-R corners while the chain's does
 not. With RDUM at w 10 it drew 24.3 mW at ff_cold, while the chain itself drew 20.9 mW there, so
 RDUM is now w 9.6, a little under the chain at tt.
+
+onoff ran with RDUM at w 10 on a scratch copy that also saves GP and GN, with MPE, MNE, MPF and MNF in its
+stress list and MPD and MND on their new gates.
 
 M1 with VG2 lifted: a scratch copy of the pa bench with VG2 from a stiff 2.2 V source gave M1's
 peaks in the window (Vgs / Vgd / Vds) of 1.33 / 1.53 / 1.41 V at ff_hot and 1.38 / 1.41 / 1.34 V at
@@ -87,3 +92,17 @@ ff_cold, both with VDDB 1.92. These are within 1.80 V.
 The pass gate sits at 0.39 V at ss_cold with VDDB 1.62 (regloop's operating point), which is at
 the bottom of the error amplifier's range. VDR still regulates there (1.424 V) with 68.6 degrees
 of margin, but a larger chain would need a wider pass device.
+
+## The pass gate at turn-off, and VDR's start at ss_cold
+
+MPOFF was 1/0.5 um and lifted the pass gate slowly after BIAS_EN fell, so VDDB kept feeding the
+dummy load (139-143 uA in onoff's EN-low window at ss with VDDB 1.62). At 4/0.15 um it takes
+the gate to VDDB within ~50 ns of EN falling (onoff, ss_cold, VDDB 1.62), and the window's VDDB
+current is 3.8 uA there. The figure is 4.3 / 4.4 / 6.1 uA at ss_cold / tt / ff_hot with VDDB
+1.92. ss_hot was not run.
+
+VDR's start is unchanged. In the same run, BIAS_EN rises at 1.19 us. VDR leaves 0.1 V at
+1.98 us, peaks at 1.52 V near 2.2 us, and is 1.46 V (2.8% high) when DRV_EN rises at 2.44 us.
+It settles to 1.42 V by 2.8 us. The delay comes from the target filter, which wakes from VSS,
+and from the pair, which needs REF above ~0.7 V. The output stage did not change either of
+them.
