@@ -162,12 +162,14 @@ def mim(b, x, y, w, l):
             b.square(VIA3, vx, vy, 0.2)
 
 
-def finger_pairs(b, x0, y0, fingers, w, l, per_row, nets, tie=None, tap_x=None, tap_gap=0.3):
+def finger_pairs(b, x0, y0, fingers, w, l, per_row, nets, tie=None, tap_x=None, tap_gap=0.3,
+                 drain_strap=None):
     """Fingers of w x l in pairs of rows mirrored about a shared gate bar, contacted at every
     finger (li, m1, m2), a p-tap strip between pairs. Sources (even columns) and drains (odd)
     reach met2 straps over their rows through met1 columns; columns on the tie net run on into
     the tap strips. tap_x widens the tap strips to meet a ring; thick devices need a tap_gap of
-    0.4. Returns the box, the taps and the met2 straps as (y0, y1, net, x0, x1)."""
+    0.4. drain_strap (near, far) places the drain's strap at those distances from the bar.
+    Returns the box, the taps and the met2 straps as (y0, y1, net, x0, x1)."""
     source, drain, gate = nets
     pitch = l + 0.29
     half = w + 0.55 + tap_gap + 0.205
@@ -209,6 +211,8 @@ def finger_pairs(b, x0, y0, fingers, w, l, per_row, nets, tie=None, tap_x=None, 
             else:
                 middle = (edge + inner) / 2
                 row_straps = {source: [(edge, middle + side * 0.6)], drain: [(middle - side * 0.6, inner)]}
+                if drain_strap:
+                    row_straps[drain] = [(c + side * drain_strap[1], c + side * drain_strap[0])]
             for net, spans in row_straps.items():
                 for s0, s1 in spans:
                     b.rect(M2, x0 - 0.3, s0, x1 + 0.3, s1)
@@ -626,6 +630,11 @@ CC_W, CC_L, CC_M = 31.6, 31.6, 3
 RG_W, RG_L = 0.69, 1.9
 PCELL_WIDTH = 54.0
 HVI = (75, 20)
+# D's wiring: a 0.6 um met2 strap a row, midway between VG2's and X's straps, then met3 pads
+# and met4 columns clear of X's met3 (doc/notes/pa_pcell-layout-drain-cap.md)
+D_STRAP = (2.0, 2.6)
+D_PAD = 3.0
+D_M4_WIDTH = 3.0
 
 
 def balanced(fingers, width, l):
@@ -636,8 +645,9 @@ def balanced(fingers, width, l):
 
 def pa_pcell():
     """M1 in one pair of rows under M2's pairs, each in its own guard ring (M2's under hvi); met3
-    columns alternately X and VSS over M1, X and D over M2, so X runs straight up from M1's
-    drains to M2's sources. Cc's units stand left of M1's gate line, Rg under it."""
+    columns alternately X and VSS over M1, and X's columns run on over M2, so X runs straight up
+    from M1's drains to M2's sources. D rises between X's columns from narrow met2 straps to
+    met4 columns. Cc's units stand left of M1's gate line, Rg under it."""
     b = Block("pa_pcell")
     m2_row = balanced(M2_NF * M2_M, PCELL_WIDTH, M2_L)
     m1_row = balanced(M1_NF * M1_M, PCELL_WIDTH, M1_L)
@@ -651,7 +661,8 @@ def pa_pcell():
     m1_top = m1_taps[-1] + 0.205 + 0.41
     m2_y0 = m1_top + 0.8 + 0.41 + 0.205
     m2_box, m2_taps, m2_straps = finger_pairs(b, ax0, m2_y0, M2_NF * M2_M, M2_FINGER, M2_L, m2_row,
-                                              ("X", "D", "VG2"), tap_x=taps, tap_gap=0.4)
+                                              ("X", "D", "VG2"), tap_x=taps, tap_gap=0.4,
+                                              drain_strap=D_STRAP)
 
     # guard rings, joined to every tap strip and to each other on met1; M2's under hvi
     ring(b, inner[0], m1_taps[0] - 0.205, inner[1], m1_taps[-1] + 0.205, "VSS", "p")
@@ -665,13 +676,33 @@ def pa_pcell():
     bottom, top = m1_taps[0] - 0.205 - 0.41, m2_taps[-1] + 0.205 + 0.41
     vss_bus, d_bus = (bottom - 4.0, bottom - 1.0), (top + 1.0, top + 4.0)
     low = stripes(b, taps[0], taps[1], bottom, middle - 0.5, ["VSS", "X"], m1_straps)
-    stripes(b, taps[0], taps[1], middle + 0.5, top, ["D", "X"], m2_straps)
+    high = stripes(Block("columns"), taps[0], taps[1], middle + 0.5, top, ["D", "X"], m2_straps)
     for sx, net, width in low:
         if net == "X":
             b.rect(M3, sx, middle - 0.6, sx + width, middle + 0.6)
         else:
             b.rect(M3, sx, vss_bus[0], sx + width, bottom + 0.1)
-            b.rect(M3, sx, top - 0.1, sx + width, d_bus[1])
+
+    # D leaves its straps through met3 pads straight up to met4, so that no D metal lies over
+    # or under X's met3 columns
+    for sx, net, width in high:
+        if net == "X":
+            stripes(b, sx, sx + width, middle + 0.5, top, ["X"], m2_straps)
+            continue
+        xc = sx + width / 2
+        lo, hi = xc - D_PAD / 2, xc + D_PAD / 2
+        for s0, s1, strap_net, *_ in m2_straps:
+            if strap_net != "D":
+                continue
+            b.rect(M3, lo, s0, hi, s1)
+            vias = spread(lo + 0.1, hi - 0.1, 0.2, 0.8)
+            for k, x in enumerate(vias):
+                b.square(VIA2 if k % 2 == 0 else VIA3, x, (s0 + s1) / 2, 0.2)
+        d_low = min(s0 for s0, s1, n, *_ in m2_straps if n == "D")
+        b.rect(M4, xc - D_M4_WIDTH / 2, d_low, xc + D_M4_WIDTH / 2, d_bus[1])
+        for x in spread(xc - D_M4_WIDTH / 2 + 0.2, xc + D_M4_WIDTH / 2 - 0.2, 0.2, 0.8):
+            for y in spread(d_bus[0] + 0.3, d_bus[1] - 0.3, 0.2, 0.8):
+                b.square(VIA3, x, y, 0.2)
     x_first, x_last = low[0][0], low[-1][0] + low[-1][2]
     b.rect(M3, x_first, vss_bus[0], x_last, vss_bus[1])
     b.rect(M3, x_first, d_bus[0], x_last, d_bus[1])
