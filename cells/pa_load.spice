@@ -15,7 +15,7 @@ XR3B M3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=54
 XLX D P pa_coil L=0.519n F=4.8e9
 
 * feed, 2f0 trap and the match's shunt L
-* L2 || C2 resonates near 1.6 f0, so at 2f0 it is the capacitance that cancels L1 and shorts P,
+* L2 || C2 resonates near 1.3 f0, so at 2f0 it is the capacitance that cancels L1 and shorts P,
 * and at f0 the branch is the match's shunt coil. It also carries the drain's DC (3.6 ohm with LX).
 XL1 P N pa_coil L=0.853n F=4.8e9
 * L2 rated at f0, where it carries the feed's and the match's current
