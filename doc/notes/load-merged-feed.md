@@ -32,14 +32,14 @@ Each coil's series R is pa_coil's 2 pi F L / 15 at the frequency where it works:
 and L1 at 2f0 (the 2f0 tank and the trap), and L2 at f0. L2 carries the feed's DC and the
 match's f0 current, which the tank raises by about 2.5 times, and only a small 2f0 current (C2
 takes most of the trap's). Rated at 2f0 instead, L2 would add ~0.5 dB (1.37-1.46 dB in the
-model), so the branch meets the budget only with L2 rated where it carries its current. C2 sees no DC,
-only N's swing against VDDPA (1.9 V at most in the runs below), so it is one MIM.
+model), so the branch meets the budget only with L2 rated where it carries its current. C2
+sees no DC, only N's swing against VDDPA (2.6 V at most, in onoff below), so it is one MIM.
 
 The network was found with design/loadnet.py, whose model now has this branch, the drain
 admittance of the newly drawn pa_pcell (1.04 pF at D at tt, doc/notes/pa_pcell-layout-drain-cap.md),
-a `--loss` bound at every corner and each coil's share of the loss. It runs about 0.02 dB under
-the pa bench and 0.03-0.05 over loadz's z3 at ss, so L3 was then trimmed by 1.2% in loadz to set
-the 3f0 trap between the cap corners. The kept values come from `python3 design/loadnet.py
+a `--loss` bound at every corner and each coil's share of the loss. The model reads about
+0.02 dB less loss than the pa bench and 0.02-0.05 less z3 at ss than loadz, so L3 was then
+trimmed by 1.2% in loadz to set the 3f0 trap between the cap corners. The kept values come from `python3 design/loadnet.py
 --search --worst --ropt 53 --rtol 3 --angle 12 --ff-ratio 1.15 --loss 0.94 --z2 2.0 --z3 0.2
 --tries 30000 --seed 3`, started from attempt 3 at the 3f0 short below.
 
@@ -143,5 +143,8 @@ and counts in PAE, not in the network's f0 loss.
 L2 now takes about 60% of the f0 loss, LX 20%, L1 15-20% and L3 3%. In the old network LF alone
 took 48%.
 
-Peaks across the MIMs in the window: C3's halves 3.4 V (ff_cold), C2 1.9 V (tt, stiff), CS
-2.0 V (ff_cold and ff_hot). The onoff bench, where the enable edges overshoot, has not been run with this network.
+Peaks across the MIMs in the pa bench's window: C3's halves 3.4 V (ff_cold), C2 1.9 V (tt,
+stiff), CS 2.0 V (ff_cold and ff_hot). The onoff bench, whose enable edges overshoot, was run
+once at ff_cold with VDDB 1.92 V on a scratch copy that reads C2 between N and VDDPA instead of
+the old trap's nodes: C3's halves 4.36 and 4.34 V, C2 2.62 V, CS 2.02 V and CO 2.48 V over the
+whole run, M2's Vdg 3.69 V, and 15.21 dBm in the on-window.
