@@ -145,6 +145,7 @@ took 48%.
 
 Peaks across the MIMs in the pa bench's window: C3's halves 3.4 V (ff_cold), C2 1.9 V (tt,
 stiff), CS 2.0 V (ff_cold and ff_hot). The onoff bench, whose enable edges overshoot, was run
-once at ff_cold with VDDB 1.92 V on a scratch copy that reads C2 between N and VDDPA instead of
-the old trap's nodes: C3's halves 4.36 and 4.34 V, C2 2.62 V, CS 2.02 V and CO 2.48 V over the
-whole run, M2's Vdg 3.69 V, and 15.21 dBm in the on-window.
+at ff_cold and ff_hot with VDDB 1.92 V on a scratch copy that reads C2 between N and VDDPA
+instead of the old trap's nodes. Over the whole run C3's halves reached 4.36 V (ff_cold) and
+3.28 V (ff_hot), C2 2.62 and 2.03 V, CS 2.02 and 2.00 V, CO 2.48 and 2.04 V, and M2's Vdg 3.69
+and 2.89 V, with 15.21 and 13.93 dBm in the on-window. The other corners of onoff were not run.
