@@ -29,7 +29,7 @@ XCTL en clk rst_n bias_ok bias_en drv_en ready vddb 0 pa_ctrl_io
 XPA rfin rfout vddpa vddb 0 bias_en drv_en bias_ok clk pa_top
 RL rfout 0 50
 .save v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.xcore.vg2) v(xpa.xcore.vbst)
-+ v(xpa.drv) v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.q) v(xpa.xload.mq) v(xpa.xload.p) v(ready)
++ v(xpa.drv) v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.n) v(xpa.xload.p) v(ready)
 + v(bias_en) v(drv_en) v(bias_ok) v(vddb) v(vddpa) i(VPA) i(VB)
 + v(clk) v(xpa.xcore.ndiv) v(xpa.xcore.refok) v(xpa.xcore.vxt)
 + v(xpa.xcore.xbst.b1) v(xpa.xcore.xbst.b2) v(xpa.xcore.xbst.ckn) v(xpa.xcore.xbst.ckp) v(xpa.xcore.xbst.dg)
@@ -47,7 +47,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=8
 wrdata onoff_stop.dat v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.xcore.vg2)
-+ v(xpa.xcore.vbst) v(xpa.drv) v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.q) v(xpa.xload.mq)
++ v(xpa.xcore.vbst) v(xpa.drv) v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.n)
 + v(xpa.xload.p) v(ready) v(bias_en) v(drv_en) v(bias_ok) v(vddb) v(vddpa) ipa ib
 + v(clk) v(xpa.xcore.ndiv) v(xpa.xcore.refok) v(xpa.xcore.vxt)
 + v(xpa.xcore.xbst.b1) v(xpa.xcore.xbst.b2) v(xpa.xcore.xbst.ckn) v(xpa.xcore.xbst.ckp) v(xpa.xcore.xbst.dg)

@@ -44,7 +44,9 @@ XIN2 bok_n bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=
 .ic v(xpa.xcore.vbst)={1.5*vdd+0.49} v(xpa.xcore.vg2)={0.64*vdd+1.05}
 .save v(rfout) v(rfin) i(VIN) i(VPA) i(VB) v(vddpa) v(vddb) v(xpa.d) v(xpa.xcore.xpc.g1)
 + v(xpa.xcore.xpc.x) i(l.xpa.xload.xlx.l1) i(l.xpa.xload.xl3.l1) v(xpa.vdr) v(xpa.xcore.vg2)
-+ v(xpa.xcore.vbst)
++ v(xpa.xcore.vbst) v(xpa.xload.p) v(xpa.xload.t) v(xpa.xload.n) v(xpa.xload.xlx.n) v(xpa.xload.xl3.n)
++ v(xpa.xload.xl1.n) v(xpa.xload.xl2.n) i(l.xpa.xload.xl1.l1) i(l.xpa.xload.xl2.l1) v(xpa.xim.xls.n)
++ v(xpa.in) i(l.xpa.xim.xls.l1)
 .option klu
 .control
 set num_threads=1
@@ -64,10 +66,16 @@ else
 end
 set wr_singlescale
 set wr_vecnames
-* the load's two branches at D: LX towards P and L3 into the 3f0 trap (current from D)
+* the load's two branches at D: LX towards P and L3 into the 3f0 trap (current from D); the
+* feed's coils L1 and L2 and the input match's LS, for each coil's loss in its series R
 let ilx = i(l.xpa.xload.xlx.l1)
 let il3 = i(l.xpa.xload.xl3.l1)
+let il1 = i(l.xpa.xload.xl1.l1)
+let il2 = i(l.xpa.xload.xl2.l1)
+let ils = i(l.xpa.xim.xls.l1)
 wrdata pa.dat v(rfout) v(rfin) iin v(vddpa) ipa v(vddb) ib v(xpa.d) v(xpa.xcore.xpc.g1)
-+ v(xpa.xcore.xpc.x) ilx il3 v(xpa.vdr) v(xpa.xcore.vg2) v(xpa.xcore.vbst)
++ v(xpa.xcore.xpc.x) ilx il3 v(xpa.vdr) v(xpa.xcore.vg2) v(xpa.xcore.vbst) v(xpa.xload.p)
++ v(xpa.xload.t) v(xpa.xload.n) v(xpa.xload.xlx.n) v(xpa.xload.xl3.n) v(xpa.xload.xl1.n)
++ v(xpa.xload.xl2.n) il1 il2 v(xpa.xim.xls.n) v(xpa.in) ils
 .endc
 .end
