@@ -13,9 +13,9 @@
 .include $ROOT/cells/pa_top.spice
 
 * supplies through their source impedance
-VSB vddb_s 0 DC {vddb} PWL(0 0 1u {vddb})
+VSB vddb_s 0 DC 0 PWL(0 0 1u {vddb})
 RSB vddb_s vddb 0.5
-VSPA vdd_s 0 DC {vdd} PWL(0 0 1u {vdd} 15u {vdd} 16u 0 17u 0 18u {vdd})
+VSPA vdd_s 0 DC 0 PWL(0 0 1u {vdd} 15u {vdd} 16u 0 17u 0 18u {vdd})
 RSPA vdd_s vddpa 0.5
 
 * BIAS_EN driver: inverter like a logic output (inv_2-sized) on VDDB

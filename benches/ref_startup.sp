@@ -67,7 +67,10 @@ let vg1_int = v(vg1)
 let vxt_int = v(vxt)
 echo "v(vg1) = $&vg1_int" > startup_intended.txt
 echo "v(vxt) = $&vxt_int" >> startup_intended.txt
-* ---- ramp, disable, re-enable ----
+* ---- ramp from all-zero rails, disable, re-enable ----
+* (the sources' DC values gave the intended state; the ramp's operating point has them at 0)
+alter @vsb[dc] = 0
+alter @vspa[dc] = 0
 tran 1n 10u 0 2n
 set wr_singlescale
 set wr_vecnames
