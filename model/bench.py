@@ -2,8 +2,11 @@
 
 Run by signoff as the command bench `model` (signoff/pa.toml), once for each corner, with the
 corner's header and netlists in $SIGNOFF_HEADER and $SIGNOFF_NETLIST. It prints the model's
-figures as `name = value` and writes its parameters, noise estimate and rail transfers to
-model.json in $SIGNOFF_DIR. Exits non-zero when a run or a fit fails.
+figures as `name = value` and writes its parameters, noise estimate, rail transfers and each
+block run's time to model.json in $SIGNOFF_DIR. Exits non-zero when a run or a fit fails.
+
+The noise figures and the sideband read VG2's noise and .ac transfer at the operating point,
+where pa_boost's pump stands still: they are those of its unpumped leg, an estimate.
 
     python3 model/bench.py [--work DIR] [--temps -40,25,85]
 """
@@ -47,8 +50,10 @@ def fit_corner(runner, corner, vdd, vddb, temp, ref_temps=()):
     vb_levels = levels_around(vddb)
     pa_levels = levels_around(vdd)
     ref_points = [blocks.ref_point(runner, f"b{v:.2f}", vdd, v, temp) for v in vb_levels]
-    ref_t = [blocks.ref_point(runner, f"t{t:+.0f}", vdd, vddb, t) for t in ref_temps]
     ref_c = ref_points[0]
+    # the corner's own temperature is the centre point, run once
+    ref_t = [ref_c if abs(t - temp) < 1e-6
+             else blocks.ref_point(runner, f"t{t:+.0f}", vdd, vddb, t) for t in ref_temps]
     vdd_alt = vdd - 0.1 if vdd > 0.5 * (RAIL_LO + RAIL_HI) else vdd + 0.1
     ref_pa = blocks.ref_point(runner, f"pa{vdd_alt:.2f}", vdd_alt, vddb, temp)
     vg1, vg2 = ref_c["vg1"], ref_c["vg2"]
@@ -118,6 +123,7 @@ def main(argv=None):
     }
     record = {"corner": corner, "vdd": vdd, "vddb": vddb, "temp": temp,
               "params": params.to_dict(), "runs": runs, "figures": figures,
+              "run_seconds": runner.seconds,
               "noise": {"f": f_n.tolist(), "am_dbc_hz": am.tolist(), "pm_dbc_hz": pm.tolist(),
                         "densities": {n: s.tolist() for n, (_, s) in noise.items()}},
               "transfer": {"f": f_ac.tolist(),

@@ -13,6 +13,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +48,7 @@ class Runner:
         self.netlist = Path(netlist)
         self.ngspice = ngspice
         self.timeout_s = timeout_s
+        self.seconds = {}
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BlockError(f"missing {path}")
@@ -68,11 +70,13 @@ class Runner:
             lines += [".control", "set num_threads=1", *control, ".endc", ".end", ""]
         deck = folder / f"{name}.sp"
         deck.write_text("\n".join(lines))
+        start = time.monotonic()
         try:
             done = subprocess.run([self.ngspice, "-b", deck.name], cwd=folder, text=True,
                                   capture_output=True, timeout=self.timeout_s)
         except subprocess.TimeoutExpired as exc:
             raise BlockError(f"{name}: ngspice ran past {self.timeout_s} s") from exc
+        self.seconds[name] = round(time.monotonic() - start, 2)
         log = done.stdout + done.stderr
         (folder / f"{name}.log").write_text(log)
         bad = [line for line in log.splitlines() if FATAL.search(line)]
@@ -95,7 +99,10 @@ def read_echo(log, name):
 
 # ---------------------------------------------------------------- the reference
 
-REF_STOP_US, REF_FROM_US = 1.5, 1.0   # the window holds 16 periods of the pump's clock
+# The window holds 8 periods of the pump's clock. From the deck's .ic, VG2 is within 0.25 mV of
+# its level by 0.75 us at ss_cold with VDDPA 0.1 V off the corner's (64 mV away at the start).
+REF_STOP_US, REF_FROM_US = 1.0, 0.75
+CLOCK_PERIOD_NS = 31.25
 
 
 def ref_point(runner, tag, vdd, vddb, temp):
@@ -218,6 +225,8 @@ NOISE_NODES = {"vg1": "v(xcore.vg1)", "vg2": "v(xcore.vg2)", "vdr": "v(vdr)"}
 def ref_noise(runner, vdd, vddb, temp, f_lo=1e3, f_hi=10e6):
     """.noise densities (V^2/Hz) of VG1, VG2 and VDR at the bias point, default solver.
 
+    The operating point holds the pump still, so VG2's density is that of its unpumped leg
+    (VG2 ~1.3 V and no current in the replica at tt, against ~2.2 V pumped): an estimate.
     Returns {node: (f, S)}. Refuses a density that is negative or not finite (the kit's fully-on
     nfet_g5v0d10v5 gives negative thermal noise)."""
     out = {}
@@ -240,7 +249,9 @@ def ref_noise(runner, vdd, vddb, temp, f_lo=1e3, f_hi=10e6):
 
 
 def ref_transfer(runner, vdd, vddb, temp, rail, f_lo=1e4, f_hi=1e8):
-    """Complex gain from a rail (vddb or vddpa) to VDR, VG1 and VG2 over frequency (.ac)."""
+    """Complex gain from a rail (vddb or vddpa) to VDR, VG1 and VG2 over frequency (.ac).
+
+    Like the noise, VG2's transfer is read at the unpumped operating point: an estimate."""
     ac = {"vddb": (1, 0), "vddpa": (0, 1)}[rail]
     control = [f"option temp={temp}", "op", f"ac dec 10 {f_lo:g} {f_hi:g}",
                "set wr_singlescale", "set wr_vecnames",

@@ -97,7 +97,7 @@ class Params:
     vg1_c: float
     k1b: float
     k1t: float
-    vg2_0: float           # VG2's law against VDDPA: the pump's leg stands on 0.65 VDDPA
+    vg2_0: float           # VG2's law against VDDPA: the pump's leg stands on VXT, 0.35 VDDPA
     r2: float
     p_ref_b: float         # reference's and pump's own VDDB current (A)
     p_ref_pa: float        # their VDDPA current: the VXT divider and the pump (A)
@@ -278,7 +278,8 @@ def output_noise(p, vddpa, vddb, densities):
     output's log-amplitude and phase by its sensitivity; the nodes' noises are independent.
     Returns f, AM noise and PM noise in dBc/Hz (single sideband, S/2). This is an estimate:
     ngspice has no periodic noise analysis and its devices are silent in transient, so the
-    densities come from .noise at the operating point and the sensitivities are quasi-static."""
+    densities come from .noise at the operating point and the sensitivities are quasi-static.
+    VG2's density there is its unpumped leg's, as the operating point holds the pump still."""
     sens = sensitivities(p, vddpa, vddb)
     f = None
     s_am = s_pm = 0.0

@@ -99,7 +99,8 @@ def main(argv=None):
               "Worse sideband against the tone's frequency, 10 kHz to 100 MHz, for each rail "
               "(dBc); the model is quasi-static in the tone (its terms are DC slopes), and the "
               "rail reaches VDR, VG1 and VG2 through the .ac transfer of the reference and the "
-              "regulator at the corner's bias.", ""]
+              "regulator at the corner's bias. The operating point holds pa_boost's pump still, "
+              "so VG2's transfer is its unpumped leg's (an estimate).", ""]
     for ax, rail in zip(axes, RAILS):
         lines += [f"### Tone on {rail.upper()}", "",
                   "| corner | tone (mV) | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 20 MHz | 100 MHz | worst | at |",
@@ -189,7 +190,9 @@ def main(argv=None):
     lines += ["## Output noise (an estimate from .noise)", "",
               "ngspice has no periodic noise analysis and its devices are silent in transient, so",
               "this is an estimate: the .noise densities of VG1, VG2 and VDR at the bias point,",
-              "turned into the output's phase and amplitude noise by the model's DC slopes.", "",
+              "turned into the output's phase and amplitude noise by the model's DC slopes.",
+              "The operating point holds pa_boost's pump still, so VG2's density is that of its",
+              "unpumped leg.", "",
               "| corner | PM 1 kHz | PM 100 kHz | PM 1 MHz | PM 10 MHz | AM 1 MHz (dBc/Hz) |",
               "|---|---|---|---|---|---|"]
     for name, rec in corners.items():

@@ -202,3 +202,42 @@ def test_read_echo_needs_the_line():
         blocks.read_echo("vg2 = 1.78\n", "vg1")
     with pytest.raises(blocks.BlockError):
         blocks.read_echo("vg1 = nan\n", "vg1")
+
+
+def test_fit_corner_runs_the_corners_own_temperature_once(monkeypatch):
+    calls = []
+
+    def fake_ref(runner, tag, vdd, vddb, temp):
+        calls.append(tag)
+        return ref_point(vddb, temp, vdd)
+
+    def fake_drive(runner, tag, vddb, idbias, levels):
+        return [point(vpa, vddb, vg1=vg1, vg2=vg2) for vpa, vg1, vg2 in levels]
+
+    monkeypatch.setattr(blocks, "ref_point", fake_ref)
+    monkeypatch.setattr(blocks, "drive_run", fake_drive)
+    p, runs_done = bench.fit_corner(None, "tt", 1.8, 1.8, 25.0, (-40.0, 25.0, 85.0))
+    assert sorted(calls) == sorted(["b1.80", "b1.62", "b1.92", "t-40", "t+85", "pa1.70"])
+    assert runs_done["ref_temps"][1] is runs_done["ref"][0]
+    assert p.k1t == pytest.approx(-4e-4, rel=1e-6)
+    assert p.r2 == pytest.approx(R2, rel=1e-6)
+
+
+def test_reference_window_holds_whole_clock_periods():
+    periods = (blocks.REF_STOP_US - blocks.REF_FROM_US) * 1e3 / blocks.CLOCK_PERIOD_NS
+    assert periods >= 8 and periods == pytest.approx(round(periods), abs=1e-9)
+
+
+def test_spectra_reads_the_model_record(tmp_path):
+    import json
+    import spectra
+    p = pamodel.fit("tt", 25.0, *runs())
+    f = [1e4, 2e7]
+    h = {n: [[0.01, 0.0], [0.01, -0.001]] for n in ("vdr", "vg1", "vg2")}
+    rec = {"corner": "tt", "vdd": 1.8, "vddb": 1.8, "temp": 25.0, "params": p.to_dict(),
+           "figures": {}, "noise": {}, "transfer": {"f": f, "vddb": h, "vddpa": h}}
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "model.json").write_text(json.dumps(rec))
+    rec = spectra.load(tmp_path)["tt"]
+    assert rec["p"].r2 == pytest.approx(R2) and rec["p"].vg2_0 == pytest.approx(VG2_0)
+    assert len(spectra.sidebands(rec, "vddpa", 0.02)) == 2
