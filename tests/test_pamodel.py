@@ -21,7 +21,7 @@ PHI_C, PHI_B = math.radians(175), math.radians(-12)                       # rad,
 VDR_B = 0.875
 
 
-# VG2's law against VDDPA: the pump's leg, a replica's Vgs over 0.65 VDDPA
+# VG2's law against VDDPA: the pump's leg, a replica's Vgs over VXT (0.35 VDDPA) and RL's drop
 VG2_0, R2 = 0.95, 0.65
 
 
