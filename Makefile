@@ -70,7 +70,7 @@ spectra: rtl $(EXTRACT_STAMP)
 tone-check: rtl $(EXTRACT_STAMP)
 	@mkdir -p build/tone
 	sed -e 's/sin({vddb} 0.02 20meg 0 0 0)/sin({vddb} 0.02 1meg 0 0 0)/' \
-	  -e 's/^tran 1p 600n 0 4p/tran 1p 2400n 0 4p/' -e 's/from=350n to=600n/from=1400n to=2400n/g' \
+	  -e 's/^tran 1p 600n 0 8p/tran 1p 2400n 0 8p/' -e 's/from=350n to=600n/from=1400n to=2400n/g' \
 	  benches/pa.sp > build/tone/pa_tone_1mhz.sp
 	grep -q '1meg' build/tone/pa_tone_1mhz.sp && grep -q '^tran 1p 2400n' build/tone/pa_tone_1mhz.sp
 	-signoff sim design/tone_check.toml pa_tone_1mhz --corner ss_hot --samples 0

@@ -16,6 +16,8 @@
 * ~55 ns, and of the feed's L/R; VDR settles by ~250 ns at ss_cold), then one 250 ns window
 * (600 periods of the carrier, 5 of the tone and 8 of the clock, so that the clock's spur reads
 * apart from the tone's sidebands) is written for meas/pameas.py (post).
+* Steps of at most 8 ps: against 4 ps at ss_hot, VDDB 1.62 Pout moved by 0.001 dB, PAE by
+* -0.15 points and the sideband and spur by under 0.2 dB, at 55% of the run's time.
 * .nodeset guides the reference's self-biased loop into its on state, so that the operating
 * point never rests on the beta multiplier's zero-current state; .ic starts VBST and VG2 near
 * their pumped level, since a pump has no pumped operating point. The startup and onoff benches
@@ -50,7 +52,7 @@ XIN2 bok_n bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=
 .option klu
 .control
 set num_threads=1
-tran 1p 600n 0 4p
+tran 1p 600n 0 8p
 let ipa = -i(VPA)
 let ib = -i(VB)
 let iin = i(VIN)

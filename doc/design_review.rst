@@ -278,3 +278,63 @@ Third round, R19-R23
      - onoff predrv_v_pk at ff_hot and tt, VDDB 1.92 (project row predrv_stress)
      - met: predrv_v_pk 1.946 V worst (ss_cold VDDB 1.92), 1.941 at ff_hot VDDB 1.92; VDR comes up
        late at ss_cold (pending vdr-late-at-ss-cold)
+
+Fourth round, R24-R28
+---------------------
+
+The fourth revision (a stiff pre-driver output stage, VG2 above VDDPA from the charge pump
+pa_boost, the merged feed in pa_load, Ropt chosen again) was reviewed before it was built. The
+figures below are from the full run on the revised circuit unless the run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 7 22 17 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - status
+   * - R24 budget does not close
+     - With G1 at 0.72 V and 1.0 dB of network loss, ss_hot gives ~12.8 dBm.
+     - high
+     - G1's floor 0.77 V at ss_hot; Ropt chosen from a sweep with the stiff drive and VG2 2.10 V
+       before the cell is drawn again (doc/notes/load-merged-feed.md: 46-67 ohm, 53 ohm kept).
+     - pa ss_hot vddb 1.62: g1_f0_v, pout_dbm; the Ropt sweep in the load's note
+     - open for G1: 0.724 V at ss_hot (ten recorded runs in doc/notes/predrv-output-stage.md);
+       met for the budget it served: Pout 13.07 dBm at ss_hot with 0.946 dB of loss
+   * - R25 M1's Vgd with a stiff drive
+     - At ff_hot, VDDB 1.92 and VG2 2.4 V, Vgd could reach 1.90-1.94 V in the on-window.
+     - medium
+     - The Vgd budget (1.80 V) covers the on-window; VG2 stands on 0.35 VDDPA and one thick
+       replica Vgs, 2.25-2.31 V at ff.
+     - onoff m1_vgd_pk and m1_vds_pk at ff_hot and ff_cold, both VDDB ends
+     - met: m1_vgd_pk 1.725 V at ff_hot VDDB 1.92 (worst of the ten points, limit 1.95)
+   * - R26 pump current and gating
+     - 5 uA would take 2.7 us to lift VG2's ~27 pF; BIAS_OK did not see VG2, and a stopped clock
+       would never show.
+     - high
+     - The pump sources 50 uA beside its own ~75 uA at ss_cold (VBST 2.79 V); BIAS_OK is pa_ref's
+       REFOK and a VG2-good detector; READY takes BIAS_OK as it comes, so it falls with no clock.
+     - startup settle_us with the pump at 32 MHz; onoff_stop ready_drop_us (clock stopped with
+       EN high)
+     - met: settle_us 1.92 us worst (ss_cold), 1.935 us in 80 mismatch samples; READY falls
+       0.46 us after the clock stops (ff_hot)
+   * - R27 disable with VBST charged
+     - After a burst, EN low left VBST charged and the VG2 leg floating up to 3.8 V, X to 3.2 V.
+     - high
+     - On BIAS_EN low a thick pfet driven by a level shifter on VBST ties VBST to VDDPA, and the
+       divider's foot (thick) opens ~40 ns later; every device of pa_boost is thick-oxide.
+     - onoff_stop at ff_hot (EN low 2 us): m1_v_pk, vg2_rise_mv, boost_v_pk; boost bench
+       boost_v_pk at the five corners
+     - met: m1_v_pk 1.65 V, VG2 0.16 mV over its on-window peak, boost_v_pk 3.59 V; VG2 and VBST
+       at VDDPA at the end
+   * - R28 spur window and CI time
+     - A pump has no operating point; a 100 ns window cannot read a 32 MHz spur; CI time.
+     - medium
+     - The pa bench starts VBST and VG2 from .ic near their level and reads a 250 ns window
+       (whole periods of 2.4 GHz, 20 MHz and 32 MHz); spur row <= -60 dBc; the measure's test
+       (-60 dBc at 32 MHz beside -48 dBc at 20 MHz, in both orders).
+     - pa spur_dbc (row spur); tests/test_pameas.py; doc/notes/ci-time.md
+     - met for the spur: -71.1 dBc worst (ss_hot); open for CI time (doc/notes/ci-time.md)

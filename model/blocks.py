@@ -171,7 +171,7 @@ def drive_run(runner, tag, vddb, idbias, levels):
     text = (DECKS / "drive.cir").read_text()
     text = (text.replace("{pa_pwl}", pa_pwl).replace("{vg1_pwl}", vg1_pwl)
             .replace("{vg2_pwl}", vg2_pwl))
-    control = [f"tran 1p {stop:.6g} 0 4p",
+    control = [f"tran 1p {stop:.6g} 0 8p",
                "let ipa = -i(VPA)", "let ib = -i(VB)", "let iin = i(VIN)",
                "set wr_singlescale", "set wr_vecnames",
                "wrdata drive.dat v(rfout) v(rf_src) v(rfin) iin v(vddpa) ipa v(vddb) ib "
