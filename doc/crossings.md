@@ -6,20 +6,22 @@ run outside CI. Corners are defined in design/crossings.toml.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at 2.4 GHz into 50 ohms with 0 dBm drive | at least 13 | 10.139 | dBm | x_ss_hot_lowrc vddb=1.62 | 10.139 | 14.76 | missed on the schematic |
-| Power-added efficiency, driver and reference power in the DC total | at least 25 | 23.896 | % | x_ff_hot_low vddb=1.92 | 23.896 | 38.19 | missed on the schematic |
-| Reference within 1% of its settled value, timed from the start of a 1 us supply ramp and from a re-enable | at most 2 | 1.8229 | us | x_ss_cold_high vddb=1.62 | 1.1938 | 1.8229 | met on the schematic |
-| Output sidebands from a 20 mV, 20 MHz tone on the bias and driver rail | at most -45 | -60.718 | dBc | x_ss_hot_lowrc vddb=1.62 | -69.486 | -60.718 | met on the schematic |
-| Total DC power, both rails | at most 140 | 82.374 | mW | x_ff_cold_highrc | 37.02 | 82.374 | met on the schematic |
-| Input reflection at 2.4 GHz under 0 dBm drive | at most -10 | -14.139 | dB | x_ff_cold_highrc | -21.74 | -14.139 | met on the schematic (stretch) |
-| Bias-node rejection of the bias and driver rail, DC to 20 MHz | at least 40 | 32.579 | dB | x_ff_hot_low vddb=1.62 | 32.579 | 34.135 | missed on the schematic (stretch) |
-| The whole circuit on transistors amplifies the carrier, typical corner alone | at least 13 | 10.139 | dBm | x_ss_hot_lowrc | 10.139 | 14.76 | missed on the schematic |
+| Output power at 2.4 GHz into 50 ohms with 0 dBm drive | at least 13 | 13.183 | dBm | x_ss_hot_lowrc vddb=1.62 | 13.183 | 16.122 | met on the schematic |
+| Power-added efficiency, driver and reference power in the DC total | at least 25 | 29.071 | % | x_ff_hot_low vddb=1.92 | 29.071 | 36.811 | met on the schematic |
+| Reference within 1% of its settled value, timed from the start of a 1 us supply ramp and from a re-enable | at most 2 | 1.8241 | us | x_ss_cold_high vddb=1.62 | 1.4688 | 1.8241 | met on the schematic |
+| Output sidebands from a 20 mV, 20 MHz tone on the bias and driver rail | at most -45 | -57.143 | dBc | x_ss_hot_lowrc vddb=1.62 | -67.722 | -57.143 | met on the schematic |
+| Total DC power, both rails | at most 140 | 115.77 | mW | x_ff_cold_highrc | 63.564 | 115.77 | met on the schematic |
+| Input reflection at 2.4 GHz under 0 dBm drive | at most -10 | -13.05 | dB | x_ff_cold_highrc | -24.347 | -13.05 | met on the schematic (stretch) |
+| Bias-node rejection of the bias and driver rail, DC to 20 MHz | at least 40 | 33.233 | dB | x_ss_cold_high vddb=1.62 | 33.233 | 34.313 | missed on the schematic (stretch) |
+| The whole circuit on transistors amplifies the carrier, typical corner alone | at least 13 | 13.183 | dBm | x_ss_hot_lowrc | 13.183 | 16.122 | met on the schematic |
 | Reference self-biased loop: peak loop gain at least 3 dB under unity, 1 Hz to 10 GHz | at least 3 | 7.3769 | dB | x_ss_hot_lowrc vddb=1.62 | 7.3769 | 8.0027 | met on the schematic |
-| Self-biased pre-driver feedback loop: phase margin at every unity-gain crossing | at least 45 | 88.174 | deg | x_ss_hot_lowrc vddb=1.62 | 88.174 | 101.73 | met on the schematic |
-| Angle of the drain impedance at f0, pa_pcell's drain capacitance included (R17) | at least -15, at most 15 | -11.693 | deg | x_ss_cold_high | -11.693 | 9.3064 | met on the schematic |
-| Drain impedance at 2f0 over Ropt, pa_pcell's drain capacitance included (R3) | at least 3 | 1.4734 |  | x_ss_hot_lowrc | 1.4734 | 2.1099 | missed on the schematic |
-| Drain impedance at 3f0 over Ropt, pa_pcell's drain capacitance included (R3) | at most 0.1 | 0.21942 |  | x_ff_hot_low | 0.15103 | 0.21942 | missed on the schematic |
-| Delay of G1's fundamental against VDDB's 20 MHz tone, RFIN to G1 (R2's budget) | at least -20, at most 20 | 2.1559 | ps/V | x_ff_cold_highrc vddb=1.62 | -1.9305 | 2.1559 | met on the schematic |
-| Rejection of VDDB's 20 MHz tone at the pre-driver's rail VDR, chain running | at least 26 | 27.634 | dB | x_ff_hot_low vddb=1.92 | 27.634 | 33.278 | met on the schematic |
-| Pre-driver's rail regulator: phase margin at every unity-gain crossing | at least 45 | 50.682 | deg | x_ss_hot_lowrc vddb=1.62 | 50.682 | 67.619 | met on the schematic |
+| Self-biased pre-driver feedback loop: phase margin at every unity-gain crossing | at least 45 | 91.803 | deg | x_ss_hot_lowrc vddb=1.62 | 91.803 | 101 | met on the schematic |
+| Output spur at the pump clock's offset (32 MHz) from the carrier | at most -60 | -78.142 | dBc | x_ff_cold_highrc vddb=1.62 | -99.471 | -78.142 | met on the schematic |
+| Loss of the load network at f0, from the power into it at D to the power into 50 ohm, Q-15 coils | at most 1 | 0.962 | dB | x_ss_hot_lowrc vddb=1.62 | 0.944 | 0.962 | met on the schematic |
+| Angle of the drain impedance at f0, pa_pcell's drain capacitance included (R17) | at least -15, at most 15 | -12.201 | deg | x_ss_cold_high | -12.201 | 2.8649 | met on the schematic |
+| Drain impedance at 2f0 over Ropt, pa_pcell's drain capacitance included (R3) | at least 3 | 1.3734 |  | x_ss_cold_high | 1.3734 | 1.8537 | missed on the schematic |
+| Drain impedance at 3f0 over Ropt, pa_pcell's drain capacitance included (R3) | at most 0.1 | 0.21934 |  | x_ff_hot_low | 0.11967 | 0.21934 | missed on the schematic |
+| Delay of G1's fundamental against VDDB's 20 MHz tone, RFIN to G1 (R2's budget) | at least -20, at most 20 | 6.4705 | ps/V | x_ss_hot_lowrc vddb=1.62 | -3.0897 | 6.4705 | met on the schematic |
+| Rejection of VDDB's 20 MHz tone at the pre-driver's rail VDR, chain running | at least 26 | 26.27 | dB | x_ff_hot_low vddb=1.62 | 26.27 | 30.814 | met on the schematic |
+| Pre-driver's rail regulator: phase margin at every unity-gain crossing | at least 45 | 56.03 | deg | x_ss_hot_lowrc vddb=1.62 | 56.03 | 69.983 | met on the schematic |
 | Pre-driver self-bias loop: no encirclement of -1 by the loop gain (Nyquist; its open loop is a stable amplifier and RC network) | at least 0, at most 0 | 0 |  | x_ss_hot_lowrc vddb=1.62 | 0 | 0 | met on the schematic |

@@ -1,0 +1,26 @@
+# Output power at ss_hot: one mismatch sample 0.002 dB short
+
+**What failed.** With the fourth revision in (the stiff output stage, VG2 from pa_boost, the
+merged feed, Ropt 53 ohm at ss), every corner point of the full run meets pout: 13.068 dBm at
+ss_hot with VDDB 1.62 is the least. The ten ss_hot mismatch samples of pout_mc give 12.998 to
+13.149 dBm, so one sample is 0.002 dB under 13.
+
+**Cause.** ss_hot sits 0.07 dB over the limit, and the bias mismatch spreads the output by about
+0.15 dB there (0.12 dB at ss_cold, where the nominal is 13.91 dBm).
+
+**What was tried after the revision.** Each run is the pa bench at ss_hot, VDDB 1.62, nominal
+(`signoff sim signoff/pa.toml pa --corner ss_hot --at vddb=1.62 --samples 0`), with 8 ps steps,
+in a copy of the project:
+
+| change | VG2 (V) | Pout (dBm) | PAE (%) |
+|---|---|---|---|
+| none | 2.054 | 13.069 | 29.80 |
+| replica 7 um instead of 10 um (VG2 up) | - | 13.066 | 29.50 |
+| replica 7 um and a 10 kohm leg (VG2 up further) | - | 13.059 | 29.05 |
+
+VG2 no longer moves the output at ss_hot once it is above ~2.05 V: M2 is not what limits the
+swing there. The drive and the load were tried in their own notes. A 1.3 times wider gate and
+driving stage gave 0.19 dB more at ss_hot but took vdr_reject to 24.6 dB, under its 26 dB row
+(doc/notes/predrv-output-stage.md, runs 5-8), and a lower Ropt takes the network's loss over the
+1.0 dB of load_loss (doc/notes/load-merged-feed.md, the Ropt sweep). The row stays open with its
+best figure, 12.998 dBm.
