@@ -24,6 +24,10 @@ set_input_delay 0 -clock clk $async_inputs
 # drop them, so that the wires stay short; their hold and removal checks mean nothing for an
 # edge that can come at any time.
 set_max_delay 5.0 -ignore_clock_latency -from $async_inputs
+# BIAS_OK also reaches READY through one gate with no flop, so that READY falls when VG2 droops
+# with the clock stopped. That path ends at an output with its 10 ns of output delay: 15 ns
+# leaves it the same 5 ns inside the block as the synchronisers' inputs.
+set_max_delay 15.0 -ignore_clock_latency -from [get_ports BIAS_OK] -to [get_ports READY]
 set_false_path -hold -from $async_inputs
 
 # enables to the analog blocks
