@@ -4,26 +4,33 @@ mastcascode is the transmit power amplifier of a short-range 2.4 GHz radio on SK
 a 0 dBm carrier from a 50 ohm source and drives a 50 ohm load through an inverse class-F load
 network, from a PA rail VDDPA and a bias and driver rail VDDB that it shares with the
 transceiver's logic. A thick-oxide cascode sits over a thin input device, so the drain can swing
-to about pi times the supply while every thin device stays within 1.95 V. The gate biases come
-from an on-chip beta-multiplier reference that rejects VDDB, and the pre-driver runs from its
-own regulated rail VDR. A small controller, pa_ctrl, sequences the bias and the driver from EN.
+to about pi times the supply while every thin device stays within 1.95 V. VG1 comes from an
+on-chip beta-multiplier reference that rejects VDDB. The cascode's gate VG2 stands above the
+supply, so a small charge pump (pa_boost) clocked by the 32 MHz logic clock lifts it to about
+2.1-2.3 V. The pre-driver runs from its own regulated rail VDR, and a small controller, pa_ctrl,
+sequences the bias and the driver from EN.
 
-It meets its efficiency, stress, sideband, settling and DC power rows at every corner. It does not
-yet meet its output power at the slow corners (10.55 dBm at worst against 13 dBm, full run, core
-extracted), nor the 2f0 and 3f0 drain impedance targets. The results table below shows every row with its status.
+It meets its output power, efficiency, stress, sideband, spur and settling rows at every corner
+(13.07 dBm at worst against 13 dBm, full run, core extracted). One of the ten mismatch samples at
+ss, 85 C gives 12.998 dBm, so the mismatch row of output power is short by 0.002 dB. It does not
+meet the 2f0 and 3f0 drain impedance targets, the drawn power cell's drain capacitance, or the
+bias rejection stretch row. The results table below shows every row with its status.
 
 ```
- VDDB 1.62-1.92 V (shared with logic)                                    VDDPA 1.62-1.92 V
-   |                 |                                 |                       |
-RFIN--[pa_inmatch]--IN--[pa_predrv]--DRV--Cc--+--G1    |         +-------------+--------------+
- 50 ohm  L-match,       self-biased stage    |   |     |         | pa_load: LF feed at P, LX |
- 0 dBm   DC block,      and driving stage    Rg  M1 nfet_01v8     | from D to P, 2f0 trap at  |
-         shunt R        on VDR; VDR from a   |   |X              | P (2f0 open at D), 3f0    |
-                        pfet-pass regulator VG1  M2 nfet_g5v0d10v5| trap at D, CS/CO to 50    |--RFOUT
-                        ^DRV_EN ^BIAS_EN          D--------------+---------------------------+
-                        |       |         [pa_pcell]   |VG1 |VG2
- EN, CLK, RST_N--[pa_ctrl]--+---+--BIAS_EN--[pa_ref: beta multiplier, start-up, BIAS_OK, VG1, VG2, DBIAS]
-         READY<--'  ^--BIAS_OK----------------'      [pa_decap: VG1, VG2, VDDB MIMs; VDR MOS decap]
+ VDDB 1.62-1.92 V (shared with logic)                                     VDDPA 1.62-1.92 V
+   |                  |                                |                          |
+RFIN--[pa_inmatch]--IN--[pa_predrv]--DRV--Cc--+--G1    |           +--------------+-------------+
+ 50 ohm  L-match,       input, gate and      |   |     |           | pa_load: LX from D to P,   |
+ 0 dBm   DC block,      driving stages       Rg  M1 nfet_01v8      | feed P-L1-N, L2 || C2 to   |
+         shunt R        on VDR; VDR from a   |   |X                | VDDPA (2f0 short at P),    |
+                        pfet-pass regulator VG1  M2 nfet_g5v0d10v5 | 3f0 trap at D, CS/CO to 50 |--RFOUT
+                        ^DRV_EN ^BIAS_EN         D-----------------+----------------------------+
+                        |       |         [pa_pcell] |VG1 |VG2
+ EN, CLK, RST_N--[pa_ctrl]--+---+--BIAS_EN--[pa_ref: beta multiplier, start-up, REFOK, VG1, VXT, DBIAS]
+         READY<--'  ^              |                        | REFOK, VXT = 0.35 VDDPA
+                    |              +--BIAS_EN, CLK--[pa_boost: VBST pump from VDDPA, VG2 = VXT + Vgs,
+                    +--BIAS_OK (REFOK and VG2 good)--'       VG2-good detector]
+                                          [pa_decap: VG1, VG2, VDDB MIMs; VDR MOS decap]
 ```
 
 ## Where the figures come from
@@ -32,33 +39,37 @@ Each figure names its source and the run that made it.
 
 | name | what ran | netlist |
 |---|---|---|
-| full run | `signoff run signoff/pa.toml` as CI runs it on a clean clone: every bench at the five locked corners (tt; ss and ff at -40 and 85 C with both rails at 1.62 or 1.92 V), VDDB at both ends of its range, and the fixed-seed mismatch samples | transistors: pa_pcell, pa_ref and pa_decap extracted from their layout (Magic, C only), the rest schematic with estimated wire loads |
-| spectra | `make spectra`: the model bench at seven corners (the five above, and tt at -40 and 85 C), then model/spectra.py | the model, fitted from block runs on the same netlists |
-| logic | the command bench `logic` (Icarus and Verilator) | RTL |
-| flow | the command bench `flow`: pa_ctrl through the stock OpenROAD flow on sky130hd | routed layout |
-| make | `make`: the pa bench at tt with VDDB 1.8 V | transistors, as the full run |
-| tone-check | `make tone-check`: the pa bench with VDDB's tone at 1 MHz, ss_hot, VDDB 1.62 V | transistors, as the full run |
+| full run | `signoff run signoff/pa.toml`: every bench at the five locked corners (tt; ss and ff at -40 and 85 C with both rails at 1.62 or 1.92 V), VDDB at both ends of its range, and the fixed-seed mismatch samples | transistors: pa_pcell, pa_ref and pa_decap extracted from their layout (Magic, C only), the rest schematic with estimated wire loads ("core extracted") |
+| logic | the command bench `logic` of the full run (Icarus and Verilator) | RTL |
+| flow | the command bench `flow` of the full run: pa_ctrl through the stock OpenROAD flow on sky130hd | routed layout |
+| pa_pcell | `signoff run signoff/pa_pcell.toml`: DRC, LVS and the drain capacitance of the drawn cell | extracted layout |
+| boost note | the pump alone in a plain deck at each corner, with pa_top's loads (doc/notes/boost-first-cut.md) | pa_boost schematic |
+| spectra | `make spectra`: the model bench at seven corners, then model/spectra.py | the model, fitted from block runs on the full run's netlists |
+| tone-check | `make tone-check`: the pa bench with VDDB's tone at 1 MHz, ss_hot, VDDB 1.62 V | transistors, core extracted |
 
-The results table and the other full-run figures come from CI's run on a clean clone of the
-commit that added this datasheet; the commits after it changed documents and comments only. The model's bench runs
-there at the five locked corners, and the spectra run adds tt at -40 and 85 C.
+The results table and the other full-run figures come from a full run of commit 656868d.
+The commits after it shortened the model's reference runs and set the pa bench's largest step to
+8 ps, so CI's run of this commit will move them slightly. The spectra and tone-check runs have
+not been repeated since pa_boost, the new pre-driver stage and the merged feed went in. Where this
+datasheet gives their figures, it says that they belong to the previous design.
 
 ## Pins
 
 | pin | direction | min (V) | max (V) | notes |
 |---|---|---|---|---|
 | RFIN | input | -0.7 | 0.7 | 0 dBm carrier from 50 ohm (0.63 V peak EMF); AC-coupled inside, so any DC is blocked |
-| RFOUT | output | -1.7 | 1.7 | into 50 ohm, DC-blocked inside; 1.6 V peak at 14 dBm |
-| VDDPA | supply | 1.62 | 1.92 | drain feed through LF; the VG2 divider |
-| VDDB | supply | 1.62 | 1.92 | pre-driver, reference, pa_ctrl; may carry the logic's ripple |
+| RFOUT | output | -2.1 | 2.1 | into 50 ohm, DC-blocked inside; 2.0 V peak at 16.1 dBm |
+| VDDPA | supply | 1.62 | 1.92 | drain feed through L2, L1 and LX; pa_boost's pump; the VXT divider |
+| VDDB | supply | 1.62 | 1.92 | pre-driver, reference, pa_ctrl, the pump's clock gate; may carry the logic's ripple |
 | VSS | ground | 0 | 0 | one ground and substrate tie |
 | EN | input | 0 | VDDB | asynchronous, 1 = on |
-| CLK | input | 0 | VDDB | 32 MHz logic clock |
+| CLK | input | 0 | VDDB | 32 MHz logic clock; clocks pa_ctrl and, gated by BIAS_EN, pa_boost's pump |
 | RST_N | input | 0 | VDDB | asynchronous assert, synchronous release |
-| READY | output | 0 | VDDB | 1 while the bias is good and the driver runs |
+| READY | output | 0 | VDDB | 1 while the driver runs and BIAS_OK is high; falls with no clock edge when BIAS_OK falls |
 
 The extremes of RFIN and RFOUT are the carrier's swing at the rated drive and load. Neither pin
-was run beyond them.
+was run beyond them. CLK reaches the analog block as well as pa_ctrl, so it must run whenever
+EN is high. Without it VBST and VG2 droop, BIAS_OK falls and READY follows (see Enable timing).
 
 ## Operating conditions
 
@@ -70,7 +81,10 @@ was run beyond them.
 | carrier | 2.4 GHz, 0 dBm available from 50 ohm | | |
 | load | 50 ohm | | |
 | tone on VDDB (the logic's ripple), rated | | | 20 mV at 20 MHz |
-| CLK | | 32 MHz | |
+| CLK, running while EN is high | | 32 MHz | |
+
+Every bench drives CLK at 32 MHz with 200 ps edges from 50 ohm. No other clock frequency was
+run.
 
 ## Electrical characteristics
 
@@ -120,161 +134,197 @@ Generated by design/datasheet_tables.py from the runs named in the last column; 
 | ctrl_sequence | <= 0 | 0 | 0 | 0 | tt | met | RTL in ngspice (d_cosim); full run |
 <!-- results end -->
 
-Figures from other runs:
+Figures from other benches of the full run and from other runs:
 
 | quantity | value | source, run |
 |---|---|---|
-| Pout, PAE at tt, VDDPA = VDDB = 1.8 V | 13.31 dBm, 33.8% | transistors, make |
-| total DC power at tt, VDDB 1.8 V | 60.5 mW | transistors, make |
-| output with EN low, below the on-state output | 88.9 dB or more | transistors, full run (onoff) |
-| VDDPA current with EN low | 26-41 uA | transistors, full run (onoff) |
-| VDDB current with EN low, before the first enable | 0.04 uA | transistors, full run (onoff) |
-| VDDB current 150-250 ns after EN falls | 6.5-16.5 uA at VDDB 1.92 V; up to 143 uA at VDDB 1.62 V (ss) | transistors, full run (onoff) |
-| drain network loss at f0, tt | 1.44 dB | transistors, full run (pa) |
-| pa_pcell's drain capacitance (its own row, bar 0.92 pF) | 1.09-1.17 pF, **missed** (pending) | extracted layout, `signoff run signoff/pa_pcell.toml` |
+| Pout, PAE at tt, VDDPA = VDDB = 1.8 V | 14.98 dBm, 34.5% | transistors, core extracted, full run (pa) |
+| total DC power at tt, VDDB 1.8 V | 88.4 mW | transistors, core extracted, full run (pa) |
+| output with EN low, below the on-state output | 113.6 dB or more | transistors, core extracted, full run (onoff) |
+| VDDPA current with EN low | 13.0-20.5 uA | transistors, core extracted, full run (onoff) |
+| VDDB current with EN low | 3.8-6.0 uA | transistors, core extracted, full run (onoff) |
+| spur at the clock's offset (32 MHz) | -71.1 dBc at worst (ss_hot, VDDB 1.62), -89.5 dBc at tt | transistors, core extracted, full run (pa) |
+| drain network loss at f0 | 0.946-0.964 dB, 0.949 at tt | transistors, core extracted, full run (pa) |
+| VG2 and VBST while running | VG2 2.05 (ss_hot) to 2.30 V (ff_cold), 2.22 V at tt; VBST 2.89 to 3.37 V, 3.21 V at tt | transistors, core extracted, full run (pa) |
+| pump's own power, CLK running | 0.27 (ss_cold) to 0.87 mW (ff_cold), 0.50 mW at tt | pa_boost schematic, boost note |
+| pa_pcell's drain capacitance (its own row, bar 0.92 pF) | 1.02-1.06 pF, **missed** (pending) | extracted layout, pa_pcell |
 
-The VDDPA current with EN low flows in the balancing dividers of the two trap capacitors. The
-VDDB current just after EN falls comes from the regulator's pass gate, which turns off slowly at
-the slow corners (listed as the find pass-gate-turn-off in signoff/pending).
+The EN-low currents are the means over the bench's two EN-low windows, 0.8-0.9 us (before the
+first enable) and 3.10-3.20 us (150-250 ns after EN falls), with the carrier and the rail tone
+present. The VDDPA current flows mostly in the balancing divider of the 3f0 trap's two
+capacitors (about 100 kohm). With BIAS_EN low the VXT divider's foot is open and VBST is tied to
+VDDPA, so the pump and its leg draw almost nothing.
 
 ## Enable timing
 
 pa_ctrl raises BIAS_EN once EN has passed its two-flop synchroniser and BIAS_EN has been low for
-at least 32 cycles (1.0 us at 32 MHz). DRV_EN follows 40 cycles (1.25 us) after BIAS_EN, and
-only while the synchronised BIAS_OK is high. If BIAS_OK falls while BIAS_EN is high, DRV_EN
-drops on the next edge and rises again only 40 cycles after BIAS_OK has returned. EN low or RST_N
-low clears both enables at once, without a clock edge, so a stopped clock cannot keep the PA
-transmitting. READY is DRV_EN and the synchronised BIAS_OK.
+at least 32 cycles (1.0 us at 32 MHz). BIAS_EN starts the reference and, with CLK, the pump.
+DRV_EN follows 40 cycles (1.25 us) after BIAS_EN, and only while the synchronised BIAS_OK is
+high. BIAS_OK is the reference's REFOK and pa_boost's VG2-good detector together, so the driver
+waits for a pumped VG2 too. If BIAS_OK falls while BIAS_EN is high, DRV_EN drops on the next
+edge and rises again only 40 cycles after BIAS_OK has returned. EN low or RST_N low clears both
+enables at once, without a clock edge, so a stopped clock cannot keep the PA transmitting.
+
+READY is DRV_EN and BIAS_OK, both synchronised and as it comes. The unsynchronised term lets
+READY fall with no clock edge. This matters when CLK stops with EN high, because the pump then
+stops, VG2 droops towards VDDPA, the detector drops BIAS_OK, and pa_ctrl has no edge to act on.
+READY then falls by itself, and DRV_EN stays high until EN falls. Logic that reads READY should
+synchronise it.
 
 | event | time | source, run |
 |---|---|---|
 | EN high to BIAS_EN high | 2-3 cycles (the synchroniser), once BIAS_EN has been low 32 cycles | RTL, logic |
 | BIAS_EN to DRV_EN | 40 cycles, 1.25 us | RTL, logic |
-| reference settled to 1% after a 1 us ramp or a re-enable | 1.82 us worst, 1.87 us in 80 mismatch samples | transistors, full run (startup) |
-| output within its final power after DRV_EN | ~250 ns (1.3 dB at 230 ns, tt) | transistors, onoff |
+| VG1 and VG2 settled to 1% after a 1 us ramp or a re-enable | 1.93 us worst (ss_cold), 1.94 us in 80 mismatch samples | transistors, core extracted, full run (startup) |
+| VG2 settled after a re-enable alone | 0.33-0.60 us | pump schematic, core extracted, `signoff sim` boost (boost note) |
+| DRV_EN and READY high in onoff | 2.443 us, with EN high at 1.0 us | transistors, core extracted, full run (onoff) |
 | EN low to enables low | no clock needed | RTL, logic; transistors, onoff |
+| CLK stopped with EN high to BIAS_OK low | 330-530 ns | pump schematic, core extracted, `signoff sim` boost (boost note) |
 
-In the onoff bench, EN rises at 1.0 us, DRV_EN rises at about 2.44 us, and the output is judged
-from 2.80 us.
+In the onoff bench, EN rises at 1.0 us, DRV_EN rises at 2.44 us, and the output is judged over
+2.80-2.90 us. The on-window's power there is within 0.03 dB of the pa bench's at every corner
+(for example 13.05 against 13.07 dBm at ss_hot, VDDB 1.62 V), so the output has settled 360 ns
+after DRV_EN. VG2 is the last node to settle after a ramp from dead rails, because its roughly
+30 pF is charged from VSS through the pump's 12 kohm leg. The reference settles within the 2 us
+row at every corner and sample, with 65 ns to spare at ss_cold.
 
 ## Stress margins
 
-Peaks are taken over the whole onoff run: enable, running with the 20 mV tone on VDDB, and
-disable, at every corner and both VDDB ends (transistors, full run).
+Peaks are taken over the whole onoff run (enable, running with the 20 mV tone on VDDB, and
+disable) at every corner and both VDDB ends (transistors, core extracted, full run).
 
 | device class | quantity | worst peak | rating | margin |
 |---|---|---|---|---|
-| M1, nfet_01v8 (thin) | abs Vds, Vgs, Vgd | 1.54 V | 1.95 V | 0.41 V |
-| M2, nfet_g5v0d10v5 (thick) | drain-gate | 4.11 V | 5.0 V | 0.89 V |
-| cap_mim_m3_1 under the drain swing and Cc | across the plates | 4.73 V | 5.0 V | 0.27 V |
-| pre-driver thin devices and VDR's MOS decap | largest terminal pair | 1.946 V | 1.95 V | 4 mV |
-| pre-driver thick enable inverters | largest terminal pair | 2.01 V | 5.0 V | 2.99 V |
+| M1, nfet_01v8 (thin) | abs Vds, Vgs, Vgd | 1.73 V (Vgd, ff_hot, VDDB 1.92) | 1.95 V | 0.22 V |
+| M2, nfet_g5v0d10v5 (thick) | drain-gate | 3.00 V (ff_cold, VDDB 1.92) | 5.0 V | 2.0 V |
+| cap_mim_m3_1 under the drain swing and Cc | across the plates | 4.33 V (ff_cold, VDDB 1.92) | 5.0 V | 0.67 V |
+| pre-driver thin devices and VDR's MOS decap | largest terminal pair | 1.946 V (MBX, ss_cold, VDDB 1.92) | 1.95 V | 4 mV |
+| pre-driver thick enable inverters | largest terminal pair | 2.01 V (MPK) | 5.0 V | 2.99 V |
+| pa_boost, every device thick-oxide, and its MIMs | largest terminal pair | 4.03 V (MDP1's Vgs, ff_cold, VDDB 1.92) | 5.0 V | 0.97 V |
 | reference and pa_ctrl's output buffers | not measured device by device | their nodes lie between VSS and VDDB or VDDPA | 1.95 V | - |
 
-The pre-driver's 4 mV is the thinnest margin. It is the gate of MBX, the switch that pulls the
+VG2 now stands 0.38-0.43 V above VDDPA, where the previous design held it at 0.99 VDDPA.
+M2's drain-gate peak is 1.1 V lower than it was then. X stands higher with VG2, and M1's worst
+peak rose by 0.2 V. The pre-driver's 4 mV is the thinnest margin. It is the gate of MBX, the switch that pulls the
 pre-driver's bias mirror down when BIAS_EN is low, at ss_cold with VDDB at 1.92 V: its gate
-follows BIAS_EN's inverse on VDDB, with the tone and the edge's overshoot on top.
+follows BIAS_EN's inverse on VDDB, with the tone and the edge's overshoot on top. The pump's
+peak is MDP1's gate at the disable edge, where the discharge level shifter is kicked under VSS.
 
-## Rail sidebands
+The pump has rows of its own in the boost bench (ramp, disable, re-enable, stopped clock and a
+VDDPA ramp, row boost_stress) and in onoff_stop at ff_hot, where CLK stops with EN high and EN
+then falls for 2 us (rows stop_m1, stop_m2, stop_boost, and stop_vg2, which holds VG2 under its
+on level). Their figures are in the results table.
 
-The specification judges a 20 mV tone at 20 MHz on VDDB, and the transistors meet it by 18 dB or
-more (-63.0 dBc at worst, full run). The model (spectra) spreads this over tone frequencies from
-10 kHz to 100 MHz, for tones of 5, 20 and 100 mV on each rail. Its terms tell which block
-carries a sideband, and doc/model_spectra.md gives the tables.
+## Rail sidebands and the clock spur
 
-A tone on VDDB reaches the output almost entirely through the pre-driver's rail VDR. The chain
-then moves G1's phase by 60-80 degrees per volt of VDR and its amplitude by 0.15-0.4 per volt,
-so most of the sideband is phase. The regulator's target follows VDDB's DC by design (VDR is
-0.875 VDDB), and its two RC sections at about 2 MHz cut the tone only above that. A 20 mV tone
-below about 1 MHz therefore gives -37.6 to -40.4 dBc, above the -45 dBc that the 20 MHz row allows.
-The transistors agree at 1 MHz: the pa bench with the tone moved to 1 MHz gives -44.9 dBc at
-ss_hot with VDDB 1.62 V, where the model gives -45.6 dBc (`make tone-check`, transistors, core
-extracted). Above about 3 MHz the sideband stays under -55 dBc. At 20 MHz the model gives -69 to -70 dBc
-against the transistors' -63 to -68 (full run), so the model reads 2-6 dB low there. VDR's
-rejection in the model's .ac run is within 1.5 dB of the running chain's (the pa bench's
-vdr_reject at tt and ss_hot), so most of the gap lies in what the model leaves out, for example
-a chain whose slope at 20 MHz is not its DC slope. This has not been resolved. The bias nodes
-VG1 and VG2 add less than -70 dBc at any frequency, because the reference's cascodes reject
-VDDB.
+The specification judges a 20 mV tone at 20 MHz on VDDB, and the transistors meet it by 12 dB or
+more (-57.1 dBc at worst, ss_hot with VDDB 1.62 V, full run, core extracted). That is about
+6 dB above the previous design's worst. The new driving stage draws more current from VDR, and
+VDR's rejection of the tone falls with that current (27.5 dB at ss_hot against 31.7 dB before,
+doc/notes/predrv-output-stage.md, and 26.2 dB at worst against its 26 dB row).
 
-A tone on VDDPA acts on the drain directly. The output's amplitude follows the load line,
-V_out = g (VDDPA - V_k), and VG2 follows VDDPA through its divider, so a 20 mV tone gives
-about -40 to -46 dBc at every frequency up to 100 MHz (model, spectra run), almost all of it
-amplitude. No row judges VDDPA's ripple. An integrator who shares VDDPA with a noisy supply
-should keep its ripple under about 10 mV for -46 dBc or better.
+A tone on VDDB reaches the output almost entirely through the pre-driver's rail VDR, and mostly
+as phase. The regulator's target follows VDDB's DC by design (VDR is 0.875 VDDB), and its two RC
+sections at about 2 MHz cut the tone only above that, so tones below about 1 MHz are the ones to
+watch. In the previous design the model gave -37.6 to -40.4 dBc for a 20 mV tone below 100 kHz,
+and tone-check gave -44.9 dBc at 1 MHz on the transistors. Neither run has been repeated on this
+design, whose VDR rejection is lower, so we give no figure below 20 MHz for it. VG1 rejects VDDB
+through the reference's cascodes (33.2 dB at worst, DC to 20 MHz, full run, psrr). The psrr
+bench is an .ac run, so it reads VG2 at its unpumped operating point, where it gave 54-57 dB
+(boost note).
+
+A tone on VDDPA acts on the drain directly. The output's amplitude follows the load line, and VG2
+now follows VDDPA through VXT (0.35 VDDPA) and the pump, which runs from VDDPA. No row judges
+VDDPA's ripple, and it has not been run on this design. In the previous design a 20 mV tone gave
+-40 to -46 dBc at every frequency up to 100 MHz (model, spectra), and an integrator who shares
+VDDPA with a noisy supply should still keep its ripple near 10 mV or less.
+
+The pump's clock makes a spur at 32 MHz from the carrier. It is -71.1 dBc at worst (ss_hot,
+VDDB 1.62 V) and -89.5 dBc at tt, against the -60 dBc row (full run, pa). The pump runs from
+VDDPA alone, and only the clock's edges cross from VDDB.
 
 ![model: worse sideband against the tone's frequency, 20 mV on VDDB and on VDDPA](model_sidebands.png)
 
-The plot is the model's (spectra run).
+The plot is the model's from the spectra run of the previous design.
 
 ## Pout and PAE against supply and temperature
 
 ![model: Pout and PAE against VDDPA at each corner, Pout against temperature](model_pout_pae.png)
 
-The model's Pout and PAE come from the spectra run. The output power rises by about 1.4 dB from
-VDDPA 1.62 to 1.92 V at every corner, and falls by about 1 dB from -40 to 85 C at equal rails.
-The PAE falls below 25% only at ff, 85 C with VDDPA at 1.62 V and VDDB at 1.92 V (24.0%, model).
-The transistors give 23.9% at that point (the crossing x_ff_hot_low, doc/crossings.md), a point
-that the locked corners do not reach. It is listed as the find crossing-pae.
+This plot also comes from the spectra run of the previous design (13.31 dBm at tt). On this
+design the transistors give the figures below (full run, core extracted, pa bench). From VDDB
+1.62 to 1.92 V at the same corner the output rises by 0.35-0.53 dB with the pre-driver's swing,
+and the PAE falls by 0.8-2.3 points, because the pre-driver's power rises faster than the output.
+
+| corner | VDDPA | Pout, VDDB 1.62 / 1.92 V | PAE, VDDB 1.62 / 1.92 V |
+|---|---|---|---|
+| tt | 1.80 V | 14.70 / 15.10 dBm | 35.6 / 33.5% |
+| ss_cold | 1.62 V | 13.91 / 14.40 dBm | 34.7 / 32.4% |
+| ss_hot | 1.62 V | 13.07 / 13.57 dBm | 29.9 / 28.1% |
+| ff_cold | 1.92 V | 15.75 / 16.10 dBm | 39.6 / 37.9% |
+| ff_hot | 1.92 V | 14.73 / 15.26 dBm | 33.4 / 32.6% |
+
+The range crossings (`make crossings`, doc/crossings.md) have not been run on this design.
 
 ### The model
 
 The model (model/pamodel.py) builds the output's fundamental from three blocks. The drain gives
 the load line g (VDDPA - V_k). The drive gives G1's amplitude and phase against VDDB, through
-VDR. The reference gives VG1 against VDDB and temperature, and VG2 as a fixed share of VDDPA. A
-log-slope s couples the drive to the output, and two more terms couple VG1 and VG2. Every
-parameter is fitted at the corner from block runs (model/blocks.py). These are the reference
-with its real loads at three VDDB points and three temperatures, and the pre-driver driving
-pa_pcell into pa_load, with the reference's outputs as bench sources, stepped through three VDDPA
-points, a VG1 and a VG2 step, and run at three VDDB points. The same bench then runs benches/pa.sp
-at the corner and compares. Over the seven corners of the spectra run the model's Pout lies
-within 0.07 dB of the transistors' (row model_pout, 0.5 dB).
+VDR. The reference and the pump give VG1 against VDDB and temperature, and VG2 as the line
+vg2_0 + r2 VDDPA. Both terms of VG2's line come from two reference runs at the corner, at two
+VDDPA levels with the pump running, each read over eight clock periods. A log-slope s couples
+the drive to the output, and two more terms couple VG1 and VG2. Every parameter is fitted at the
+corner from block runs (model/blocks.py). These are the reference with its real loads at three
+VDDB points, a second VDDPA point and three temperatures, and the pre-driver driving pa_pcell
+into pa_load, with the reference's outputs as bench sources, stepped through three VDDPA points,
+a VG1 and a VG2 step, and run at three VDDB points. The same bench then runs benches/pa.sp at
+the corner and compares (row model_pout, 0.5 dB, in the results table).
 
-Model and transistors at three of the corners (spectra run; the transistors' figure is the pa
-bench's, core extracted):
-
-| corner | Pout, model | Pout, transistors | g | V_k | s (dB/dB) |
-|---|---|---|---|---|---|
-| tt | 13.33 dBm | 13.31 dBm | 0.987 | 0.31 V | 0.27 |
-| ss_hot | 10.60 dBm | 10.55 dBm | 0.881 | 0.40 V | 0.36 |
-| ff_cold | 14.42 dBm | 14.38 dBm | 1.005 | 0.26 V | 0.22 |
-
-The slow corners lose power in the knee V_k (0.40-0.41 V at ss, against 0.26-0.31 V elsewhere),
-not in the drive. The output moves by only 0.2-0.4 dB per dB of G1's swing, so the stage is not
-drive-starved.
+The model's rail transfer (.ac) and its noise densities (.noise) are read at an operating point,
+where a pump does not pump. VG1's and VDR's are those of the running circuit, but VG2's are
+those of its unpumped leg (VG2 near 1.3 V at tt, against 2.2 V pumped, with no current in the
+replica). What the model says about VG2's share of a sideband or of the noise is therefore an
+estimate.
 
 ## Noise (an estimate)
 
 ngspice has no periodic noise analysis and its devices are silent in transient. The noise below
 is therefore an estimate. It takes the .noise densities of VG1, VG2 and VDR at the bias point
 (default solver, the kit's res_high_po making its thermal noise, tests/test_kit_noise.py) and
-turns them into the output's phase and amplitude noise by the model's slopes.
+turns them into the output's phase and amplitude noise by the model's slopes. VG2's density is
+its unpumped leg's, as above.
 
 | offset | 1 kHz | 100 kHz | 1 MHz | 10 MHz |
 |---|---|---|---|---|
-| phase noise, worst corner (estimate, model, spectra run, dBc/Hz) | -118.6 | -134.0 | -138.7 | -160.9 |
-| amplitude noise, worst corner (estimate, model, spectra run, dBc/Hz) | | | -148.0 | |
+| phase noise, worst corner (estimate, model, spectra run of the previous design, dBc/Hz) | -118.6 | -134.0 | -138.7 | -160.9 |
+| amplitude noise, worst corner (estimate, model, spectra run of the previous design, dBc/Hz) | | | -148.0 | |
 
-The estimate leaves out the chain's own switching noise and the carrier source's noise. VDR's
-noise dominates, through the chain's phase slope.
+The estimate leaves out the chain's own switching noise, the pump's clock and the carrier
+source's noise. VDR's noise dominated in the previous design, through the chain's phase slope.
 
 ![estimate of the output phase noise from .noise, through the model](model_noise.png)
+
+The plot comes from the same spectra run of the previous design.
 
 ## The coils the integrator supplies
 
 The kit has no inductor model, so every coil is a lumped L with a series R that gives Q 15 at the
-frequency where it works (cells/pa_coil.spice). The design needs coils of at least this Q.
+frequency where it works (cells/pa_coil.spice). The design needs coils of at least this Q. The
+loss is each coil's mean power over the pa bench's window, DC included (transistors, core
+extracted, full run, pa).
 
-| coil | L | works at | series R | where |
-|---|---|---|---|---|
-| LS | 5.9 nH | 2.4 GHz | 5.9 ohm | input match, RFIN side to IN |
-| LX | 0.926 nH | 4.8 GHz | 1.9 ohm | D to P (2f0 open) |
-| LPT | 0.702 nH | 4.8 GHz | 1.4 ohm | 2f0 trap at P |
-| L3 | 3.25 nH | 7.2 GHz | 9.8 ohm | 3f0 trap at D |
-| LF | 1.214 nH | 2.4 GHz | 1.2 ohm | DC feed from VDDPA and shunt L of the output match |
+| coil | L | works at | series R | where | loss at tt (VDDB 1.8 V) | loss over the corners and VDDB ends |
+|---|---|---|---|---|---|---|
+| LX | 0.519 nH | 4.8 GHz | 1.04 ohm | D to P (the 2f0 tank with the drain capacitance) | 3.65 mW | 2.03-5.65 mW |
+| L3 | 2.18 nH | 7.2 GHz | 6.58 ohm | 3f0 trap at D, with C3 | 0.49 mW | 0.42-0.88 mW |
+| L1 | 0.853 nH | 4.8 GHz | 1.72 ohm | P to N (the feed, and with L2 and C2 the 2f0 short at P) | 4.88 mW | 2.58-7.79 mW |
+| L2 | 0.805 nH | 2.4 GHz | 0.81 ohm | N to VDDPA, in parallel with C2 3.32 pF (the feed, and the match's shunt L at f0) | 5.77 mW | 3.94-7.42 mW |
+| LS | 5.9 nH | 2.4 GHz | 5.93 ohm | input match, RFIN side to IN | 0.15 mW | 0.14-0.17 mW |
 
-LF also carries the drain's DC current (about 25 mA at tt, from the model's drive run), and its
-series R is taken at DC too.
+L2 is rated at 2.4 GHz rather than 2f0, because it carries the feed's DC and the match's f0
+current, which the L2 and C2 tank raises by about 2.5 times, while C2 takes most of the 2f0
+current. A coil of Q 15 at 4.8 GHz in its place would add about 0.5 dB to the network's loss. The
+drain's DC current flows through LX, L1 and L2 (3.6 ohm in all, as pa_coil keeps its R at DC).
 
 ## The control logic, pa_ctrl
 
@@ -325,15 +375,21 @@ The picture is from the flow's final GDS (`make flow-plot`).
 ![layout of pa_ref, drawn by layout/core.py](pa_ref_layout.png)
 
 pa_ref as drawn by layout/core.py (`make layout-plot`). pa_pcell and pa_decap are drawn by the
-same script.
+same script. pa_pcell's drain now rises to met4 between X's met3 columns on narrow met2 straps,
+which brought its drain capacitance from 1.09-1.17 pF down to 1.02-1.06 pF (pa_pcell run,
+doc/notes/pa_pcell-layout-drain-cap.md). pa_boost, pa_predrv, pa_inmatch and pa_load are not
+drawn and carry estimated wire loads.
 
 ## Known limits
 
-- Output power is short at the slow corners: 10.55 dBm at ss, 85 C with VDDB 1.62 V (full run),
-  because the knee rises there. Three attempts are recorded in doc/notes.
-- The drain impedance at 2f0 is 1.5-2.1 Ropt against 3, and at 3f0 0.15-0.23 Ropt against 0.1,
-  limited by the drawn cell's 1.17 pF at D and Q-15 coils.
-- Rail tones on VDDB below about 1 MHz give sidebands near or above -45 dBc at 20 mV (model,
-  spectra; -44.9 dBc at 1 MHz on the transistors, tone-check). The specification's row is at
-  20 MHz.
+- The drain impedance at 2f0 and 3f0 misses its targets (3 Ropt and 0.1 Ropt). With the drawn
+  cell's drain capacitance and Q-15 coils, neither can be met alongside the other within the
+  1.0 dB loss budget (doc/notes/load-merged-feed.md).
+- pa_pcell's drain capacitance is 1.02-1.06 pF against 0.92 pF. The li columns of its finger
+  pitch alone hold it above 0.92 pF, and pa_load is tuned for the drawn cell.
+- The bias rejection of VDDB (stretch) is 33.2 dB at worst against 40 dB.
+- The pre-driver's thin devices keep only 4 mV of margin (MBX at ss_cold, VDDB 1.92 V).
+- Rail tones on VDDB below about 1 MHz were near or above -45 dBc at 20 mV in the previous
+  design, and have not been run on this one. The specification's row is at 20 MHz.
+- The model's spectra, the tone check and the range crossings have not been run on this design.
 - signoff/pending lists every open row and find.
