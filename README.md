@@ -10,7 +10,9 @@ decoupling) is drawn and extracted. At typical it gives 14.98 dBm at 34.5% PAE a
 and at the worst corner (ss, 85 C, both rails at 1.62 V) it still gives 13.07 dBm (full run,
 core extracted). Output power, PAE, the rail sidebands, the clock spur and every stress row hold
 at every corner, though one mismatch sample at ss, 85 C falls 0.002 dB short of 13 dBm. The 2f0 and 3f0 drain impedance targets and the drawn power cell's drain
-capacitance are still open (signoff/pending). A Python model fitted from block runs at each
+capacitance are still open (signoff/pending). pa_ctrl's routed timing misses setup by 6.0 ns
+on the new combinational path from BIAS_OK to READY, which the SDC's 5 ns bound on asynchronous
+inputs and 10 ns output delay cannot pass (flow run). A Python model fitted from block runs at each
 corner follows the transistors' output power (row model_pout). The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
@@ -37,9 +39,8 @@ RFIN--[pa_inmatch]--IN--[pa_predrv]--DRV--Cc--+--G1    |           +------------
 pa_decap are extracted from their layout (Magic, C parasitics) and the rest is schematic, at five
 corners with VDDB at 1.62 and 1.92 V and the specification's mismatch samples. "tt" is VDDPA =
 1.8 V at 25 C with VDDB 1.62 / 1.92 V, and [1.8] marks VDDB 1.8 V. "Worst" is the worst of the
-five corners and both VDDB ends. The pa, onoff, startup, psrr, refloop and drvloop benches are
-its own. The model, loadz, regloop, boost and onoff_stop benches, the logic and the flow had not
-reported when this table was written, and their rows say where their figures come from. The
+five corners and both VDDB ends. "logic" and "flow" are the full run's command benches of those names. The
+model and onoff_stop benches had not reported when this table was written. The
 datasheet gives every row with its least, typical and largest value.
 
 | row | limit | tt | worst (where) | run | state |
@@ -66,16 +67,16 @@ datasheet gives every row with its least, typical and largest value.
 | load network loss at f0 (project) | <= 1.0 dB | 0.949 | 0.964 (ff) | full, pa | met |
 | VDR's rejection of the tone (project) | >= 26 dB | 29.3 [1.8]; 28.7 / 29.7 | 26.2 (ff_hot, VDDB 1.62) | full, pa | met |
 | G1's delay against VDDB (project) | within +-20 ps/V | 5.4 / 2.5 | 6.2 (ss_hot, VDDB 1.62) | full, pa | met |
-| regulator loop phase margin (project) | >= 45 deg | - | 65.4 (ff_hot, VDDB 1.62) of ss_cold and ff_hot | `signoff sim` regloop (doc/notes/predrv-output-stage.md) | met there |
-| drain Z(f0) angle (project) | within +-15 deg | -2.9 | -12.2 (ss_cold, ss_hot) | `signoff sim` loadz (doc/notes/load-merged-feed.md) | met |
-| drain Z(2f0) / Ropt (project) | >= 3 | 1.87 | 1.37 (ss_hot) | `signoff sim` loadz (same note) | open, pending |
-| drain Z(3f0) / Ropt (project) | <= 0.1 | 0.119 | 0.222 (ff_hot) | `signoff sim` loadz (same note) | open, pending |
-| pump's largest terminal voltage, boost bench (project) | <= 5.0 V | 3.79 / 3.83 | 4.04 (ff_cold, VDDB 1.92) | `signoff sim` boost, before VXT's tap was drawn (doc/notes/boost-first-cut.md) | met there |
+| regulator loop phase margin (project) | >= 45 deg | 66.3 / 66.9 | 64.3 (ff_hot, VDDB 1.62) | full, regloop | met |
+| drain Z(f0) angle (project) | within +-15 deg | -3.6 | -13.0 (ss_hot) | full, loadz | met |
+| drain Z(2f0) / Ropt (project) | >= 3 | 1.84 | 1.34 (ss_hot) | full, loadz | open, pending |
+| drain Z(3f0) / Ropt (project) | <= 0.1 | 0.120 | 0.222 (ff_hot) | full, loadz | open, pending |
+| pump's largest terminal voltage, boost bench (project) | <= 5.0 V | 3.82 [1.8] | 3.98 (ff_cold) | full, boost | met |
 | clock stopped with EN high, then EN low 2 us, at ff_hot (project) | READY low within 0.7 us; VG2 <= 10 mV over its on level; M1, M2 and pump peaks in their ratings | - | - | full, onoff_stop | not in yet |
 | pa_pcell's drain capacitance (pa_pcell.toml) | <= 0.92 pF | 1.043 | 1.064 (ss_cold) | `signoff run signoff/pa_pcell.toml` | open, pending |
 | model against the transistors, Pout (model_pout) | <= 0.5 dB | - | - | full, model | not in yet |
-| pa_ctrl's bench, Icarus and Verilator (logic_bench) / unknown outputs after reset (logic_reset) | 0 / 0 | - | - | full, logic | not in yet |
-| pa_ctrl routed: setup / hold slack, slow and fast, 5% derate; violations | >= 0 ns / >= 0 ns; 0 | - | - | full, flow | not in yet |
+| pa_ctrl's bench, Icarus and Verilator (logic_bench) / unknown outputs after reset (logic_reset) | 0 / 0 | 0 / 0 | - | logic | met |
+| pa_ctrl routed: setup / hold slack, slow and fast, 5% derate; violations | >= 0 ns / >= 0 ns; 0 | - | -6.01 (BIAS_OK to READY, slow) / 0.157 ns; 0 | flow | **setup missed** |
 
 With EN low the PA draws 13.0-20.5 uA from VDDPA (mostly the 3f0 trap capacitors' balancing
 divider) and 3.8-6.0 uA from VDDB, the means over two EN-low windows, before the first enable and
@@ -166,7 +167,7 @@ series trap at P and a feed coil LF beside it, and LF alone took about half of t
 because it also had to cancel the trap's f0 susceptance. With the merged branch and the drawn
 cell's 1.02-1.06 pF at D, the network loses 0.946-0.964 dB at f0 with Q-15 coils (loss_network_db,
 full run, core extracted, against the 1.0 dB row), and L2 takes about 60% of the f0 loss
-(doc/notes/load-merged-feed.md). The 2f0 open reaches only 1.4-1.9 Ropt, because the 3f0 trap's
+(doc/notes/load-merged-feed.md). The 2f0 open reaches only 1.34-1.84 Ropt (full run, loadz), because the 3f0 trap's
 capacitance also sits at D at 2f0.
 
 ## Layout of the repository

@@ -14,7 +14,8 @@ It meets its output power, efficiency, stress, sideband, spur and settling rows 
 (13.07 dBm at worst against 13 dBm, full run, core extracted). One of the ten mismatch samples at
 ss, 85 C gives 12.998 dBm, so the mismatch row of output power is short by 0.002 dB. It does not
 meet the 2f0 and 3f0 drain impedance targets, the drawn power cell's drain capacitance, or the
-bias rejection stretch row. The results table below shows every row with its status.
+bias rejection stretch row. pa_ctrl's routed timing misses setup by 6.0 ns on the path from
+BIAS_OK to READY (see The control logic). The results table below shows every row with its status.
 
 ```
  VDDB 1.62-1.92 V (shared with logic)                                     VDDPA 1.62-1.92 V
@@ -201,6 +202,7 @@ disable) at every corner and both VDDB ends (transistors, core extracted, full r
 | pre-driver thin devices and VDR's MOS decap | largest terminal pair | 1.946 V (MBX, ss_cold, VDDB 1.92) | 1.95 V | 4 mV |
 | pre-driver thick enable inverters | largest terminal pair | 2.01 V (MPK) | 5.0 V | 2.99 V |
 | pa_boost, every device thick-oxide, and its MIMs | largest terminal pair | 4.03 V (MDP1's Vgs, ff_cold, VDDB 1.92) | 5.0 V | 0.97 V |
+| pa_boost in its own bench (ramp, disable, re-enable, stopped clock, VDDPA ramp) | largest terminal pair | 3.98 V (ff_cold, full run, boost) | 5.0 V | 1.02 V |
 | reference and pa_ctrl's output buffers | not measured device by device | their nodes lie between VSS and VDDB or VDDPA | 1.95 V | - |
 
 VG2 now stands 0.38-0.43 V above VDDPA, where the previous design held it at 0.99 VDDPA.
@@ -210,8 +212,7 @@ pre-driver's bias mirror down when BIAS_EN is low, at ss_cold with VDDB at 1.92 
 follows BIAS_EN's inverse on VDDB, with the tone and the edge's overshoot on top. The pump's
 peak is MDP1's gate at the disable edge, where the discharge level shifter is kicked under VSS.
 
-The pump has rows of its own in the boost bench (ramp, disable, re-enable, stopped clock and a
-VDDPA ramp, row boost_stress) and in onoff_stop at ff_hot, where CLK stops with EN high and EN
+The pump's bench has the row boost_stress, and onoff_stop at ff_hot has rows of its own, where CLK stops with EN high and EN
 then falls for 2 us (rows stop_m1, stop_m2, stop_boost, and stop_vg2, which holds VG2 under its
 on level). Their figures are in the results table.
 
@@ -344,26 +345,29 @@ within 500 ps of a clock edge, and every sample must match one of them.
 |---|---|---|
 | random and directed bench, Icarus and Verilator | 0 failures in 204,394 samples in each | RTL, logic |
 | reset test, Icarus | 0 unknown outputs in 1360 samples | RTL, logic |
-| the planted off-time fault (tests/faults/ctrl_off_min_short.patch) | 1789 failures | RTL, logic, on a patched copy |
-| pa_ctrl in ngspice through d_cosim with its VDDB buffers | every sequencing check passes; DRV_EN 1.25 us after BIAS_EN, and 1.30 us after BIAS_OK returns | RTL in ngspice, ctrl_cosim at tt |
+| the planted off-time fault (tests/faults/ctrl_off_min_short.patch) | 1789 failures, before READY took BIAS_OK as it comes | RTL, logic, on a patched copy |
+| pa_ctrl in ngspice through d_cosim with its VDDB buffers | every sequencing check passes; DRV_EN 1.25 us after BIAS_EN, and 1.30 us after BIAS_OK returns | RTL in ngspice, full run (ctrl_cosim at tt) |
 
-The flow (flow/run.sh, OpenROAD 26Q2) places and routes pa_ctrl on a 60 x 60 um die. The core is
-50.6 x 49 um at 41% use, with 80 logic cells (21 flops, 46 gates, 9 repair buffers and 4 clock
-buffers) and 30 tap and 237 fill cells. Timing is taken from the routed database, one Liberty
+The flow (flow/run.sh, OpenROAD 26Q2) places and routes pa_ctrl on a 60 x 60 um die, with 42% of
+the core in use after clock tree synthesis. Timing is taken from the routed database, one Liberty
 corner at a time, with the SDC's 5% derate on cells and nets, early and late.
 
 | corner (sky130_fd_sc_hd Liberty) | setup slack | hold slack | source, run |
 |---|---|---|---|
-| slow, ss_n40C_1v60 | 4.27 ns | 0.638 ns | routed layout, flow |
-| fast, ff_n40C_1v95 | 4.81 ns | 0.156 ns | routed layout, flow |
+| slow, ss_n40C_1v60 | -6.01 ns (missed) | 0.641 ns | routed layout, flow |
+| fast, ff_n40C_1v95 | -5.31 ns (missed) | 0.157 ns | routed layout, flow |
 | routing DRC and antenna violations | 0 | | routed layout, flow |
 
-The worst setup path is BIAS_OK into its first synchroniser flop, against the 5 ns bound that
-the SDC puts on the asynchronous inputs. The worst clocked path, BIAS_EN to its pin, has 18.1 ns
-of slack against a 10 ns output budget. Both corners are timed on the one SPEF that the flow
+The worst setup path is new. READY now takes BIAS_OK as it comes, so BIAS_OK reaches READY
+through one AND gate and two buffers (1.01 ns at the slow corner). The SDC bounds every path from
+an asynchronous input at 5 ns and keeps 10 ns of output delay on every output, so this path has
+-5 ns to work with and cannot pass as the SDC stands. READY is a status for logic that
+synchronises it, so a faster gate would not help, and the path needs a constraint of its own.
+The worst clocked path, BIAS_EN to its pin, has 18.1 ns of slack against a 10 ns output budget. Both corners are timed on the one SPEF that the flow
 extracts with nominal RC, with the 5% net derate in place of max and min RC. The asynchronous
 clear from EN and RST_N to the enables is not timed by OpenSTA (its clear-to-output arcs are
-off), so it rests on the simulations. Both are listed in signoff/pending. The kit's LVS through
+off), so it rests on the simulations. Both are listed in signoff/pending. The READY path is not listed
+there yet. The kit's LVS through
 the flow fails as installed and was not run.
 
 ![routed layout of pa_ctrl, sky130hd](pa_ctrl_layout.png)
@@ -388,6 +392,9 @@ drawn and carry estimated wire loads.
 - pa_pcell's drain capacitance is 1.02-1.06 pF against 0.92 pF. The li columns of its finger
   pitch alone hold it above 0.92 pF, and pa_load is tuned for the drawn cell.
 - The bias rejection of VDDB (stretch) is 33.2 dB at worst against 40 dB.
+- pa_ctrl's routed setup slack is -6.0 ns on the path from BIAS_OK to READY, which the SDC does
+  not yet constrain as the asynchronous status path that it is (flow run).
+- One of the ten mismatch samples at ss, 85 C gives 12.998 dBm against 13 dBm (full run).
 - The pre-driver's thin devices keep only 4 mV of margin (MBX at ss_cold, VDDB 1.92 V).
 - Rail tones on VDDB below about 1 MHz were near or above -45 dBc at 20 mV in the previous
   design, and have not been run on this one. The specification's row is at 20 MHz.
