@@ -13,7 +13,7 @@ at every corner, though one mismatch sample at ss, 85 C falls 0.002 dB short of 
 capacitance are still open (signoff/pending). pa_ctrl's routed timing misses setup by 6.0 ns
 on the new combinational path from BIAS_OK to READY, which the SDC's 5 ns bound on asynchronous
 inputs and 10 ns output delay cannot pass (flow run). A Python model fitted from block runs at each
-corner follows the transistors' output power (row model_pout). The datasheet is
+corner follows the transistors' output power within 0.04 dB at the five corners (full run). The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
 ```
@@ -35,12 +35,12 @@ RFIN--[pa_inmatch]--IN--[pa_predrv]--DRV--Cc--+--G1    |           +------------
 
 ## Results
 
-"Full run" is `signoff run signoff/pa.toml` (here of commit 656868d): pa_pcell, pa_ref and
+"Full run" is `signoff run signoff/pa.toml` (here started on commit 656868d): pa_pcell, pa_ref and
 pa_decap are extracted from their layout (Magic, C parasitics) and the rest is schematic, at five
 corners with VDDB at 1.62 and 1.92 V and the specification's mismatch samples. "tt" is VDDPA =
 1.8 V at 25 C with VDDB 1.62 / 1.92 V, and [1.8] marks VDDB 1.8 V. "Worst" is the worst of the
 five corners and both VDDB ends. "logic" and "flow" are the full run's command benches of those names. The
-model and onoff_stop benches had not reported when this table was written. The
+onoff_stop bench had not reported when this table was written. The
 datasheet gives every row with its least, typical and largest value.
 
 | row | limit | tt | worst (where) | run | state |
@@ -74,7 +74,7 @@ datasheet gives every row with its least, typical and largest value.
 | pump's largest terminal voltage, boost bench (project) | <= 5.0 V | 3.82 [1.8] | 3.98 (ff_cold) | full, boost | met |
 | clock stopped with EN high, then EN low 2 us, at ff_hot (project) | READY low within 0.7 us; VG2 <= 10 mV over its on level; M1, M2 and pump peaks in their ratings | - | - | full, onoff_stop | not in yet |
 | pa_pcell's drain capacitance (pa_pcell.toml) | <= 0.92 pF | 1.043 | 1.064 (ss_cold) | `signoff run signoff/pa_pcell.toml` | open, pending |
-| model against the transistors, Pout (model_pout) | <= 0.5 dB | - | - | full, model | not in yet |
+| model against the transistors, Pout (model_pout) | <= 0.5 dB | 0.029 | 0.039 (ff_cold) | full, model | met |
 | pa_ctrl's bench, Icarus and Verilator (logic_bench) / unknown outputs after reset (logic_reset) | 0 / 0 | 0 / 0 | - | logic | met |
 | pa_ctrl routed: setup / hold slack, slow and fast, 5% derate; violations | >= 0 ns / >= 0 ns; 0 | - | -6.01 (BIAS_OK to READY, slow) / 0.157 ns; 0 | flow | **setup missed** |
 

@@ -48,9 +48,10 @@ Each figure names its source and the run that made it.
 | spectra | `make spectra`: the model bench at seven corners, then model/spectra.py | the model, fitted from block runs on the full run's netlists |
 | tone-check | `make tone-check`: the pa bench with VDDB's tone at 1 MHz, ss_hot, VDDB 1.62 V | transistors, core extracted |
 
-The results table and the other full-run figures come from a full run of commit 656868d.
-The commits after it shortened the model's reference runs and set the pa bench's largest step to
-8 ps, so CI's run of this commit will move them slightly. The spectra and tone-check runs have
+The results table and the other full-run figures come from a full run started on commit
+656868d. Its command benches (model, logic, flow) read the tree as they ran, which by then held
+the model's shorter reference runs. The pa bench's largest step has since gone from 4 to 8 ps,
+so CI's run of this commit will move the figures slightly. The spectra and tone-check runs have
 not been repeated since pa_boost, the new pre-driver stage and the merged feed went in. Where this
 datasheet gives their figures, it says that they belong to the previous design.
 
@@ -279,7 +280,25 @@ corner from block runs (model/blocks.py). These are the reference with its real 
 VDDB points, a second VDDPA point and three temperatures, and the pre-driver driving pa_pcell
 into pa_load, with the reference's outputs as bench sources, stepped through three VDDPA points,
 a VG1 and a VG2 step, and run at three VDDB points. The same bench then runs benches/pa.sp at
-the corner and compares (row model_pout, 0.5 dB, in the results table).
+the corner and compares. Over the five corners the model's Pout lies within 0.04 dB of the
+transistors' (row model_pout, 0.5 dB).
+
+Model and transistors at the five corners, each at its own rails (full run, model bench, core
+extracted):
+
+| corner | Pout, model | Pout, transistors | g | V_k | s (dB/dB) | sideband at 20 MHz, model | sideband, transistors (pa) |
+|---|---|---|---|---|---|---|---|
+| tt | 14.99 dBm | 14.96 dBm | 1.003 | 0.03 V | 0.24 | -63.8 dBc | -63.7 dBc |
+| ss_cold | 13.93 dBm | 13.91 dBm | 0.913 | -0.10 V | 0.24 | -61.6 dBc | -57.9 dBc |
+| ss_hot | 13.08 dBm | 13.06 dBm | 0.857 | -0.04 V | 0.30 | -62.9 dBc | -57.1 dBc |
+| ff_cold | 16.14 dBm | 16.10 dBm | 1.079 | 0.04 V | 0.20 | -63.9 dBc | -68.7 dBc |
+| ff_hot | 15.29 dBm | 15.26 dBm | 0.988 | 0.06 V | 0.32 | -64.5 dBc | -65.8 dBc |
+
+The fitted knee V_k now lies within 0.1 V of 0 V at every corner, where the previous design's
+fits gave 0.26-0.41 V, and the output moves by only 0.2-0.3 dB per dB of G1's swing. The model's
+sideband at 20 MHz agrees with the transistors' at tt but reads up to 5.8 dB low at ss and up to
+4.8 dB high at ff_cold, so the model is a guide to which block carries a sideband and not a
+substitute for the pa bench.
 
 The model's rail transfer (.ac) and its noise densities (.noise) are read at an operating point,
 where a pump does not pump. VG1's and VDR's are those of the running circuit, but VG2's are
@@ -295,10 +314,14 @@ is therefore an estimate. It takes the .noise densities of VG1, VG2 and VDR at t
 turns them into the output's phase and amplitude noise by the model's slopes. VG2's density is
 its unpumped leg's, as above.
 
-| offset | 1 kHz | 100 kHz | 1 MHz | 10 MHz |
-|---|---|---|---|---|
-| phase noise, worst corner (estimate, model, spectra run of the previous design, dBc/Hz) | -118.6 | -134.0 | -138.7 | -160.9 |
-| amplitude noise, worst corner (estimate, model, spectra run of the previous design, dBc/Hz) | | | -148.0 | |
+| quantity | worst corner | range over the five corners | source, run |
+|---|---|---|---|
+| phase noise at 1 MHz offset | -134.0 dBc/Hz (ss_cold) | -134.0 to -136.6 dBc/Hz | estimate, model, full run |
+| amplitude noise at 1 MHz offset | -152.6 dBc/Hz (ss_hot) | -152.6 to -158.9 dBc/Hz | estimate, model, full run |
+
+The other offsets come from the spectra run, which has not been repeated on this design. In the
+previous design its worst phase noise was -118.6 dBc/Hz at 1 kHz, -134.0 at 100 kHz and -160.9
+at 10 MHz.
 
 The estimate leaves out the chain's own switching noise, the pump's clock and the carrier
 source's noise. VDR's noise dominated in the previous design, through the chain's phase slope.
