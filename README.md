@@ -1,19 +1,20 @@
 # mastcascode: 2.4 GHz cascode inverse class-F power amplifier, SKY130 hard IP
 
-Hard IP for a short-range radio transceiver: a 2.4 GHz cascode inverse class-F power amplifier
-on SKY130, specified to deliver at least 13 dBm into 50 ohm at 25% PAE at the worst corner, from
-a PA rail VDDPA and a bias and driver rail VDDB (shared with logic), each 1.62-1.92 V, over -40
-to 85 C, with a bias reference that rejects the logic rail. The cascode's gate sits above the
-supply, on a small charge pump clocked by the transceiver's 32 MHz logic clock. The PA switches
-on and off with EN through its own sequencing logic (pa_ctrl). The core (power cell, reference,
-decoupling) is drawn and extracted. At typical it gives 14.98 dBm at 34.5% PAE and draws 88.4 mW,
-and at the worst corner (ss, 85 C, both rails at 1.62 V) it still gives 13.07 dBm (full run,
-core extracted). Output power, PAE, the rail sidebands, the clock spur and every stress row hold
-at every corner, though one mismatch sample at ss, 85 C falls 0.002 dB short of 13 dBm. The 2f0 and 3f0 drain impedance targets and the drawn power cell's drain
-capacitance are still open (signoff/pending). pa_ctrl's routed timing misses setup by 6.0 ns
-on the new combinational path from BIAS_OK to READY, which the SDC's 5 ns bound on asynchronous
-inputs and 10 ns output delay cannot pass (flow run). A Python model fitted from block runs at each
-corner follows the transistors' output power within 0.04 dB at the five corners (full run). The datasheet is
+Hard IP for a short-range radio transceiver: a 2.4 GHz cascode inverse class-F power amplifier on
+SKY130, specified to deliver at least 13 dBm into 50 ohm at 25% PAE at the worst corner, from a PA
+rail VDDPA and a bias and driver rail VDDB (shared with logic), each 1.62-1.92 V, over -40 to
+85 C, with a bias reference that rejects the logic rail. The cascode's gate sits above the supply, on
+a small charge pump clocked by the transceiver's 32 MHz logic clock. The PA switches on and off
+with EN through its own sequencing logic (pa_ctrl). The core (power cell, reference, decoupling)
+is drawn and extracted. At typical it gives 14.98 dBm at 34.5% PAE and draws 88.4 mW, and at the
+worst corner (ss, 85 C, both rails at 1.62 V) it still gives 13.07 dBm (full run, core extracted).
+Output power, PAE, the rail sidebands, the clock spur and every stress row hold at every corner,
+though one mismatch sample at ss, 85 C falls 0.002 dB short of 13 dBm. The 2f0 and 3f0 drain
+impedance targets and the drawn power cell's drain capacitance are still open (signoff/pending).
+pa_ctrl's routed timing misses setup by 6.0 ns on the new combinational path from BIAS_OK to
+READY, which the SDC's 5 ns bound on asynchronous inputs and 10 ns output delay cannot pass (flow
+run). A Python model fitted from block runs at each corner follows the transistors' output power
+within 0.04 dB at the five corners (full run). The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
 ```
@@ -38,10 +39,10 @@ RFIN--[pa_inmatch]--IN--[pa_predrv]--DRV--Cc--+--G1    |           +------------
 "Full run" is `signoff run signoff/pa.toml` (here started on commit 656868d): pa_pcell, pa_ref and
 pa_decap are extracted from their layout (Magic, C parasitics) and the rest is schematic, at five
 corners with VDDB at 1.62 and 1.92 V and the specification's mismatch samples. "tt" is VDDPA =
-1.8 V at 25 C with VDDB 1.62 / 1.92 V, and [1.8] marks VDDB 1.8 V. "Worst" is the worst of the
-five corners and both VDDB ends. "logic" and "flow" are the full run's command benches of those names. The
-onoff_stop bench had not reported when this table was written. The
-datasheet gives every row with its least, typical and largest value.
+1.8 V at 25 C with VDDB 1.62 / 1.92 V, and [1.8] marks VDDB 1.8 V. "Worst" is the worst of the five
+corners and both VDDB ends. "logic" and "flow" are the full run's command benches of those names.
+The onoff_stop bench had not reported when this table was written. The datasheet gives every row
+with its least, typical and largest value.
 
 | row | limit | tt | worst (where) | run | state |
 |---|---|---|---|---|---|
@@ -167,8 +168,8 @@ series trap at P and a feed coil LF beside it, and LF alone took about half of t
 because it also had to cancel the trap's f0 susceptance. With the merged branch and the drawn
 cell's 1.02-1.06 pF at D, the network loses 0.946-0.964 dB at f0 with Q-15 coils (loss_network_db,
 full run, core extracted, against the 1.0 dB row), and L2 takes about 60% of the f0 loss
-(doc/notes/load-merged-feed.md). The 2f0 open reaches only 1.34-1.84 Ropt (full run, loadz), because the 3f0 trap's
-capacitance also sits at D at 2f0.
+(doc/notes/load-merged-feed.md). The 2f0 open reaches only 1.34-1.84 Ropt (full run, loadz),
+because the 3f0 trap's capacitance also sits at D at 2f0.
 
 ## Layout of the repository
 

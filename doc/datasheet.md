@@ -206,16 +206,17 @@ disable) at every corner and both VDDB ends (transistors, core extracted, full r
 | pa_boost in its own bench (ramp, disable, re-enable, stopped clock, VDDPA ramp) | largest terminal pair | 3.98 V (ff_cold, full run, boost) | 5.0 V | 1.02 V |
 | reference and pa_ctrl's output buffers | not measured device by device | their nodes lie between VSS and VDDB or VDDPA | 1.95 V | - |
 
-VG2 now stands 0.38-0.43 V above VDDPA, where the previous design held it at 0.99 VDDPA.
-M2's drain-gate peak is 1.1 V lower than it was then. X stands higher with VG2, and M1's worst
-peak rose by 0.2 V. The pre-driver's 4 mV is the thinnest margin. It is the gate of MBX, the switch that pulls the
-pre-driver's bias mirror down when BIAS_EN is low, at ss_cold with VDDB at 1.92 V: its gate
-follows BIAS_EN's inverse on VDDB, with the tone and the edge's overshoot on top. The pump's
-peak is MDP1's gate at the disable edge, where the discharge level shifter is kicked under VSS.
+VG2 now stands 0.38-0.43 V above VDDPA, where the previous design held it at 0.99 VDDPA. M2's
+drain-gate peak is 1.1 V lower than it was then. X stands higher with VG2, and M1's worst peak
+rose by 0.2 V. The pre-driver's 4 mV is the thinnest margin. It is the gate of MBX, the switch
+that pulls the pre-driver's bias mirror down when BIAS_EN is low, at ss_cold with VDDB at 1.92 V:
+its gate follows BIAS_EN's inverse on VDDB, with the tone and the edge's overshoot on top. The
+pump's peak is MDP1's gate at the disable edge, where the discharge level shifter is kicked under
+VSS.
 
-The pump's bench has the row boost_stress, and onoff_stop at ff_hot has rows of its own, where CLK stops with EN high and EN
-then falls for 2 us (rows stop_m1, stop_m2, stop_boost, and stop_vg2, which holds VG2 under its
-on level). Their figures are in the results table.
+The pump's bench has the row boost_stress, and onoff_stop at ff_hot has rows of its own, where CLK
+stops with EN high and EN then falls for 2 us (rows stop_m1, stop_m2, stop_boost, and stop_vg2,
+which holds VG2 under its on level). Their figures are in the results table.
 
 ## Rail sidebands and the clock spur
 
@@ -381,17 +382,17 @@ corner at a time, with the SDC's 5% derate on cells and nets, early and late.
 | fast, ff_n40C_1v95 | -5.31 ns (missed) | 0.157 ns | routed layout, flow |
 | routing DRC and antenna violations | 0 | | routed layout, flow |
 
-The worst setup path is new. READY now takes BIAS_OK as it comes, so BIAS_OK reaches READY
-through one AND gate and two buffers (1.01 ns at the slow corner). The SDC bounds every path from
-an asynchronous input at 5 ns and keeps 10 ns of output delay on every output, so this path has
--5 ns to work with and cannot pass as the SDC stands. READY is a status for logic that
-synchronises it, so a faster gate would not help, and the path needs a constraint of its own.
-The worst clocked path, BIAS_EN to its pin, has 18.1 ns of slack against a 10 ns output budget. Both corners are timed on the one SPEF that the flow
-extracts with nominal RC, with the 5% net derate in place of max and min RC. The asynchronous
-clear from EN and RST_N to the enables is not timed by OpenSTA (its clear-to-output arcs are
-off), so it rests on the simulations. Both are listed in signoff/pending. The READY path is not listed
-there yet. The kit's LVS through
-the flow fails as installed and was not run.
+The worst setup path is new. READY now takes BIAS_OK as it comes, so BIAS_OK reaches READY through
+one AND gate and two buffers (1.01 ns at the slow corner). The SDC bounds every path from an
+asynchronous input at 5 ns and keeps 10 ns of output delay on every output, so this path has -5 ns
+to work with and cannot pass as the SDC stands. READY is a status for logic that synchronises it,
+so a faster gate would not help, and the path needs a constraint of its own. The worst clocked
+path, BIAS_EN to its pin, has 18.1 ns of slack against a 10 ns output budget. Both corners are
+timed on the one SPEF that the flow extracts with nominal RC, with the 5% net derate in place of
+max and min RC. The asynchronous clear from EN and RST_N to the enables is not timed by OpenSTA
+(its clear-to-output arcs are off), so it rests on the simulations. Both are listed in
+signoff/pending. The READY path is not listed there yet. The kit's LVS through the flow fails as
+installed and was not run.
 
 ![routed layout of pa_ctrl, sky130hd](pa_ctrl_layout.png)
 
