@@ -41,8 +41,7 @@ pa_decap are extracted from their layout (Magic, C parasitics) and the rest is s
 corners with VDDB at 1.62 and 1.92 V and the specification's mismatch samples. "tt" is VDDPA =
 1.8 V at 25 C with VDDB 1.62 / 1.92 V, and [1.8] marks VDDB 1.8 V. "Worst" is the worst of the five
 corners and both VDDB ends. "logic" and "flow" are the full run's command benches of those names.
-The onoff_stop bench had not reported when this table was written. The datasheet gives every row
-with its least, typical and largest value.
+The datasheet gives every row with its least, typical and largest value.
 
 | row | limit | tt | worst (where) | run | state |
 |---|---|---|---|---|---|
@@ -56,8 +55,8 @@ with its least, typical and largest value.
 | VG1 and VG2 settled to 1% | <= 2.0 us | 1.59 / 1.59 | 1.93 (ss_cold, VDDB 1.92); 1.94 in 80 mismatch samples | full, startup | met |
 | sidebands, 20 mV 20 MHz on VDDB | <= -45 dBc | -63.7 [1.8]; -59.5 / -66.1 | -57.1 (ss_hot, VDDB 1.62) | full, pa | met |
 | spur at the pump clock's offset, 32 MHz (project) | <= -60 dBc | -89.5 [1.8]; -91.7 / -89.4 | -71.1 (ss_hot, VDDB 1.62) | full, pa | met |
-| Pout in mismatch (slow corners) | >= 13 dBm | - | 12.998 (ss_hot sample 5), the rest 13.03 or more | full, pa (9 of the 10 ss_hot samples in) | open, pending |
-| PAE in mismatch (slow corners) | >= 25 % | - | 29.9 (ss_hot) | full, pa | met |
+| Pout in mismatch (slow corners) | >= 13 dBm | - | 12.998 (ss_hot sample 5), the rest 13.03 or more | full, pa | open, pending |
+| PAE in mismatch (slow corners) | >= 25 % | - | 29.9 (ss_hot sample 9) | full, pa | met |
 | reference loop, peak gain under unity | >= 3 dB | 7.77 / 7.83 | 7.50 (ff_hot, VDDB 1.62) | full, refloop | met |
 | pre-driver loop phase margin | >= 45 deg | 96.4 / 97.4 | 93.6 (ss_hot, VDDB 1.62) | full, drvloop | met |
 | S11 (stretch) | <= -10 dB | -17.9 [1.8] | -14.8 (ss_hot) | full, pa | met |
@@ -73,7 +72,7 @@ with its least, typical and largest value.
 | drain Z(2f0) / Ropt (project) | >= 3 | 1.84 | 1.34 (ss_hot) | full, loadz | open, pending |
 | drain Z(3f0) / Ropt (project) | <= 0.1 | 0.120 | 0.222 (ff_hot) | full, loadz | open, pending |
 | pump's largest terminal voltage, boost bench (project) | <= 5.0 V | 3.82 [1.8] | 3.98 (ff_cold) | full, boost | met |
-| clock stopped with EN high, then EN low 2 us, at ff_hot (project) | READY low within 0.7 us; VG2 <= 10 mV over its on level; M1, M2 and pump peaks in their ratings | - | - | full, onoff_stop | not in yet |
+| clock stopped with EN high, then EN low 2 us, at ff_hot (project) | READY low within 0.7 us; VG2 <= 10 mV over its on level; M1, M2 and pump peaks in their ratings | - | READY low after 0.46 us; VG2 0.055 mV over (printed, not in values.csv); M1 1.73, M2 2.78, pump 3.59 V | full, onoff_stop | met |
 | pa_pcell's drain capacitance (pa_pcell.toml) | <= 0.92 pF | 1.043 | 1.064 (ss_cold) | `signoff run signoff/pa_pcell.toml` | open, pending |
 | model against the transistors, Pout (model_pout) | <= 0.5 dB | 0.029 | 0.039 (ff_cold) | full, model | met |
 | pa_ctrl's bench, Icarus and Verilator (logic_bench) / unknown outputs after reset (logic_reset) | 0 / 0 | 0 / 0 | - | logic | met |
