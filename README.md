@@ -3,8 +3,8 @@
 Hard IP for a short-range radio transceiver: a 2.4 GHz cascode inverse class-F power amplifier on
 SKY130, specified to deliver at least 13 dBm into 50 ohm at 25% PAE at the worst corner, from a PA
 rail VDDPA and a bias and driver rail VDDB (shared with logic), each 1.62-1.92 V, over -40 to
-85 C, with a bias reference that rejects the logic rail. The cascode's gate sits above the supply, on
-a small charge pump clocked by the transceiver's 32 MHz logic clock. The PA switches on and off
+85 C, with a bias reference that rejects the logic rail. The cascode's gate sits above the supply,
+on a small charge pump clocked by the transceiver's 32 MHz logic clock. The PA switches on and off
 with EN through its own sequencing logic (pa_ctrl). The core (power cell, reference, decoupling)
 is drawn and extracted. At typical it gives 14.98 dBm at 34.5% PAE and draws 88.4 mW, and at the
 worst corner (ss, 85 C, both rails at 1.62 V) it still gives 13.07 dBm (full run, core extracted).
