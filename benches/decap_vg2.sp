@@ -1,8 +1,8 @@
 * decap_vg2: ripple that M2's gate-drain capacitance leaves on VG2 at 2.4 GHz, pa_decap alone
-* VG2 is fed as in pa_ref, by its res_high_po divider from VDDPA (one unit above VG2, nineteen
-* below, the foot switch left out); M2 (nfet_g5v0d10v5 1200/0.5) runs at 40 mA with its source
-* at an RF ground and its drain swung by 2 V peak at f0 through 1 ohm. pa_decap's other nodes sit
-* on their rails. Printed: vg2_ripple_mv, the peak ripple at f0.
+* VG2 is fed through a res_high_po divider from VDDPA (the pump is not in this bench; at 2.4 GHz
+* pa_decap's MIM, ~2.6 ohm, holds VG2, not its feed); M2 (nfet_g5v0d10v5 1200/0.5) runs at 40 mA
+* with its source at an RF ground and its drain swung by 2 V peak at f0 through 1 ohm. pa_decap's
+* other nodes sit on their rails. Printed: vg2_ripple_mv, the peak ripple at f0.
 
 VSPA vdd_s 0 DC {vdd}
 RSPA vdd_s vdda 0.5

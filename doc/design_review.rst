@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-The plan went through three review rounds: R1-R12 on the first plan, four cases found by a
-second read of it, R13-R18 after the first transistor cut and R19-R23 on how the pre-driver's
-quiet rail is made. Each finding is listed here with its severity, the fix (or why there is
+The plan went through four review rounds: R1-R12 on the first plan, four cases found by a
+second read of it, R13-R18 after the first transistor cut, R19-R23 on how the pre-driver's quiet
+rail is made and R24-R28 on the fourth revision, which makes the power at the slow corner. Each finding is listed here with its severity, the fix (or why there is
 none), the run that shows it and its status. Severity is **high** where a binding row or a
 device's rating is at stake, **medium** where a budget, a margin or the proof of a row is, and
 **low** otherwise.

@@ -11,9 +11,7 @@ worst corner (ss, 85 C, both rails at 1.62 V) it still gives 13.07 dBm (full run
 Output power, PAE, the rail sidebands, the clock spur and every stress row hold at every corner,
 though one mismatch sample at ss, 85 C falls 0.002 dB short of 13 dBm. The 2f0 and 3f0 drain
 impedance targets and the drawn power cell's drain capacitance are still open (signoff/pending).
-pa_ctrl's routed timing misses setup by 6.0 ns on the new combinational path from BIAS_OK to
-READY, which the SDC's 5 ns bound on asynchronous inputs and 10 ns output delay cannot pass (flow
-run). A Python model fitted from block runs at each corner follows the transistors' output power
+A Python model fitted from block runs at each corner follows the transistors' output power
 within 0.04 dB at the five corners (full run). The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 

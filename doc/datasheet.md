@@ -14,8 +14,7 @@ It meets its output power, efficiency, stress, sideband, spur and settling rows 
 (13.07 dBm at worst against 13 dBm, full run, core extracted). One of the ten mismatch samples at
 ss, 85 C gives 12.998 dBm, so the mismatch row of output power is short by 0.002 dB. It does not
 meet the 2f0 and 3f0 drain impedance targets, the drawn power cell's drain capacitance, or the
-bias rejection stretch row. pa_ctrl's routed timing misses setup by 6.0 ns on the path from
-BIAS_OK to READY (see The control logic). The results table below shows every row with its status.
+bias rejection stretch row. The results table below shows every row with its status.
 
 ```
  VDDB 1.62-1.92 V (shared with logic)                                     VDDPA 1.62-1.92 V
@@ -280,7 +279,9 @@ and the PAE falls by 0.8-2.3 points, because the pre-driver's power rises faster
 | ff_cold | 1.92 V | 15.75 / 16.10 dBm | 39.6 / 37.9% |
 | ff_hot | 1.92 V | 14.73 / 15.26 dBm | 33.4 / 32.6% |
 
-The range crossings (`make crossings`, doc/crossings.md) have not been run on this design.
+The range crossings (`make crossings`, doc/crossings.md, outside CI, pa bench at 8 ps steps) give
+Pout 13.18 dBm at worst (ss, 85 C, low R and C) and PAE 29.1% at worst (ff, 85 C, VDDPA 1.62 V,
+VDDB 1.92 V), where the previous design gave 10.14 dBm and 23.9%.
 
 ### The model
 
@@ -391,20 +392,19 @@ corner at a time, with the SDC's 5% derate on cells and nets, early and late.
 
 | corner (sky130_fd_sc_hd Liberty) | setup slack | hold slack | source, run |
 |---|---|---|---|
-| slow, ss_n40C_1v60 | -6.01 ns (missed) | 0.641 ns | routed layout, flow |
-| fast, ff_n40C_1v95 | -5.31 ns (missed) | 0.157 ns | routed layout, flow |
+| slow, ss_n40C_1v60 | 3.35 ns | 0.642 ns | routed layout, flow |
+| fast, ff_n40C_1v95 | 4.45 ns | 0.157 ns | routed layout, flow |
 | routing DRC and antenna violations | 0 | | routed layout, flow |
 
-The worst setup path is new. READY now takes BIAS_OK as it comes, so BIAS_OK reaches READY through
-one AND gate and two buffers (1.01 ns at the slow corner). The SDC bounds every path from an
-asynchronous input at 5 ns and keeps 10 ns of output delay on every output, so this path has -5 ns
-to work with and cannot pass as the SDC stands. READY is a status for logic that synchronises it,
-so a faster gate would not help, and the path needs a constraint of its own. The worst clocked
-path, BIAS_EN to its pin, has 18.1 ns of slack against a 10 ns output budget. Both corners are
+READY now takes BIAS_OK as it comes, so BIAS_OK reaches READY through one AND gate and two
+buffers with no flop (1.01 ns at the slow corner). The SDC bounds every other path from an
+asynchronous input at 5 ns to its first flop; this one ends at an output with 10 ns of output
+delay, so it is bounded at 15 ns, which leaves it the same 5 ns inside the block. It is the worst
+setup path at the slow corner. Both corners are
 timed on the one SPEF that the flow extracts with nominal RC, with the 5% net derate in place of
 max and min RC. The asynchronous clear from EN and RST_N to the enables is not timed by OpenSTA
 (its clear-to-output arcs are off), so it rests on the simulations. Both are listed in
-signoff/pending. The READY path is not listed there yet. The kit's LVS through the flow fails as
+signoff/pending. The kit's LVS through the flow fails as
 installed and was not run.
 
 ![routed layout of pa_ctrl, sky130hd](pa_ctrl_layout.png)
@@ -429,11 +429,10 @@ drawn and carry estimated wire loads.
 - pa_pcell's drain capacitance is 1.02-1.06 pF against 0.92 pF. The li columns of its finger
   pitch alone hold it above 0.92 pF, and pa_load is tuned for the drawn cell.
 - The bias rejection of VDDB (stretch) is 33.2 dB at worst against 40 dB.
-- pa_ctrl's routed setup slack is -6.0 ns on the path from BIAS_OK to READY, which the SDC does
-  not yet constrain as the asynchronous status path that it is (flow run).
 - One of the ten mismatch samples at ss, 85 C gives 12.998 dBm against 13 dBm (full run).
 - The pre-driver's thin devices keep only 4 mV of margin (MBX at ss_cold, VDDB 1.92 V).
 - Rail tones on VDDB below about 1 MHz were near or above -45 dBc at 20 mV in the previous
   design, and have not been run on this one. The specification's row is at 20 MHz.
-- The model's spectra, the tone check and the range crossings have not been run on this design.
+- The model's spectra and the tone check have not been run on this design. The range crossings
+  have (doc/crossings.md: Pout 13.18 dBm and PAE 29.1% at worst).
 - signoff/pending lists every open row and find.

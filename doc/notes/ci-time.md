@@ -42,3 +42,27 @@ minutes and 110 core-minutes (user and system time), within its budget.
 the logic bench, the flow and two more planted faults brought `signoff run signoff/pa.toml` to
 18 minutes (1093 s) and .ci/run on a clean clone to 26 minutes (1568 s) and 133 core-minutes,
 still within 30 and 180.
+
+## With the charge pump (fourth revision)
+
+**What failed.** The fourth revision added pa_boost to every whole-PA run, a larger pre-driver,
+the onoff_stop bench (one run of 5.6 us at ff_hot) and the boost bench (five runs of 20 us
+without the carrier). A full `signoff run signoff/pa.toml -j 6` on the revised circuit took 304
+core-minutes (user and system time, with other runs sharing the machine).
+
+**Cause.** Measured on the pa bench at tt over 100 ns with 4 ps steps (25,051 steps either way):
+29.4 s with pa_boost and 19.9 s with pa_boost replaced by resistors, so the pump's ~45 transistors
+(every one thick-oxide) cost about a third of each step. onoff over its first 300 ns at tt took
+65.8 s with pa_ctrl in d_cosim and 44.9 s with BIAS_EN and DRV_EN from bench sources, so the
+co-simulation and its buffers cost another third of an onoff step. onoff runs at its 10 ps cap
+for 3.25 us: ~9.7 minutes a run, ten runs. A 20 ps cap made it slower (more rejected steps).
+
+**Changes.**
+
+| change | effect |
+|---|---|
+| pa bench steps 4 ps -> 8 ps | 85 s instead of ~155 s a run at ss_hot; Pout +0.001 dB, PAE -0.15 points, sideband and spur within 0.2 dB |
+| the model's drive runs 4 ps -> 8 ps, its reference runs 1.0 us and one fewer | ~2 minutes less a corner; model_pout 0.015-0.039 dB |
+| startup: the intended state and the judged ramp in one deck of 8 us (was 10 us of judged run alone), KLU | ~24 s a run, 90 runs (80 of them the locked mismatch samples) |
+| onoff_stop and the boost bench at the corner's own VDDB | 1 and 5 runs instead of 2 and 10 |
+| the drawn blocks' configurations run beside pa.toml in .ci/run | their DRC and LVS fill cores that pa.toml leaves idle |
