@@ -34,12 +34,14 @@ RFIN--[pa_inmatch]--IN--[pa_predrv]--DRV--Cc--+--G1    |           +------------
 
 ## Results
 
-"Full run" is `signoff run signoff/pa.toml` (here started on commit 656868d): pa_pcell, pa_ref and
-pa_decap are extracted from their layout (Magic, C parasitics) and the rest is schematic, at five
-corners with VDDB at 1.62 and 1.92 V and the specification's mismatch samples. "tt" is VDDPA =
-1.8 V at 25 C with VDDB 1.62 / 1.92 V, and [1.8] marks VDDB 1.8 V. "Worst" is the worst of the five
-corners and both VDDB ends. "logic" and "flow" are the full run's command benches of those names.
-The datasheet gives every row with its least, typical and largest value.
+"Full run" is `signoff run signoff/pa.toml` (here started on commit 656868d, pa bench at 4 ps
+steps; CI's run of the final commit, at 8 ps, moved Pout by at most 0.02 dB, gave 13.06 dBm at
+ss_hot with VDDB 1.62 and 12.994 dBm in the worst mismatch sample, and is the datasheet's table):
+pa_pcell, pa_ref and pa_decap are extracted from their layout (Magic, C parasitics) and the rest is
+schematic, at five corners with VDDB at 1.62 and 1.92 V and the specification's mismatch samples.
+"tt" is VDDPA = 1.8 V at 25 C with VDDB 1.62 / 1.92 V, and [1.8] marks VDDB 1.8 V. "Worst" is the
+worst of the five corners and both VDDB ends. "logic" and "flow" are the full run's command benches
+of those names. The datasheet gives every row with its least, typical and largest value.
 
 | row | limit | tt | worst (where) | run | state |
 |---|---|---|---|---|---|
@@ -74,7 +76,7 @@ The datasheet gives every row with its least, typical and largest value.
 | pa_pcell's drain capacitance (pa_pcell.toml) | <= 0.92 pF | 1.043 | 1.064 (ss_cold) | `signoff run signoff/pa_pcell.toml` | open, pending |
 | model against the transistors, Pout (model_pout) | <= 0.5 dB | 0.029 | 0.039 (ff_cold) | full, model | met |
 | pa_ctrl's bench, Icarus and Verilator (logic_bench) / unknown outputs after reset (logic_reset) | 0 / 0 | 0 / 0 | - | logic | met |
-| pa_ctrl routed: setup / hold slack, slow and fast, 5% derate; violations | >= 0 ns / >= 0 ns; 0 | - | -6.01 (BIAS_OK to READY, slow) / 0.157 ns; 0 | flow | **setup missed** |
+| pa_ctrl routed: setup / hold slack, slow and fast, 5% derate; violations | >= 0 ns / >= 0 ns; 0 | - | 3.35 (BIAS_OK to READY, slow) / 0.157 ns; 0 | flow | met |
 
 With EN low the PA draws 13.0-20.5 uA from VDDPA (mostly the 3f0 trap capacitors' balancing
 divider) and 3.8-6.0 uA from VDDB, the means over two EN-low windows, before the first enable and
