@@ -66,3 +66,11 @@ for 3.25 us: ~9.7 minutes a run, ten runs. A 20 ps cap made it slower (more reje
 | startup: the intended state and the judged ramp in one deck of 8 us (was 10 us of judged run alone), KLU | ~24 s a run, 90 runs (80 of them the locked mismatch samples) |
 | onoff_stop and the boost bench at the corner's own VDDB | 1 and 5 runs instead of 2 and 10 |
 | the drawn blocks' configurations run beside pa.toml in .ci/run | their DRC and LVS fill cores that pa.toml leaves idle |
+
+**Where it stands.** .ci/run on a clean clone of b845a48 with an empty HOME passed (exit 0) in 62
+minutes (3722 s) and 297 core-minutes (user and system time) on 8 cores: `signoff run
+signoff/pa.toml` took 59 minutes, pa_ref.toml 5, pa_decap.toml 3 and pa_pcell.toml under 1 beside
+it. That is over the 28 minutes and 180 core-minutes; it stays on signoff/pending as ci-time.
+onoff_stop (one run of ~17 minutes) started last and ran alone with the faults at the end, so the
+wall time has a serial tail as well as the total. A 2-core machine would need about 150 minutes,
+over CI's 120.
