@@ -604,6 +604,13 @@ def test_stress_picks_the_worst_device_in_both_orders(order):
     assert (dev, pair) == ("MB", "vgd")
     assert val == pytest.approx(2.2, abs=0.002)
 
+def _write_columns(path, cols):
+    """A wrdata-like file: a header of names, then one row a sample."""
+    with open(path, "w") as fh:
+        fh.write(" ".join(cols) + "\n")
+        for row in zip(*cols.values()):
+            fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
 
 def test_stress_missing_node_fails():
     with pytest.raises(pm.MeasError):
@@ -613,10 +620,7 @@ def test_stress_missing_node_fails():
 def test_stress_command_line(tmp_path):
     d = _stress_data()
     path = tmp_path / "s.dat"
-    with open(path, "w") as fh:
-        fh.write(" ".join(d) + "\n")
-        for row in zip(*d.values()):
-            fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    _write_columns(path, d)
     out = subprocess.run([sys.executable, PAMEAS, "stress", "--data", str(path), "--name", "pk",
                           "MA=d1,g1,0"], capture_output=True, text=True)
     assert out.returncode == 0
@@ -629,10 +633,7 @@ def test_stress_command_line(tmp_path):
 def test_peaks_same_name_reads_the_largest(tmp_path, capsys):
     d = _stress_data()
     path = tmp_path / "p.dat"
-    with open(path, "w") as fh:
-        fh.write(" ".join(d) + "\n")
-        for row in zip(*d.values()):
-            fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    _write_columns(path, d)
     for order in (["a=v(g1)", "a=v(d1)~v(s1)"], ["a=v(d1)~v(s1)", "a=v(g1)"]):
         assert pm.main(["peaks", "--data", str(path)] + order) == 0
         assert "a = 1.9000" in capsys.readouterr().out
@@ -803,10 +804,7 @@ def test_first_fall_known_time_edge_and_never():
 def test_stress_reads_its_device_list_from_a_file(tmp_path):
     d = _stress_data()
     path = tmp_path / "s.dat"
-    with open(path, "w") as fh:
-        fh.write(" ".join(d) + "\n")
-        for row in zip(*d.values()):
-            fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    _write_columns(path, d)
     args = tmp_path / "devices.args"
     args.write_text("MA=d1,g1,0\n")
     out = subprocess.run([sys.executable, PAMEAS, "stress", "--data", str(path), "--name", "pk",
