@@ -113,12 +113,9 @@ XMDVCN VCN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * VG1 to VSS: 3/0.15 discharges VG1's ~23 pF in tens of ns; M1 off.
 XMDVG1 VG1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* ---- VXT: the level under the VG2 leg (pa_boost), res_high_po divider from VDDPA ----
-* 20 equal units, w 1.41, l 3.0 (~0.96 kohm each, ~19 kohm in all): VXT after the 13th from the
-* top, 0.35 VDDPA. VG2 stands one thick replica Vgs above it (~1 V with its body effect), so X's
-* top follows VDDPA and M2's threshold. ~95 uA at 1.8 V keeps the Thevenin near 4.4 kohm, so the
-* replica's current moves VXT little. The foot NDIV goes to pa_boost's thick-oxide switch: the
-* leg reaches VBST, and a thin switch here would see it once opened.
+* ---- VXT divider ----
+* VXT at 0.35 VDDPA, after the 13th of 20 units; ~95 uA keeps its Thevenin near 4.4 kohm under
+* pa_boost's VG2 leg. The foot NDIV is pa_boost's thick switch, since the opened leg reaches VBST.
 XRD1 VDDPA DV1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
 XRD2 DV1 DV2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0
 XRD3 DV2 DV3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.0

@@ -12,8 +12,8 @@ Status is **met** (the run shows it), **open** (run, not met; the row is on ``si
 with its best figure) or **not yet run** (the part is not built). "Full run" is
 ``signoff run signoff/pa.toml``: pa_pcell, pa_ref and pa_decap are extracted from their layout
 and the rest is schematic, at the five corners with VDDB at both ends, and with the
-specification's mismatch samples. Every figure here is from the last full run unless it says
-otherwise. A run written ``BENCH C vddb V`` is
+specification's mismatch samples. Every figure here is from the last full run (CI's, on a clean
+clone of b845a48, with the pa bench at 8 ps steps) unless it says otherwise. A run written ``BENCH C vddb V`` is
 ``signoff sim signoff/pa.toml BENCH --corner C --samples 0 --at vddb=V``.
 
 First round, R1-R12
@@ -35,36 +35,37 @@ First round, R1-R12
      - high
      - Ropt 65-80 ohm at ss_cold; no separate choke, DC through the f0 match's shunt coil at P.
      - pa bench: pout_dbm, pdc_mw, load_dc_drop_v at ss_cold
-     - open: Ropt 64-80 ohm (loadz), load_dc_drop_v 57-91 mV; Pout 13.31 dBm and 60.5 mW at tt,
-       10.55 dBm at ss_hot and 11.74 at ss_cold with VDDB 1.62 (pending, three attempts)
+     - met at the corner points: Pout 13.06 dBm worst (ss_hot VDDB 1.62), 14.96 dBm and 88.5 mW at
+       tt, with Ropt chosen again at 52.6-58.9 ohm (loadz, R24) and load_dc_drop_v 111-155 mV;
+       pout_mc 12.994 dBm in one ss_hot sample (pending)
    * - R2 ripple sidebands
      - The pre-driver's delay moves 65-100 ps/V on VDDB, giving -36 to -40 dBc against -45.
      - high
      - The pre-driver runs from a quiet regulated rail VDR (R13, R19-R23).
      - pa bench sideband_dbc at every corner and VDDB end; g1_dtau_ps_per_v in the same run
-     - met: sideband_dbc -63.0 dBc worst (ss_hot VDDB 1.62), -68.3 at tt; g1_dtau_ps_per_v
-       within +-2.1 ps/V (row predrv_dtau)
+     - met: sideband_dbc -57.1 dBc worst (ss_hot VDDB 1.62), -59.5 at tt VDDB 1.62;
+       g1_dtau_ps_per_v -4.9..+6.2 ps/V (row predrv_dtau)
    * - R3 drain capacitance and the 2f0 open
      - M2's drain capacitance limits a Q-15 coil's 2f0 open; wide M2 and a high 2f0 open fight.
      - medium
      - Harmonic targets stated at D with pa_pcell in place; the 2f0 open by a series LX to a node
        shorted at 2f0 (doc/notes/load-topology.md).
      - loadz: z2_over_ropt, z3_over_ropt, z1_angle_deg at every corner
-     - open: z2_over_ropt 1.47-2.07 against 3, z3_over_ropt 0.151-0.226 against 0.1 with the
-       drawn cell's 1.17 pF (pending); z1_angle_deg -12.3..+10.2 (met)
+     - open: z2_over_ropt 1.34-1.84 against 3, z3_over_ropt 0.12-0.22 against 0.1 with the
+       drawn cell's 1.02-1.06 pF (pending); z1_angle_deg -13.0..+5.4 (met)
    * - R4 cascode node charge
      - Node X's ~2.8 pF costs >= 3 mW a cycle.
      - medium
      - A budget line for X; M2 sized for the least total of its losses.
      - pa bench: loss_m2_mw, loss_m1x_mw, loss_network_db, drain_eff_pct
-     - shown, over budget: drain_eff_pct 53.4-68.6, loss_network_db 1.44-1.45 against the 1.1 dB
-       budget, loss_m2_mw 5.6-8.2, loss_m1x_mw 3.7-8.8
+     - shown: loss_network_db 0.945-0.962 within the fourth revision's 1.0 dB (row load_loss);
+       drain_eff_pct 49.9-60.9, loss_m2_mw 6.9-10.7, loss_m1x_mw 11.2-15.0
    * - R5 input overdrive
      - Matching 0 dBm onto the self-biased input swings IN by 1.1-2.8 V peak.
      - high
      - An AC-coupled ~200 ohm res_high_po at IN holds it near +-0.6 V.
      - pa bench s11_db; onoff predrv_v_pk (row predrv_stress)
-     - met: s11_db -14.4 dB worst (ss_hot, the row's own VDDB); predrv_v_pk 1.946 V worst (ss_cold VDDB
+     - met: s11_db -14.7 dB worst (ss_hot, the row's own VDDB); predrv_v_pk 1.946 V worst (ss_cold VDDB
        1.92), thin devices within 1.95 V after CRT and CFF (doc/notes/predrv-rt-kick.md,
        doc/notes/predrv-fbd-kick.md)
    * - R6 enable kick through Cc
@@ -72,7 +73,7 @@ First round, R1-R12
      - high
      - Off, the driving stage is tri-stated and DRV held mid-rail by a res_high_po divider.
      - onoff: m1_vgs_pk, m1_vgd_pk across both enable edges, both VDDB ends
-     - met: m1_vgs_pk <= 1.534 V, m1_vgd_pk <= 1.531 V at every corner and VDDB end
+     - met: m1_vgs_pk <= 1.522 V, m1_vgd_pk <= 1.725 V at every corner and VDDB end
    * - R7 start-up proof
      - The reference was enabled only during the ramp and judged against its own last value.
      - high
@@ -80,9 +81,9 @@ First round, R1-R12
        a planted fault that stops the start-up.
      - startup at every corner and VDDB end, 20 mismatch samples at ss_cold and ff_hot;
        tests/faults/ref_startup_dead.patch in the faults check
-     - met: settle_us 1.19-1.82 us, 1.87 us worst of 80 mismatch samples (doc/notes/ref-settle-vdr-start.md);
-       the planted schematic fault no longer reaches the drawn pa_ref and is pending, the layout
-       fault of pa_ref.toml is caught by LVS
+     - met: settle_us 1.37-1.93 us with the pump (R26), 1.935 us worst of 80 mismatch samples;
+       ref_startup_dead draws the start-up device too small in the schematic and the layout alike
+       and is caught by ref_settle; the layout fault of pa_ref.toml is caught by LVS
    * - R8 opposite rails
      - Corners tied VDDB to VDDPA, so the worst gate stress and start-up were never run.
      - medium
@@ -96,24 +97,23 @@ First round, R1-R12
      - EN low or RST_N low clears both enables without a clock; onoff reads the function row as
        failing unless EN low gives >= 30 dB less output.
      - onoff off_isolation_db; tests/rtl/tb_pa_ctrl.sv (CLK stopped before EN falls)
-     - met: off_isolation_db 88.9-100.1 dB; the Icarus bench passes its stopped-clock case, and
+     - met: off_isolation_db 113.6-116.8 dB; the Icarus bench passes its stopped-clock case, and
        so does the logic bench (Icarus and Verilator, tests/rtl/tb_pa_ctrl_rand.sv)
    * - R10 reference headroom and settling
      - A stacked cascoded beta multiplier needs 1.6-1.8 V at ss_cold and settles late.
      - high
      - Weak inversion with low-voltage cascodes; tau <= 100 ns on VG1 and VG2.
      - startup settle_us at ss_cold VDDB 1.62; psrr rejection_db
-     - met: settle_us 1.82 at ss_cold VDDB 1.62; psrr (a stretch row) 32.6-34.0 dB against 40
+     - met: settle_us 1.92 at ss_cold VDDB 1.62; psrr (a stretch row) 33.2-34.3 dB against 40
    * - R11 CI time
      - onoff at ten corner points could take hours on an extracted core.
      - medium
      - Extracted M1 and M2 kept compact, no fault aimed at onoff, CI minutes printed.
      - .ci/run's minutes per part
-     - met: the full run took 15.6 minutes and 94 core-minutes on 8 cores (onoff 46, pa 41)
-       once the pre-driver's 90 unit instances became three with m= and mult=
-       (doc/notes/ci-time.md, doc/notes/mismatch-mult.md); with the model, logic and flow
-       benches added it takes 18 minutes, and .ci/run on a clean clone 26 minutes and 133
-       core-minutes (user and system time), within CI's 30 and 180
+     - open: met before the fourth revision (.ci/run 26 minutes and 133 core-minutes once the
+       pre-driver's 90 unit instances became three, doc/notes/mismatch-mult.md); with pa_boost
+       and the revision's benches .ci/run took 62 minutes and 297 core-minutes (pending ci-time,
+       doc/notes/ci-time.md)
    * - R12 logic in the run
      - Decks tied EN to both enables, a sequence the product never has.
      - medium
@@ -140,7 +140,7 @@ Second read of the first plan
      - The 3f0 trap's capacitor is two MIMs in series with balancing res_high_po; onoff prints
        the peak across every MIM under the drain swing and Cc (project row mim_stress).
      - onoff mim_v_pk
-     - met: mim_v_pk 4.72 V worst (ff_cold VDDB 1.92), after CPT was split as C3 is
+     - met: mim_v_pk 4.33 V worst (ff_cold VDDB 1.92); C3 is two MIMs in series
        (doc/notes/load-cpt-mim-stress.md)
    * - 2 the 2f0 feed coil's f0 loss
      - A coil resonating Cd at 2f0 carries ~4 w0 Cd at f0 and takes a fifth to a third of the
@@ -148,8 +148,8 @@ Second read of the first plan
      - medium
      - The 2f0 open is LX in series to a node shorted at 2f0 (doc/notes/load-topology.md).
      - design/loadnet.py; loadz; pa bench loss_network_db
-     - fixed in the topology; loss_network_db 1.44 at tt with the drawn cell's drain
-       capacitance, over the 0.8 dB budget (doc/notes/load-retune.md)
+     - fixed in the topology; with the feed merged into the 2f0 trap (LF gone,
+       doc/notes/load-merged-feed.md) loss_network_db is 0.945-0.962, within 1.0 dB
    * - 3 CLK stopped, EN low leaves the bias on
      - BIAS_EN fell only some cycles after EN, and those never come without a clock.
      - high
@@ -184,14 +184,14 @@ Second round, R13-R18
      - high
      - No tuned gate: the switching chain stays, on a rail that follows VDDB's DC, not its tone.
      - pa bench: g1_f0_v and vdr_run_v at every corner and VDDB end; onoff m1_*_pk
-     - met: g1_f0_v 0.58-0.82 V (1.41x over corners and VDDB), m1_vgd_pk <= 1.531 V
+     - met: g1_f0_v 0.70-0.89 V (1.27x over corners and VDDB), m1_vgd_pk <= 1.725 V
    * - R14 sideband arithmetic
      - Phase and amplitude terms each held 6 dB under the total add up to the total.
      - medium
      - One budget on the sum, p + k/8.69 <= 0.25 /V at tt and 0.4 /V at the worst corner.
      - pa bench: sideband_pm_dbc, sideband_am_dbc, out_sens_per_v
-     - met: out_sens_per_v 0.039 /V at tt and 0.072 /V worst (ss_hot VDDB 1.62); sideband_pm_dbc
-       -68.0 and sideband_am_dbc -67.9 dBc at worst
+     - met: out_sens_per_v 0.074 /V at tt and 0.153 /V worst (ss_hot VDDB 1.62); sideband_pm_dbc
+       -58.5 and sideband_am_dbc -68.9 dBc at worst
    * - R15 supply-side current source
      - A current source above an inverter saturates while the pull-up is off; its node sits at
        VDDB and the edges move >= 110 ps/V again.
@@ -199,7 +199,7 @@ Second round, R13-R18
      - No current source on the supply side of a timing path; the chain runs from a voltage
        rail with a large decap.
      - pa bench g1_dtau_ps_per_v (row predrv_dtau)
-     - met: -2.0..+2.0 ps/V against +-20
+     - met: -4.9..+6.2 ps/V against +-20
    * - R16 amplitude at the slow corner
      - At ss_cold the stage turned 1 dB of G1 swing into ~4 dB of output: the sideband was at
        least 58% amplitude.
@@ -208,7 +208,7 @@ Second round, R13-R18
        G1 swing at ss_cold; the rail rejects the tone by >= 26 dB.
      - pa bench at ss_cold VDDB 1.62; a recorded G1-swing sweep at ss_cold
      - met: 0.5-0.6 dB of output per dB of G1 swing at ss_cold (doc/notes/pout-vs-g1-swing.md,
-       first pre-driver); out_amp_db_per_v -0.35 dB/V worst, vdr_reject_db >= 27.5
+       first pre-driver); out_amp_db_per_v 0.31 dB/V worst, vdr_reject_db >= 26.2
    * - R17 drain waveform
      - M1 conducted 58% of the period and D's fundamental sat 39-48 degrees off anti-phase with
        G1, giving 55% and 39% drain efficiency at tt and ss_hot.
@@ -216,8 +216,8 @@ Second round, R13-R18
      - Stage and load sized at the slow corners: conduction <= 50%, Z(f0) within 15 degrees of
        real with pa_pcell in place, the 3f0 trap held at the cap corners.
      - loadz z1_angle_deg (project row load_f0_angle); pa bench drain_eff_pct, d_g1_angle_deg
-     - open: z1_angle_deg -12.3..+10.2 (met); d_g1_angle_deg 136.5-165.6, drain_eff_pct 53.4 at
-       ss_hot and 67.2 at tt; Pout at the slow corners still short (pout pending)
+     - met: z1_angle_deg -13.0..+5.4; d_g1_angle_deg 133.2-157.6, drain_eff_pct 50.0 at ss_hot and
+       55.7 at tt; Pout met at every corner point
    * - R18 mirror ratio
      - The first cut's starving sources copied a small diode 350 and 175 times; one ss_cold
        mismatch sample gave -21.3 dBm.
@@ -225,8 +225,8 @@ Second round, R13-R18
      - No mirror ratio above ~10 from a reference of the same unit; a unit's copies carry the kit's
        mismatch of their number (mult).
      - pout_mc and pae_mc (10 samples at ss_cold and ss_hot)
-     - met for the mirrors: every sample switches, Pout 10.41-11.85 dBm and PAE 25.5-32.7% over
-       the 20 samples (pae_mc met; pout_mc open with pout)
+     - met for the mirrors: every sample switches, Pout 12.99-14.00 dBm and PAE 29.8-34.7% over
+       the 20 samples (pae_mc met; pout_mc open, 12.994 dBm in ss_hot sample 5)
 
 Third round, R19-R23
 --------------------
@@ -247,36 +247,36 @@ Third round, R19-R23
      - A pfet-pass regulator at ~0.2 V dropout, VDR ~0.875 of VDDB's DC.
      - vdr_step vdr_idle_v and pa bench vdr_run_v at ss_cold VDDB 1.62; pa bench at ss_cold and
        ss_hot
-     - met: VDR 1.422 V idle (vdr_step, signoff sim) and 1.418-1.423 V running at VDDB 1.62
+     - met: VDR 1.421 V idle (regloop, ff_cold VDDB 1.62) and 1.418-1.425 V running at VDDB 1.62
    * - R20 follower rejection
      - The follower's gds leaves 17-22 dB of rejection at 20 MHz.
      - high
      - >= 2 nF of MOS decap on VDR in short fingers (pa_decap); the pass device's gds sets the
        rejection; project row vdr_reject >= 26 dB.
      - pa bench vdr_reject_db at every corner (row vdr_reject); sideband parts
-     - met: 27.5 dB worst (ff_hot VDDB 1.92), 30.8 at tt
+     - met: 26.2 dB worst (ff_hot VDDB 1.62), 29.3 at tt
    * - R21 paths around the filter
      - Gate-drain overlap to VDDB and pfet wells on VDDB bring the tone back around the filter.
      - high
      - Every pfet well of the chain on VDR; the target filter ends in >= 30 pF; the pass
        device's gate follows VDDB above the loop's band.
      - pa bench g1_dtau_ps_per_v and g1_amp_db_per_v, the tone on VDDB only
-     - met: +-2.0 ps/V and -0.25..+0.32 dB/V
+     - met: -4.9..+6.2 ps/V and -0.30..+0.30 dB/V
    * - R22 regulator above its band
      - Above its band a pfet regulator in triode rejects only ~2 dB.
      - high
      - Pass device saturated at the dropout, its gate following VDDB above the band; stability
        by loop gain and a load step's ring-down.
      - pa bench vdr_reject_db; vdr_step vdr_ring_ratio; regloop pm_deg (project row reg_loop)
-     - met: reg_loop 59.3-66.9 degrees; vdr_ring_ratio 0.029-0.035 at the five corners
-       (vdr_step, signoff sim; no row, so not in the full run); the planted fault
-       predrv_cbr_small takes reg_loop to 26-30 degrees
+     - met: reg_loop 64.3-68.9 degrees; vdr_ring_ratio 0.029-0.035 at the five corners in the
+       previous design (vdr_step, signoff sim; no row, so not in the full run, and not repeated
+       on this one); the planted fault predrv_cbr_small takes reg_loop to 29.6-35.8 degrees
    * - R23 enable from an idle rail
      - An idle rail floats to 1.86-1.92 V and overshoots the chain at enable.
      - high
      - A dummy load draws the chain's running current from BIAS_EN until DRV_EN.
      - onoff predrv_v_pk at ff_hot and tt, VDDB 1.92 (project row predrv_stress)
-     - met: predrv_v_pk 1.946 V worst (ss_cold VDDB 1.92), 1.941 at ff_hot VDDB 1.92; VDR comes up
+     - met: predrv_v_pk 1.946 V worst (ss_cold VDDB 1.92), 1.942 at ff_hot VDDB 1.92; VDR comes up
        late at ss_cold (pending vdr-late-at-ss-cold)
 
 Fourth round, R24-R28
@@ -284,7 +284,7 @@ Fourth round, R24-R28
 
 The fourth revision (a stiff pre-driver output stage, VG2 above VDDPA from the charge pump
 pa_boost, the merged feed in pa_load, Ropt chosen again) was reviewed before it was built. The
-figures below are from the full run on the revised circuit unless the run is named.
+figures below are from the full run (CI's) unless the run is named.
 
 .. list-table::
    :header-rows: 1
@@ -303,7 +303,7 @@ figures below are from the full run on the revised circuit unless the run is nam
        before the cell is drawn again (doc/notes/load-merged-feed.md: 46-67 ohm, 53 ohm kept).
      - pa ss_hot vddb 1.62: g1_f0_v, pout_dbm; the Ropt sweep in the load's note
      - open for G1: 0.724 V at ss_hot (ten recorded runs in doc/notes/predrv-output-stage.md);
-       met for the budget it served: Pout 13.07 dBm at ss_hot with 0.946 dB of loss
+       met for the budget it served: Pout 13.06 dBm at ss_hot with 0.945 dB of loss
    * - R25 M1's Vgd with a stiff drive
      - At ff_hot, VDDB 1.92 and VG2 2.4 V, Vgd could reach 1.90-1.94 V in the on-window.
      - medium
@@ -319,7 +319,7 @@ figures below are from the full run on the revised circuit unless the run is nam
        REFOK and a VG2-good detector; READY takes BIAS_OK as it comes, so it falls with no clock.
      - startup settle_us with the pump at 32 MHz; onoff_stop ready_drop_us (clock stopped with
        EN high)
-     - met: settle_us 1.92 us worst (ss_cold), 1.935 us in 80 mismatch samples; READY falls
+     - met: settle_us 1.93 us worst (ss_cold VDDB 1.92), 1.935 us in 80 mismatch samples; READY falls
        0.46 us after the clock stops (ff_hot)
    * - R27 disable with VBST charged
      - After a burst, EN low left VBST charged and the VG2 leg floating up to 3.8 V, X to 3.2 V.
@@ -328,7 +328,7 @@ figures below are from the full run on the revised circuit unless the run is nam
        divider's foot (thick) opens ~40 ns later; every device of pa_boost is thick-oxide.
      - onoff_stop at ff_hot (EN low 2 us): m1_v_pk, vg2_rise_mv, boost_v_pk; boost bench
        boost_v_pk at the five corners
-     - met: m1_v_pk 1.65 V, VG2 0.16 mV over its on-window peak, boost_v_pk 3.59 V; VG2 and VBST
+     - met: m1_v_pk 1.73 V, VG2 0.055 mV over its on-window peak, boost_v_pk 3.59 V; VG2 and VBST
        at VDDPA at the end
    * - R28 spur window and CI time
      - A pump has no operating point; a 100 ns window cannot read a 32 MHz spur; CI time.
@@ -337,4 +337,5 @@ figures below are from the full run on the revised circuit unless the run is nam
        (whole periods of 2.4 GHz, 20 MHz and 32 MHz); spur row <= -60 dBc; the measure's test
        (-60 dBc at 32 MHz beside -48 dBc at 20 MHz, in both orders).
      - pa spur_dbc (row spur); tests/test_pameas.py; doc/notes/ci-time.md
-     - met for the spur: -71.1 dBc worst (ss_hot); open for CI time (doc/notes/ci-time.md)
+     - met for the spur: -71.4 dBc worst (ss_hot VDDB 1.62); open for CI time: 62 minutes and
+       297 core-minutes (doc/notes/ci-time.md)

@@ -50,9 +50,8 @@ Each figure names its source and the run that made it.
 
 The results table comes from CI's run of the final commit. The other full-run figures come from
 a full run started on commit 656868d, with the pa bench at 4 ps steps. Against it, CI's run moved
-Pout by at most 0.02 dB and PAE by at most 0.21 points. The spectra and tone-check runs have
-not been repeated since pa_boost, the new pre-driver stage and the merged feed went in. Where this
-datasheet gives their figures, it says that they belong to the previous design.
+Pout by at most 0.02 dB and PAE by at most 0.21 points. The spectra and tone-check runs were made
+on the same netlists after CI's run.
 
 ## Pins
 
@@ -227,8 +226,7 @@ The pump's bench has the row boost_stress, and onoff_stop at ff_hot has rows of 
 stops with EN high and EN then falls for 2 us (rows stop_m1, stop_m2, stop_boost, and stop_vg2,
 which holds VG2 under its on level). Their figures are in the results table. There, READY fell
 0.46 us after the clock stopped, and VBST and VG2 stood at VDDPA (1.920 V) at the end of the 2 us
-with EN low. The bench printed VG2's rise over its on-window peak as 0.055 mV, but the run's
-values.csv holds no stop_vg2 value, so the table shows that row as not run.
+with EN low, and VG2 rose 0.055 mV over its on-window peak (CI).
 
 ## Rail sidebands and the clock spur
 
@@ -241,18 +239,22 @@ doc/notes/predrv-output-stage.md, and 26.2 dB at worst against its 26 dB row).
 A tone on VDDB reaches the output almost entirely through the pre-driver's rail VDR, and mostly
 as phase. The regulator's target follows VDDB's DC by design (VDR is 0.875 VDDB), and its two RC
 sections at about 2 MHz cut the tone only above that, so tones below about 1 MHz are the ones to
-watch. In the previous design the model gave -37.6 to -40.4 dBc for a 20 mV tone below 100 kHz,
-and tone-check gave -44.9 dBc at 1 MHz on the transistors. Neither run has been repeated on this
-design, whose VDR rejection is lower, so we give no figure below 20 MHz for it. VG1 rejects VDDB
-through the reference's cascodes (33.2 dB at worst, DC to 20 MHz, full run, psrr). The psrr
-bench is an .ac run, so it reads VG2 at its unpumped operating point, where it gave 54-57 dB
+watch. For a 20 mV tone below 100 kHz the model gives -31.3 to -37.5 dBc (ss_cold worst), and
+-38.5 to -42.6 dBc at 1 MHz (spectra). At 1 MHz the transistors agree with it, since tone-check
+gives -41.6 dBc at ss_hot with VDDB 1.62 V (nearly all phase) against the model's -42.6 dBc. At
+20 MHz the model reads -61.6 to -64.5 dBc where the transistors read -57.1 dBc at worst. An
+integrator who shares VDDB with logic should keep its ripple below 1 MHz under about 5 mV (-43 dBc
+in the model at ss_cold). VG1 rejects VDDB through the reference's cascodes (33.2 dB at worst, DC
+to 20 MHz, full run, psrr). The psrr bench is an .ac run, so it reads VG2 at its unpumped
+operating point, where it gave 54-57 dB
 (boost note).
 
 A tone on VDDPA acts on the drain directly. The output's amplitude follows the load line, and VG2
 now follows VDDPA through VXT (0.35 VDDPA) and the pump, which runs from VDDPA. No row judges
-VDDPA's ripple, and it has not been run on this design. In the previous design a 20 mV tone gave
--40 to -46 dBc at every frequency up to 100 MHz (model, spectra), and an integrator who shares
-VDDPA with a noisy supply should still keep its ripple near 10 mV or less.
+VDDPA's ripple. The model gives -42.4 to -44.3 dBc for a 20 mV tone at every frequency up to
+100 MHz, nearly all of it through the drain supply itself (spectra; VG2's path, read on its
+unpumped leg, is -52 dBc at worst, ff_hot at 100 kHz). An integrator who shares VDDPA with a noisy
+supply should keep its ripple near 10 mV or less.
 
 The pump's clock makes a spur at 32 MHz from the carrier. It is -71.1 dBc at worst (ss_hot,
 VDDB 1.62 V) and -89.5 dBc at tt, against the -60 dBc row (full run, pa). The pump runs from
@@ -260,14 +262,14 @@ VDDPA alone, and only the clock's edges cross from VDDB.
 
 ![model: worse sideband against the tone's frequency, 20 mV on VDDB and on VDDPA](model_sidebands.png)
 
-The plot is the model's from the spectra run of the previous design.
+The plot is the model's, from the spectra run.
 
 ## Pout and PAE against supply and temperature
 
 ![model: Pout and PAE against VDDPA at each corner, Pout against temperature](model_pout_pae.png)
 
-This plot also comes from the spectra run of the previous design (13.31 dBm at tt). On this
-design the transistors give the figures below (full run, core extracted, pa bench). From VDDB
+This plot also comes from the spectra run (the model, 14.99 dBm at tt). The transistors give
+the figures below (full run, core extracted, pa bench). From VDDB
 1.62 to 1.92 V at the same corner the output rises by 0.35-0.53 dB with the pre-driver's swing,
 and the PAE falls by 0.8-2.3 points, because the pre-driver's power rises faster than the output.
 
@@ -334,16 +336,15 @@ its unpumped leg's, as above.
 | phase noise at 1 MHz offset | -134.0 dBc/Hz (ss_cold) | -134.0 to -136.6 dBc/Hz | estimate, model, full run |
 | amplitude noise at 1 MHz offset | -152.6 dBc/Hz (ss_hot) | -152.6 to -158.9 dBc/Hz | estimate, model, full run |
 
-The other offsets come from the spectra run, which has not been repeated on this design. In the
-previous design its worst phase noise was -118.6 dBc/Hz at 1 kHz, -134.0 at 100 kHz and -160.9
-at 10 MHz.
+The other offsets come from the spectra run. Its worst phase noise is -112.2 dBc/Hz at 1 kHz
+and -127.7 at 100 kHz (both ss_cold), and -155.3 at 10 MHz (tt_cold).
 
 The estimate leaves out the chain's own switching noise, the pump's clock and the carrier
 source's noise. VDR's noise dominated in the previous design, through the chain's phase slope.
 
 ![estimate of the output phase noise from .noise, through the model](model_noise.png)
 
-The plot comes from the same spectra run of the previous design.
+The plot comes from the same spectra run.
 
 ## The coils the integrator supplies
 

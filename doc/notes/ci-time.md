@@ -74,3 +74,33 @@ it. That is over the 28 minutes and 180 core-minutes; it stays on signoff/pendin
 onoff_stop (one run of ~17 minutes) started last and ran alone with the faults at the end, so the
 wall time has a serial tail as well as the total. A 2-core machine would need about 150 minutes,
 over CI's 120.
+
+## Attempts after the fourth revision
+
+Each row below was run on the circuit of b845a48 with `signoff sim` in a scratch copy, one
+corner at a time (ngspice's `rusage` for steps and seconds), and compared with the clean-clone
+CI run of that commit. None was taken into the benches.
+
+| attempt | what was measured | outcome |
+|---|---|---|
+| `.option bypass=1` (skip a device's evaluation when its terminals have not moved), pa bench | load time 62 -> 47 s a run at ss_hot; at ss_hot, VDDB 1.92, vdr_reject 27.0 -> 3.5 dB, sideband -62.6 -> -42.4 dBc, predrv_dtau 3.6 -> -33 ps/V, Pout 13.565 -> 13.761 dBm | not taken: the regulator's loop reads wrong |
+| what makes onoff's steps short | the pa bench over 150 ns at tt: 19,071 accepted and 667 rejected steps, 24.5 s; the same deck with any XSPICE instance added (an adc_bridge on CLK alone, or a lone d_inverter tied to nothing) 26,605 and 9,456, 43-49 s, and with `.option trtol=1` and no XSPICE instance 26,616 and 9,507. ngspice prints "Reducing trtol to 1 for xspice 'A' devices": every deck with pa_ctrl in d_cosim runs at trtol 1. The co-simulation itself costs ~16 us a step (a small RC deck with and without it: 0.55 and 2.3 s for 100k steps) | explains the "third of onoff's step" above: it is the tolerance, not the co-simulation |
+| `set xtrtol=7` in onoff (trtol back to 7), 10 ps cap | ff_hot, VDDB 1.92: 423 s to 2.44 us, on course for ~600 s against 647; the EN-low and bias-wait phases (three quarters of the run) already stepped at 8.9 ps against the 10 ps cap. ngspice stopped on "timestep too small" at a breakpoint twice (the clock's fall at 51.875 ns; with the clock as a tanh of a sine, DRV_EN's bridge event at 2.443 us): with steps on the exact cap, the step before a breakpoint came out ~1e-23 s short | not taken: no gain, and the run dies at breakpoints |
+| `set xtrtol=7` with a 20 ps cap | ff_hot, VDDB 1.92: 395 s (-39%); Pout in the on-window 15.262 -> 15.232 dBm, m2_vdg_pk 2.610 -> 2.517 V; ss_hot, VDDB 1.62: Pout 13.047 -> 12.940 dBm, under the function row | not taken: the on-window needs the fine steps |
+| trtol 1 with a 12 ps cap | ff_hot, VDDB 1.92: 370,908 accepted and 101,575 rejected steps, 704 s against 647 (figures within 3 mV) | not taken: slower; the carrier's edges reject the longer steps |
+| trtol 3 with a 20 ps cap; trtol 2 with a 25 ps cap | neither had finished when the 10 ps run above finished (9 minutes); stopped | not taken |
+| pa bench cap 8 -> 12 and 16 ps | ss_hot, VDDB 1.62: 74.6 and 73.6 s against 89 s; Pout 13.036 and 12.991 against 13.062 dBm | not taken: Pout's margin there is 0.06 dB |
+| onoff_stop cap 10 -> 20 ps, the carrier faded out 0.35 us after EN falls | ff_hot: 1035 s against 1151 s; figures within 2 mV; the run with the carrier kept and the 20 ps cap took 1483 s | not taken: 10% of one run, and the late off window loses its carrier |
+| startup's clock as a tanh of a sine (no breakpoints) | ss_cold, VDDB 1.62: 18 against 23 s alone, but 23 s a run with eight runs at once; settle_us within 0.01 us at the corner points, and 1.934 -> 1.969 us in ss_cold VDDB 1.92 sample 13 | not taken: the gain was not shown under load and the margin to 2 us halved |
+
+**Where this leaves CI.** onoff's ten runs hold ~110 core-minutes at the step that its
+on-window needs (the last row that fixes the step: 10 ps, with ngspice's trtol of 1 for
+XSPICE), the pa bench's 35 runs ~57, startup's 90 ~36 and the model ~19: ~220 core-minutes
+before onoff_stop, the boost bench, the faults, the drawn blocks and the build. The bench and
+corner counts of onoff, pa and startup are the specification's locked rows. The budget is out
+of reach with these benches on this machine; ci-time stays on signoff/pending with the last
+clean-clone figures, 62 minutes and 297 core-minutes.
+
+pa_pcell.toml's 9 seconds in CI (read from build/ci/pa_pcell.log): DRC 8 s, LVS 1 s, PEX 1 s and
+its one bench 2 s, on a cell of two transistors; pa_ref.toml took 322 s, its checks running at
+once and ending between 141 s (DRC, PEX) and 165 s (its fault).
