@@ -104,3 +104,12 @@ clean-clone figures, 62 minutes and 297 core-minutes.
 pa_pcell.toml's 9 seconds in CI (read from build/ci/pa_pcell.log): DRC 8 s, LVS 1 s, PEX 1 s and
 its one bench 2 s, on a cell of two transistors; pa_ref.toml took 322 s, its checks running at
 once and ending between 141 s (DRC, PEX) and 165 s (its fault).
+
+**The run after these attempts.** .ci/run on a clean clone of 86fdbbd (circuits as in b845a48;
+docs, notes and one comment changed) with an empty HOME passed (exit 0) in 83 minutes (4962 s)
+and 392 core-minutes (user and system time), with every figure of the results table equal to
+the digits printed. Every bench took 1.3-1.4 times as long as in the run of b845a48 (onoff's ten
+runs 161 core-minutes against 113, the pa bench's 35 runs 82 against 66, onoff_stop 1614 s
+against 1151 s alone on the machine), so this machine's speed varies between runs by that much.
+onoff_stop again started last among the benches (41 minutes in, after every bench with a locked row
+had started) and ran alone for most of its 27 minutes, before the faults' 8 minutes.
