@@ -247,7 +247,7 @@ Third round, R19-R23
      - A pfet-pass regulator at ~0.2 V dropout, VDR ~0.875 of VDDB's DC.
      - vdr_step vdr_idle_v and pa bench vdr_run_v at ss_cold VDDB 1.62; pa bench at ss_cold and
        ss_hot
-     - met: VDR 1.421 V idle (regloop, ff_cold VDDB 1.62) and 1.418-1.425 V running at VDDB 1.62
+     - met: VDR 1.421 V idle at ss_cold (vdr_step, signoff sim) and 1.418-1.425 V running at VDDB 1.62
    * - R20 follower rejection
      - The follower's gds leaves 17-22 dB of rejection at 20 MHz.
      - high
@@ -268,9 +268,9 @@ Third round, R19-R23
      - Pass device saturated at the dropout, its gate following VDDB above the band; stability
        by loop gain and a load step's ring-down.
      - pa bench vdr_reject_db; vdr_step vdr_ring_ratio; regloop pm_deg (project row reg_loop)
-     - met: reg_loop 64.3-68.9 degrees; vdr_ring_ratio 0.029-0.035 at the five corners in the
-       previous design (vdr_step, signoff sim; no row, so not in the full run, and not repeated
-       on this one); the planted fault predrv_cbr_small takes reg_loop to 29.6-35.8 degrees
+     - met: reg_loop 64.3-68.9 degrees; vdr_ring_ratio 0.040-0.045 at the five corners (vdr_step,
+       signoff sim; no row, so not in the full run); the planted fault predrv_cbr_small takes
+       reg_loop to 29.6-35.8 degrees
    * - R23 enable from an idle rail
      - An idle rail floats to 1.86-1.92 V and overshoots the chain at enable.
      - high
