@@ -35,7 +35,7 @@ RFIN--[pa_inmatch]--IN--[pa_predrv]--DRV--Cc--+--G1    |           +------------
 ## Results
 
 "Full run" is `signoff run signoff/pa.toml` (here started on commit 656868d, pa bench at 4 ps
-steps; CI's run of the final commit, at 8 ps, moved Pout by at most 0.02 dB, gave 13.06 dBm at
+steps; CI's run of 86fdbbd, at 8 ps, moved Pout by at most 0.02 dB, gave 13.06 dBm at
 ss_hot with VDDB 1.62 and 12.994 dBm in the worst mismatch sample, and is the datasheet's table):
 pa_pcell, pa_ref and pa_decap are extracted from their layout (Magic, C parasitics) and the rest is
 schematic, at five corners with VDDB at 1.62 and 1.92 V and the specification's mismatch samples.

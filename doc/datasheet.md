@@ -40,7 +40,7 @@ Each figure names its source and the run that made it.
 | name | what ran | netlist |
 |---|---|---|
 | full run | `signoff run signoff/pa.toml`: every bench at the five locked corners (tt; ss and ff at -40 and 85 C with both rails at 1.62 or 1.92 V), VDDB at both ends of its range, and the fixed-seed mismatch samples | transistors: pa_pcell, pa_ref and pa_decap extracted from their layout (Magic, C only), the rest schematic with estimated wire loads ("core extracted") |
-| CI | the same `signoff run signoff/pa.toml`, run by .ci/run on a clean clone of the final commit, with the pa bench at 8 ps steps | as the full run |
+| CI | the same `signoff run signoff/pa.toml`, run by .ci/run on a clean clone of 86fdbbd, with the pa bench at 8 ps steps | as the full run |
 | logic | the command bench `logic` of the full run (Icarus and Verilator) | RTL |
 | flow | the command bench `flow` of the full run: pa_ctrl through the stock OpenROAD flow on sky130hd | routed layout |
 | pa_pcell | `signoff run signoff/pa_pcell.toml`: DRC, LVS and the drain capacitance of the drawn cell | extracted layout |
@@ -48,10 +48,10 @@ Each figure names its source and the run that made it.
 | spectra | `make spectra`: the model bench at seven corners, then model/spectra.py | the model, fitted from block runs on the full run's netlists |
 | tone-check | `make tone-check`: the pa bench with VDDB's tone at 1 MHz, ss_hot, VDDB 1.62 V | transistors, core extracted |
 
-The results table comes from CI's run of the final commit. The other full-run figures come from
-a full run started on commit 656868d, with the pa bench at 4 ps steps. Against it, CI's run moved
+The results table comes from CI's run of commit 86fdbbd (later commits change notes and review
+text only). The other full-run figures come from a full run started on commit 656868d, with the pa bench at 4 ps steps. Against it, CI's run moved
 Pout by at most 0.02 dB and PAE by at most 0.21 points. The spectra and tone-check runs were made
-on the same netlists after CI's run.
+on the same netlists as CI's run.
 
 ## Pins
 
