@@ -12,8 +12,9 @@ Status is **met** (the run shows it), **open** (run, not met; the row is on ``si
 with its best figure) or **not yet run** (the part is not built). "Full run" is
 ``signoff run signoff/pa.toml``: pa_pcell, pa_ref and pa_decap are extracted from their layout
 and the rest is schematic, at the five corners with VDDB at both ends, and with the
-specification's mismatch samples. Every figure here is from the last full run (CI's, on a clean
-clone of b845a48, with the pa bench at 8 ps steps) unless it says otherwise. A run written ``BENCH C vddb V`` is
+specification's mismatch samples. Every figure here is from the last full run (CI's, on clean
+clones of b845a48 and 86fdbbd, which printed the same figures, with the pa bench at 8 ps steps)
+unless it says otherwise. A run written ``BENCH C vddb V`` is
 ``signoff sim signoff/pa.toml BENCH --corner C --samples 0 --at vddb=V``.
 
 First round, R1-R12
@@ -112,8 +113,8 @@ First round, R1-R12
      - .ci/run's minutes per part
      - open: met before the fourth revision (.ci/run 26 minutes and 133 core-minutes once the
        pre-driver's 90 unit instances became three, doc/notes/mismatch-mult.md); with pa_boost
-       and the revision's benches .ci/run took 62 minutes and 297 core-minutes (pending ci-time,
-       doc/notes/ci-time.md)
+       and the revision's benches .ci/run took 62 minutes and 297 core-minutes at best, 83 and
+       392 in the next run (pending ci-time, doc/notes/ci-time.md)
    * - R12 logic in the run
      - Decks tied EN to both enables, a sequence the product never has.
      - medium
@@ -338,4 +339,4 @@ figures below are from the full run (CI's) unless the run is named.
        (-60 dBc at 32 MHz beside -48 dBc at 20 MHz, in both orders).
      - pa spur_dbc (row spur); tests/test_pameas.py; doc/notes/ci-time.md
      - met for the spur: -71.4 dBc worst (ss_hot VDDB 1.62); open for CI time: 62 minutes and
-       297 core-minutes (doc/notes/ci-time.md)
+       297 core-minutes at best (doc/notes/ci-time.md)

@@ -242,7 +242,7 @@ sections at about 2 MHz cut the tone only above that, so tones below about 1 MHz
 watch. For a 20 mV tone below 100 kHz the model gives -31.3 to -37.5 dBc (ss_cold worst), and
 -38.5 to -42.6 dBc at 1 MHz (spectra). At 1 MHz the transistors agree with it, since tone-check
 gives -41.6 dBc at ss_hot with VDDB 1.62 V (nearly all phase) against the model's -42.6 dBc. At
-20 MHz the model reads -61.6 to -64.5 dBc where the transistors read -57.1 dBc at worst. An
+20 MHz the model reads -61.6 to -64.5 dBc where the transistors read -57.1 dBc at worst (CI). An
 integrator who shares VDDB with logic should keep its ripple below 1 MHz under about 5 mV (-43 dBc
 in the model at ss_cold). VG1 rejects VDDB through the reference's cascodes (33.2 dB at worst, DC
 to 20 MHz, full run, psrr). The psrr bench is an .ac run, so it reads VG2 at its unpumped

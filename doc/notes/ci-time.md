@@ -90,25 +90,24 @@ CI run of that commit. None was taken into the benches.
 | trtol 1 with a 12 ps cap | ff_hot, VDDB 1.92: 370,908 accepted and 101,575 rejected steps, 704 s against 647 (figures within 3 mV) | not taken: slower; the carrier's edges reject the longer steps |
 | trtol 3 with a 20 ps cap; trtol 2 with a 25 ps cap | neither had finished when the 10 ps run above finished (9 minutes); stopped | not taken |
 | pa bench cap 8 -> 12 and 16 ps | ss_hot, VDDB 1.62: 74.6 and 73.6 s against 89 s; Pout 13.036 and 12.991 against 13.062 dBm | not taken: Pout's margin there is 0.06 dB |
-| onoff_stop cap 10 -> 20 ps, the carrier faded out 0.35 us after EN falls | ff_hot: 1035 s against 1151 s; figures within 2 mV; the run with the carrier kept and the 20 ps cap took 1483 s | not taken: 10% of one run, and the late off window loses its carrier |
+| onoff_stop cap 10 -> 20 ps, the carrier faded out 0.35 us after EN falls | ff_hot: 1035 s of ngspice time against 1151 s in CI; figures within 2 mV; with the carrier kept and the 20 ps cap, 1483 s from start to end of `signoff sim` against 1237 s for the faded carrier | not taken: 10% of one run, and the late off window loses its carrier |
 | startup's clock as a tanh of a sine (no breakpoints) | ss_cold, VDDB 1.62: 18 against 23 s alone, but 23 s a run with eight runs at once; settle_us within 0.01 us at the corner points, and 1.934 -> 1.969 us in ss_cold VDDB 1.92 sample 13 | not taken: the gain was not shown under load and the margin to 2 us halved |
 
-**Where this leaves CI.** onoff's ten runs hold ~110 core-minutes at the step that its
-on-window needs (the last row that fixes the step: 10 ps, with ngspice's trtol of 1 for
-XSPICE), the pa bench's 35 runs ~57, startup's 90 ~36 and the model ~19: ~220 core-minutes
-before onoff_stop, the boost bench, the faults, the drawn blocks and the build. The bench and
+**Where this leaves CI.** In CI's run of b845a48, onoff's ten runs took 113 core-minutes at the
+10 ps step that their on-window needs (with ngspice's trtol of 1 for XSPICE decks), the pa bench's
+35 runs 66, startup's 90 44 and the model 19: ~240 core-minutes before onoff_stop, the boost bench, the faults, the drawn blocks and the build. The bench and
 corner counts of onoff, pa and startup are the specification's locked rows. The budget is out
 of reach with these benches on this machine; ci-time stays on signoff/pending with the last
 clean-clone figures, 62 minutes and 297 core-minutes.
 
-pa_pcell.toml's 9 seconds in CI (read from build/ci/pa_pcell.log): DRC 8 s, LVS 1 s, PEX 1 s and
+pa_pcell.toml's 9 seconds in CI's run of b845a48 (read from build/ci/pa_pcell.log): DRC 8 s, LVS 1 s, PEX 1 s and
 its one bench 2 s, on a cell of two transistors; pa_ref.toml took 322 s, its checks running at
 once and ending between 141 s (DRC, PEX) and 165 s (its fault).
 
 **The run after these attempts.** .ci/run on a clean clone of 86fdbbd (circuits as in b845a48;
 docs, notes and one comment changed) with an empty HOME passed (exit 0) in 83 minutes (4962 s)
 and 392 core-minutes (user and system time), with every figure of the results table equal to
-the digits printed. Every bench took 1.3-1.4 times as long as in the run of b845a48 (onoff's ten
+the digits printed. Every bench took 1.2-1.4 times as long as in the run of b845a48 (onoff's ten
 runs 161 core-minutes against 113, the pa bench's 35 runs 82 against 66, onoff_stop 1614 s
 against 1151 s alone on the machine), so this machine's speed varies between runs by that much.
 onoff_stop again started last among the benches (41 minutes in, after every bench with a locked row
