@@ -34,7 +34,7 @@ REN en_src en 1k
 XCTL en clk rst_n bias_ok bias_en drv_en ready vddb 0 pa_ctrl_io
 XPA rfin rfout vddpa vddb 0 bias_en drv_en bias_ok clk pa_top
 RL rfout 0 50
-* the core's and the load's stressed nodes, every pre-driver node and every pump node (device peaks)
+* the core's and the load's stressed nodes, every pre-driver, pump and reference node (device peaks)
 .save v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.xcore.vg2) v(xpa.drv)
 + v(xpa.xload.t) v(xpa.xload.m3) v(xpa.xload.n) v(xpa.xload.p) v(ready) v(bias_en) v(drv_en)
 + v(vddb) v(xpa.dbias) v(xpa.in) v(xpa.vdr) v(xpa.xdrv.an) v(xpa.xdrv.ap) v(xpa.xdrv.benb)
@@ -48,6 +48,12 @@ RL rfout 0 50
 + v(xpa.xcore.xbst.lsp) v(xpa.xcore.xbst.okb) v(xpa.xcore.xbst.okc) v(xpa.xcore.xbst.okn) v(xpa.xcore.xbst.os)
 + v(xpa.xcore.xbst.pa) v(xpa.xcore.xbst.pb) v(xpa.xcore.xbst.ps) v(xpa.xcore.xbst.t1) v(xpa.xcore.xbst.t2)
 + v(xpa.xcore.xbst.vg2ok)
++ v(xpa.xcore.vg1) v(xpa.xcore.xref.vp) v(xpa.xcore.xref.xb_pa1) v(xpa.xcore.xref.xb_vn)
++ v(xpa.xcore.xref.xb_vcp) v(xpa.xcore.xref.xb_na1) v(xpa.xcore.xref.xb_vcn) v(xpa.xcore.xref.xb_nb2)
++ v(xpa.xcore.xref.xb_ns) v(xpa.xcore.xref.xb_pb2) v(xpa.xcore.xref.xb_ncn)
++ v(xpa.xcore.xref.xb_nc4) v(xpa.xcore.xref.xb_ncp) v(xpa.xcore.xref.xb_pr) v(xpa.xcore.xref.xb_pb)
++ v(xpa.xcore.xref.xb_pk) v(xpa.xcore.xref.xb_vok) v(xpa.xcore.xref.xb_okb) v(xpa.xcore.xref.xb_s)
++ v(xpa.xcore.xref.xb_ks) v(xpa.xcore.xref.xb_enb) v(xpa.xcore.xref.xb_ben)
 .option klu
 .control
 set num_threads=1
@@ -77,5 +83,11 @@ wrdata onoff.dat v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.
 + v(xpa.xcore.xbst.lsp) v(xpa.xcore.xbst.okb) v(xpa.xcore.xbst.okc) v(xpa.xcore.xbst.okn) v(xpa.xcore.xbst.os)
 + v(xpa.xcore.xbst.pa) v(xpa.xcore.xbst.pb) v(xpa.xcore.xbst.ps) v(xpa.xcore.xbst.t1) v(xpa.xcore.xbst.t2)
 + v(xpa.xcore.xbst.vg2ok)
++ v(xpa.xcore.vg1) v(xpa.xcore.xref.vp) v(xpa.xcore.xref.xb_pa1) v(xpa.xcore.xref.xb_vn)
++ v(xpa.xcore.xref.xb_vcp) v(xpa.xcore.xref.xb_na1) v(xpa.xcore.xref.xb_vcn) v(xpa.xcore.xref.xb_nb2)
++ v(xpa.xcore.xref.xb_ns) v(xpa.xcore.xref.xb_pb2) v(xpa.xcore.xref.xb_ncn)
++ v(xpa.xcore.xref.xb_nc4) v(xpa.xcore.xref.xb_ncp) v(xpa.xcore.xref.xb_pr) v(xpa.xcore.xref.xb_pb)
++ v(xpa.xcore.xref.xb_pk) v(xpa.xcore.xref.xb_vok) v(xpa.xcore.xref.xb_okb) v(xpa.xcore.xref.xb_s)
++ v(xpa.xcore.xref.xb_ks) v(xpa.xcore.xref.xb_enb) v(xpa.xcore.xref.xb_ben)
 .endc
 .end

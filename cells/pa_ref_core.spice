@@ -71,45 +71,63 @@ XMPB PB VP VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd
 XMPCB DBIAS VCP PB VDDB sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * ---- BIAS_OK: I/2 against a fixed res_high_po sink ----
-* VOK = I/2*ROK ~ 1.2 V at tt (ROK and Rs both res_high_po: VOK is PTAT, 1.0-1.36 V); INV1 trips
-* near 0.55-0.6 V (strong NMOS, weak long PMOS), i.e. at 45% (tt), 55-60% (ss_cold) and 35-40%
-* (ff_hot) of the corner's own current; INV2 restores a full VDDB-level output.
+* VOK = I/2*ROK ~ 1.2 V at tt (ROK and Rs both res_high_po: VOK is PTAT, 1.0-1.36 V). INV1 is
+* MI1N against a fixed pull-up and trips near 0.6-0.7 V, about half of the corner's own VOK;
+* INV2 restores a full VDDB-level output.
 XMPK PK VP VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMPCK VOK VCP PK VDDB sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * ROK: ~120 kohm res_high_po (w 0.69, ~253 um, folded).
 XROK VOK VSS VSS sky130_fd_pr__res_high_po w=0.69 l=253
-* INV1: nfet 2/0.5 against pfet 0.42/2: trip ~ Vth_n + 0.1 V.
+* CVOK: 22 x 22 um MIM (~1 pF, tau ~120 ns with ROK). Without it the kick lifts VOK at ~1 V/ns,
+* and MI1N's gate overlap carries that into OKB over VDDB; with it, ~0.08 V/ns.
+XCVOK VOK VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* INV1: nfet 2/0.5 against pfet 0.42/2 with its gate on VSS (8-16 uA), a fixed pull-up whose
+* channel does not couple VOK into OKB.
 XMI1N OKB VOK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI1P OKB VOK VDDB VDDB sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* INV2: logic-sized output inverter.
-XMI2N BIAS_OK OKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMI2P BIAS_OK OKB VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI1P OKB VSS VDDB VDDB sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* INV2: 2 / 4 um, stiff enough that pa_boost's input stage, switching on its own detector,
+* cannot kick BIAS_OK past the rails through its gate-drain overlap.
+XMI2N BIAS_OK OKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI2P BIAS_OK OKB VDDB VDDB sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- Start-up ----
 * MK: kick, nfet 2/0.5 (~0.1-0.3 mA at full gate drive): pulls VP and its ~3 pF down in tens
 * of ns; in series with MEN.
 XMK VP S KS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MEN: opens the kick path while BIAS_EN is low, so the preset S draws nothing then.
-XMEN KS BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEN KS BEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MPRE: presets S to VDDB while BIAS_EN is low (re-arms the start-up on every enable).
-XMPRE S BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* CS: 5 x 5 um MIM (~55 fF) from VDDB: S follows the rail on a supply ramp with BIAS_EN high.
-XCS VDDB S sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMPRE S BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* CS: 10 x 10 um MIM (~0.2 pF) from VDDB: S follows the rail on a supply ramp with BIAS_EN high,
+* and MPRE's turn-off pushes it only a few mV over VDDB.
+XCS VDDB S sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * MSNS: discharges S once VG1 nears its level (gate on VG1, ~0.45 V of its 0.61-0.73 V): the kick
 * holds every mirror leg at several I until then, so VG1's ~23 pF is not charged at I alone.
 XMSNS S VG1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Power-down ----
-* ENB = not BIAS_EN (logic-sized inverter on VDDB).
-XMENN ENB BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMENP ENB BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RBEN, CBEN: 10 kohm res_high_po (w 0.69, 20.7 um) and a 10 x 10 um MIM (~0.2 pF), ~3 ns. A
+* logic buffer's 100 ps edges overshoot its rails by 20-40 mV through its own Cgd; the switches
+* see BEN instead, whose capacitance also holds it against BIAS_OK's edges.
+XRBEN BIAS_EN BEN VSS sky130_fd_pr__res_high_po w=0.69 l=20.7
+XCBEN BEN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* CPIN: 4.5 x 4.5 um MIM (~45 fF) keeps the pin's load near 80 fF: a lighter BIAS_EN has faster
+* edges, which the pre-driver's and the pump's enable inverters pass on as overshoot.
+XCPIN BIAS_EN VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* ENB = not BEN (logic-sized inverter on VDDB).
+XMENN ENB BEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMENP ENB BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Mirror gate lines to VDDB (PMOS, on while BIAS_EN is low).
-XMDVP VP BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDVPG VPG BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDVCP VCP BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDVP VP BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDVPG VPG BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDVCP VCP BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NMOS gate lines to VSS.
 XMDVN VN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDVCN VCN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The NMOS cascodes' sources to VSS: left floating, VN's fall would leave them ~0.2 V under VSS
+* while VP sits at VDDB across MNC2.
+XMDVA NA1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMDVB NB2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * VG1 to VSS: 3/0.15 discharges VG1's ~23 pF in tens of ns; M1 off.
 XMDVG1 VG1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 

@@ -340,3 +340,24 @@ figures below are from the full run (CI's) unless the run is named.
      - pa spur_dbc (row spur); tests/test_pameas.py; doc/notes/ci-time.md
      - met for the spur: -71.4 dBc worst (ss_hot VDDB 1.62); open for CI time: 62 minutes and
        297 core-minutes at best (doc/notes/ci-time.md)
+
+Found in a run of the drawn core
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 7 22 17 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - status
+   * - F1 reference at the enable edges
+     - pa_ref's thin devices reached 2.20 V through drawn couplings at BIAS_EN's edges.
+     - high
+     - VSS shields, RC enable, cascode-source switches, fixed pull-up
+       (doc/notes/pa_ref-enable-stress.md).
+     - onoff ref_v_pk (row ref_stress)
+     - met: 1.942 V worst

@@ -327,34 +327,80 @@ def res_row(b, y0, bars):
 
 # ---- channels, spine and ports ----
 
-def wire(b, rows, spine_order, caps, spine_x0, ports):
+SHIELD = "|"
+RAILS = ("VSS", "VDDB", "VDDPA")
+
+
+def needs_shield(a, b, guard):
+    return (a in guard or b in guard) and a not in RAILS and b not in RAILS
+
+
+def shielded(nets, order, guard):
+    """nets in spine order, with SHIELD between two neighbours when either is guarded."""
+    out = []
+    for net in sorted(nets, key=order.index):
+        if out and needs_shield(out[-1], net, guard):
+            out.append(SHIELD)
+        out.append(net)
+    return out
+
+
+def channel_tracks(below, above, order, guard):
+    """The tracks of the channel between the stubs of the row below (going up) and of the row
+    above (going down): two groups in spine order with their shields, and whether a shield
+    parts the groups."""
+    lower = shielded({s[2] for s in below if s[3] == "up"}, order, guard)
+    upper = shielded({s[2] for s in above if s[3] == "dn"}, order, guard)
+    parted = bool(lower and upper) and needs_shield(lower[-1], upper[0], guard)
+    return lower, upper, parted
+
+
+def channel_height(below, above, order, guard):
+    lower, upper, parted = channel_tracks(below, above, order, guard)
+    return TRACK_PITCH * (len(lower) + len(upper) + parted)
+
+
+def wire(b, rows, spine_order, guard, caps, spine_x0, ports):
     """Joins every stub to its net's track in the channel beside its row (m1 down or up, via1 on
     m2), runs each track right to its net's m3 spine line (via2), and joins the caps' plates to
-    the spine on m4 (via3). rows: boxes bottom to top; channel k lies under row k."""
+    the spine on m4 (via3). rows: boxes bottom to top; channel k lies under row k.
+    Every track and spine line of a guarded net has a VSS shield on each side that is not a
+    rail: shield tracks run from their neighbours' left end to the further of their spine lines
+    and reach VSS's spine line, and shield spine lines take via2 from every shield track that
+    crosses them."""
     boxes = [r["box"] for r in rows]
     stubs_by_row = [r["stubs"] for r in rows]
-    spine = {net: spine_x0 + k * SPINE_PITCH for k, net in enumerate(spine_order)}
+    slots = shielded(spine_order, spine_order, guard)
+    spine, spine_shields = {}, []
+    for k, net in enumerate(slots):
+        x = spine_x0 + k * SPINE_PITCH
+        if net == SHIELD:
+            spine_shields.append((x, slots[k - 1], slots[k + 1]))
+        else:
+            spine[net] = x
     reach = {net: [] for net in spine}
-    channels = []
+    channels, shield_tracks = [], []
 
     for k in range(len(rows) + 1):
         below = stubs_by_row[k - 1] if k > 0 else []
         above = stubs_by_row[k] if k < len(rows) else []
         ups = [s for s in below if s[3] == "up"]
         downs = [s for s in above if s[3] == "dn"]
-        lower_nets = sorted({s[2] for s in ups}, key=spine_order.index)
-        upper_nets = sorted({s[2] for s in downs}, key=spine_order.index)
-        floor = boxes[k - 1][3] if k > 0 else boxes[0][1] - 1.6 - TRACK_PITCH * (len(lower_nets) + len(upper_nets))
+        lower, upper, parted = channel_tracks(below, above, spine_order, guard)
+        count = len(lower) + len(upper) + parted
+        floor = boxes[k - 1][3] if k > 0 else boxes[0][1] - 1.6 - TRACK_PITCH * count
+        seq = [("up", net) for net in lower] + [("dn", SHIELD)] * parted + [("dn", net) for net in upper]
+        ys, y = [], floor + 0.6 + TRACK_PITCH / 2
+        for j, (way, net) in enumerate(seq):
+            if j and way == "dn" and seq[j - 1][0] == "up":
+                y += 0.4
+            ys.append(y)
+            y += TRACK_PITCH
         track = {}
-        y = floor + 0.6 + TRACK_PITCH / 2
-        for net in lower_nets:
-            track[("up", net)] = y
-            y += TRACK_PITCH
-        y += 0.4
-        for net in upper_nets:
-            track[("dn", net)] = y
-            y += TRACK_PITCH
-        for (way, net), ty in track.items():
+        for (way, net), ty in zip(seq, ys):
+            if net == SHIELD:
+                continue
+            track[(way, net)] = ty
             users = [s for s in (ups if way == "up" else downs) if s[2] == net]
             for sx, sy, _, _ in users:
                 b.rect(M1, sx - 0.13, min(sy, ty - 0.16), sx + 0.13, max(sy, ty + 0.16))
@@ -363,6 +409,17 @@ def wire(b, rows, spine_order, caps, spine_x0, ports):
             b.rect(M2, left, ty - 0.16, spine[net] + 0.2, ty + 0.16)
             b.square(VIA2, spine[net], ty, 0.2)
             reach[net].append(ty)
+        for j, ((way, net), ty) in enumerate(zip(seq, ys)):
+            if net != SHIELD:
+                continue
+            sides = [seq[j - 1], seq[j + 1]]
+            left = min(s[0] for side_way, side_net in sides
+                       for s in (ups if side_way == "up" else downs) if s[2] == side_net) - 0.2
+            right = max(spine[n] for _, n in sides) + 0.2
+            b.rect(M2, left, ty - 0.16, right, ty + 0.16)
+            b.square(VIA2, spine["VSS"], ty, 0.2)
+            reach["VSS"].append(ty)
+            shield_tracks.append((left, right, ty))
         channels.append(track)
         if k < len(rows):
             assert y - TRACK_PITCH + 0.6 <= boxes[k][1] + 1e-6, f"channel {k} does not fit under row {k}"
@@ -386,13 +443,23 @@ def wire(b, rows, spine_order, caps, spine_x0, ports):
 
     # ports are labelled at the spine's foot, away from the PMOS rows' nwell
     foot = min(min(v) for v in reach.values() if v)
+    ends = {}
     for net, ys in reach.items():
         assert ys, f"net {net} reaches nothing"
         x = spine[net]
         y_lo = foot - 1.0 if net in ports else min(ys) - 0.6
-        b.rect(M3, x - 0.2, min(y_lo, min(ys) - 0.6), x + 0.2, max(ys) + 0.6)
+        ends[net] = (min(y_lo, min(ys) - 0.6), max(ys) + 0.6)
+        b.rect(M3, x - 0.2, ends[net][0], x + 0.2, ends[net][1])
         if net in ports:
             b.label(M3, net, x - 0.2, foot - 1.0, x + 0.2, foot - 0.2)
+    for x, left_net, right_net in spine_shields:
+        taps = [ty for x0, x1, ty in shield_tracks if x0 < x - 0.2 and x1 > x + 0.2]
+        assert taps, f"the shield at x {x} meets no shield track"
+        y0 = min(ends[left_net][0], ends[right_net][0], min(taps) - 0.6)
+        y1 = max(ends[left_net][1], ends[right_net][1], max(taps) + 0.6)
+        b.rect(M3, x - 0.2, y0, x + 0.2, y1)
+        for ty in taps:
+            b.square(VIA2, x, ty, 0.2)
     return spine, channels, reach
 
 
@@ -406,7 +473,8 @@ def pa_ref():
     cells = {}
 
     # row 0: res_high_po. Rs, the cascode bias legs' Rcn and Rcp, ROK (eight equal bars in
-    # series), the VXT divider (twenty equal units, VXT below the thirteenth)
+    # series), the VXT divider (twenty equal units, VXT below the thirteenth), RBEN nearest the
+    # spine
     rok = [("ROK%d" % k, 0.69, 31.625, f"_K{k - 1}" if k % 2 else f"_K{k}",
             f"_K{k}" if k % 2 else f"_K{k - 1}") for k in range(1, 9)]
     rok[0] = ("ROK1", 0.69, 31.625, "VOK", "_K1")
@@ -418,31 +486,37 @@ def pa_ref():
     box = res_row(res, 0.0, [("RS", 2.0, 22.0, "NS", "VSS"),
                              ("RCN", 0.69, 41.3, "NCN", "VSS"),
                              ("RCN4", 0.69, 41.3, "NC4", "VSS"),
-                             ("RCP", 0.69, 30.7, "VDDB", "NCP")] + rok + divider)
+                             ("RCP", 0.69, 30.7, "VDDB", "NCP")] + rok + divider
+                  + [("RBEN", 0.69, 20.7, "BIAS_EN", "BEN")])
     cells["res"] = (res, box)
 
-    # row 1: the beta multiplier's 1:8 pair, MN1 at the centre of MN2A-H, a dummy at each end
+    # row 1: the beta multiplier's 1:8 pair, MN1 at the centre of MN2A-H, a dummy at each end;
+    # the switches on the cascodes' sources beside it
     unit = lambda name, nets: (name, 5.0, 1.0, 8, nets)
     dummy_n = ("DN", 5.0, 1.0, 2, ("VSS", "VSS", "VSS"))
     pair = [dummy_n] + [unit("MN2" + c, ("NS", "NB2", "VN")) for c in "ABCD"] \
         + [unit("MN1", ("VSS", "NA1", "VN"))] + [unit("MN2" + c, ("NS", "NB2", "VN")) for c in "EFGH"] + [dummy_n]
     n1 = Block("pa_ref_pair")
-    cells["pair"] = (n1, mos_row(n1, 0.0, [{"devices": pair}], "n"))
+    cells["pair"] = (n1, mos_row(n1, 0.0, [{"devices": pair, "space": 1.0}, {"devices": [
+        ("MDVA", 3.0, 0.15, 1, ("VSS", "NA1", "ENB")),
+        ("MDVB", 3.0, 0.15, 1, ("VSS", "NB2", "ENB"))]}], "n"))
 
     # row 2: NMOS cascodes and bias legs (matched pairs between dummies), replica, logic and switches
     half_n = lambda name, nets: (name, 5.0, 1.0, 4, nets)
     n2 = Block("pa_ref_nmos")
     # the devices on VP (MNC2, MK) sit at the spine's end of the row, which keeps VP's wire short
-    cells["nmos"] = (n2, mos_row(n2, 0.0, [{"devices": [
+    # BIAS_OK's inverters stand apart from the switches on BEN, so that their stubs do not couple
+    cells["nmos"] = (n2, mos_row(n2, 0.0, [{"space": 3.0, "devices": [
         ("MREP", 5.0, 0.15, 2, ("VSS", "VG1", "VG1")),
-        ("MI1N", 2.0, 0.5, 1, ("VSS", "OKB", "VOK")),
-        ("MI2N", 0.65, 0.15, 1, ("VSS", "BIAS_OK", "OKB")),
-        ("MEN", 1.0, 0.15, 1, ("VSS", "KS", "BIAS_EN")),
+        ("MEN", 1.0, 0.15, 1, ("VSS", "KS", "BEN")),
         ("MSNS", 2.0, 0.5, 1, ("VSS", "S", "VG1")),
-        ("MENN", 0.65, 0.15, 1, ("VSS", "ENB", "BIAS_EN")),
+        ("MENN", 0.65, 0.15, 1, ("VSS", "ENB", "BEN")),
         ("MDVN", 1.0, 0.15, 1, ("VSS", "VN", "ENB")),
         ("MDVCN", 1.0, 0.15, 1, ("VSS", "VCN", "ENB")),
-        ("MDVG1", 3.0, 0.15, 1, ("VSS", "VG1", "ENB")),
+        ("MDVG1", 3.0, 0.15, 1, ("VSS", "VG1", "ENB"))]},
+        {"devices": [
+        ("MI1N", 2.0, 0.5, 1, ("VSS", "OKB", "VOK")),
+        ("MI2N", 2.0, 0.15, 1, ("VSS", "BIAS_OK", "OKB")),
         dummy_n, half_n("MND", ("NCN", "VCN", "VCN")), half_n("MN4", ("NC4", "VCP", "VCN")), dummy_n,
         half_n("MNC1", ("NA1", "VN", "VCN")), half_n("MNC2", ("NB2", "VP", "VCN")), dummy_n,
         ("MK", 2.0, 0.5, 1, ("KS", "VP", "S"))]}], "n"))
@@ -465,14 +539,25 @@ def pa_ref():
             dummy_p, casc("MP3", 4, ("VDDB", "VCN", "VP")), casc("MP1", 8, ("VDDB", "PA1", "VP")),
             casc("MPR", 8, ("VDDB", "PR", "VP")), casc("MP2", 8, ("VDDB", "PB2", "VP")),
             casc("MPB", 8, ("VDDB", "PB", "VP")), casc("MPK", 4, ("VDDB", "PK", "VP")), dummy_p]},
+        {"space": 3.0, "devices": [
+            ("MPRE", 0.42, 0.15, 1, ("VDDB", "S", "BEN")),
+            ("MENP", 1.0, 0.15, 1, ("VDDB", "ENB", "BEN")),
+            ("MDVP", 1.0, 0.15, 1, ("VDDB", "VP", "BEN")),
+            ("MDVPG", 1.0, 0.15, 1, ("VDDB", "VP", "BEN")),
+            ("MDVCP", 1.0, 0.15, 1, ("VDDB", "VCP", "BEN"))]},
         {"devices": [
-            ("MI1P", 0.42, 2.0, 1, ("VDDB", "OKB", "VOK")),
-            ("MI2P", 1.0, 0.15, 1, ("VDDB", "BIAS_OK", "OKB")),
-            ("MPRE", 0.42, 0.15, 1, ("VDDB", "S", "BIAS_EN")),
-            ("MENP", 1.0, 0.15, 1, ("VDDB", "ENB", "BIAS_EN")),
-            ("MDVP", 1.0, 0.15, 1, ("VDDB", "VP", "BIAS_EN")),
-            ("MDVPG", 1.0, 0.15, 1, ("VDDB", "VP", "BIAS_EN")),
-            ("MDVCP", 1.0, 0.15, 1, ("VDDB", "VCP", "BIAS_EN"))]}], "p"))
+            ("MI1P", 0.42, 2.0, 1, ("VDDB", "OKB", "VSS")),
+            ("MI2P", 4.0, 0.15, 1, ("VDDB", "BIAS_OK", "OKB"))]}], "p"))
+
+    # Spine order, which every channel's tracks keep too. The switching nets that are weakly held
+    # (ENB, S, KS, OKB, BEN behind RBEN) and BIAS_OK with its fast edges are guarded: VSS shields
+    # part them from every neighbour but a rail, since 16-20 fF from a line that moves at the
+    # enable edges drives such a net 0.1-0.3 V past its rail. VG1 and VP keep neighbours that
+    # they can live with: VG1 beside VSS, VP between VCP and VDDB, which VP follows above its pole.
+    spine_order = ["VG1", "VSS", "ENB", "S", "KS", "OKB", "BEN", "VOK", "VN", "VCN", "BIAS_OK",
+                   "NA1", "NB2", "NS", "NCN", "NC4", "NDIV", "VXT", "BIAS_EN", "VDDPA", "DBIAS",
+                   "PK", "PB", "PR", "PB2", "PA1", "NCP", "VCP", "VP", "VDDB"]
+    guard = {"ENB", "S", "KS", "OKB", "BIAS_OK", "BEN"}
 
     top = Block("pa_ref")
     order = ["res", "pair", "nmos", "cascodes", "mirror"]
@@ -480,8 +565,7 @@ def pa_ref():
     for k, name in enumerate(order + [None]):
         below = cells[order[k - 1]][0].stubs if k else []
         above = cells[name][0].stubs if name else []
-        nets = len({s[2] for s in below if s[3] == "up"}) + len({s[2] for s in above if s[3] == "dn"})
-        y += 1.6 + nets * TRACK_PITCH
+        y += 1.6 + channel_height(below, above, spine_order, guard)
         if name:
             block, (bx0, by0, bx1, by1) = cells[name]
             dy = y - by0
@@ -491,20 +575,18 @@ def pa_ref():
             y = by1 + dy
     right = max(r["box"][2] for r in rows)
 
-    # VG1 and VP take the edges and the neighbours that they can live with: VG1 beside VSS,
-    # VP between VCP and VDDB, which VP follows above its pole
-    spine_order = ["VG1", "VSS", "VCN", "VN", "NA1", "NB2", "NS", "NCN", "NC4", "NDIV", "VXT",
-                   "VDDPA", "BIAS_EN", "ENB", "KS", "S", "BIAS_OK", "OKB", "VOK", "DBIAS", "PK",
-                   "PB", "PR", "PB2", "PA1", "NCP", "VCP", "VP", "VDDB"]
     spine_x0 = right + 2.0
-    cap_x = spine_x0 + (len(spine_order) - 1) * SPINE_PITCH + 4.0
+    cap_x = spine_x0 + (len(shielded(spine_order, spine_order, guard)) - 1) * SPINE_PITCH + 4.0
     # CVP at the top, beside the PMOS rows, keeps VP's spine line short
     cap_top = rows[4]["box"][3]
     caps = [(("VP", "VDDB"), (cap_x, cap_top - 30.0, 30.0, 30.0)),
             (("VCP", "VDDB"), (cap_x, cap_top - 64.0, 30.0, 30.0)),
             (("VCN", "VSS"), (cap_x, cap_top - 98.0, 30.0, 30.0)),
-            (("VDDB", "S"), (cap_x, cap_top - 107.0, 5.0, 5.0))]
-    spine, channels, reach = wire(top, rows, spine_order, caps, spine_x0,
+            (("VDDB", "S"), (cap_x, cap_top - 112.0, 10.0, 10.0)),
+            (("VOK", "VSS"), (cap_x, cap_top - 138.0, 22.0, 22.0)),
+            (("BEN", "VSS"), (cap_x, cap_top - 152.0, 10.0, 10.0)),
+            (("BIAS_EN", "VSS"), (cap_x, cap_top - 160.5, 4.5, 4.5))]
+    spine, channels, reach = wire(top, rows, spine_order, guard, caps, spine_x0,
                                   ["BIAS_EN", "VG1", "VXT", "BIAS_OK", "DBIAS", "VDDB", "VDDPA", "VSS", "NDIV"])
 
     # VP's wires face VDDB rather than the substrate: one nwell under the mirror row, the upper
@@ -516,7 +598,7 @@ def pa_ref():
     lowest = min(y for (way, net), y in channels[4].items() if way == "up" and net in ("VCP", "VP")) - 0.5
     if lowest - cascodes[3] < 1.27:
         lowest = cascodes[3]
-    upper = mirror[3] + 1.6 + TRACK_PITCH * len({s[2] for s in rows[4]["stubs"] if s[3] == "up"})
+    upper = mirror[3] + 1.6 + channel_height(rows[4]["stubs"], [], spine_order, guard)
     top.rect(NWELL, cascodes[0], lowest, right_edge, upper)
     top.rect(NWELL, spine["VCP"] - 0.7, cascodes[1], right_edge, lowest)
     x = spine["VDDB"]

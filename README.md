@@ -62,7 +62,8 @@ of those names. The datasheet gives every row with its least, typical and larges
 | S11 (stretch) | <= -10 dB | -17.9 [1.8] | -14.8 (ss_hot) | full, pa | met |
 | bias rejection of VDDB, DC-20 MHz (stretch) | >= 40 dB | 33.5 / 33.6 | 33.2 (ss_cold, VDDB 1.62) | full, psrr | missed (stretch) |
 | MIM peak voltage (project) | <= 5.0 V | 2.78 / 3.51 | 4.33 (ff_cold, VDDB 1.92) | full, onoff | met |
-| pre-driver's largest terminal voltage (project) | <= 1.95 V | 1.64 / 1.94 | 1.946 (ss_cold, VDDB 1.92) | full, onoff | met |
+| pre-driver's largest terminal voltage (project) | <= 1.95 V | 1.64 / 1.94 | 1.944 (tt, VDDB 1.92) | full, onoff | met |
+| reference's largest terminal voltage (project) | <= 1.95 V | 1.642 / 1.942 | 1.942 (ss_hot and ff_hot, VDDB 1.92) | full, onoff | met |
 | pump's largest terminal voltage in onoff (project) | <= 5.0 V | 3.79 / 3.81 | 4.03 (ff_cold, VDDB 1.92) | full, onoff | met |
 | load network loss at f0 (project) | <= 1.0 dB | 0.949 | 0.964 (ff) | full, pa | met |
 | VDR's rejection of the tone (project) | >= 26 dB | 29.3 [1.8]; 28.7 / 29.7 | 26.2 (ff_hot, VDDB 1.62) | full, pa | met |
@@ -91,8 +92,8 @@ It was made before pa_boost, the new pre-driver stage and the merged feed went i
 
 ![layout of pa_ref](doc/pa_ref_layout.png)
 
-pa_ref as drawn by layout/core.py (`make layout-plot`), pictured before the VG2 divider became
-VXT with its tap after the 13th unit.
+pa_ref as drawn by layout/core.py (`make layout-plot`). The thin vertical lines right of the
+rows are the met3 spine, where VSS shields part the enable and BIAS_OK nets from their neighbours.
 
 The drawn blocks each have their own configuration (`signoff/pa_ref.toml`, `pa_decap.toml`,
 `pa_pcell.toml`): DRC, LVS and one row on the block alone. pa_ref and pa_decap sign off;

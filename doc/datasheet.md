@@ -208,19 +208,28 @@ disable) at every corner and both VDDB ends (transistors, core extracted, full r
 | M1, nfet_01v8 (thin) | abs Vds, Vgs, Vgd | 1.73 V (Vgd, ff_hot, VDDB 1.92) | 1.95 V | 0.22 V |
 | M2, nfet_g5v0d10v5 (thick) | drain-gate | 3.00 V (ff_cold, VDDB 1.92) | 5.0 V | 2.0 V |
 | cap_mim_m3_1 under the drain swing and Cc | across the plates | 4.33 V (ff_cold, VDDB 1.92) | 5.0 V | 0.67 V |
-| pre-driver thin devices and VDR's MOS decap | largest terminal pair | 1.946 V (MBX, ss_cold, VDDB 1.92) | 1.95 V | 4 mV |
+| pre-driver thin devices and VDR's MOS decap | largest terminal pair | 1.944 V (MN1's Vgd, tt, VDDB 1.92) | 1.95 V | 6 mV |
 | pre-driver thick enable inverters | largest terminal pair | 2.01 V (MPK) | 5.0 V | 2.99 V |
-| pa_boost, every device thick-oxide, and its MIMs | largest terminal pair | 4.03 V (MDP1's Vgs, ff_cold, VDDB 1.92) | 5.0 V | 0.97 V |
+| reference (pa_ref), every MOS thin-oxide | largest terminal pair | 1.942 V (MDVG1's Vgd with EN low, ss_hot and ff_hot, VDDB 1.92) | 1.95 V | 8 mV |
+| pa_boost, every device thick-oxide, and its MIMs | largest terminal pair | 4.00 V (MDP1's Vgs, ff_cold, VDDB 1.92) | 5.0 V | 1.00 V |
 | pa_boost in its own bench (ramp, disable, re-enable, stopped clock, VDDPA ramp) | largest terminal pair | 3.98 V (ff_cold, full run, boost) | 5.0 V | 1.02 V |
-| reference and pa_ctrl's output buffers | not measured device by device | their nodes lie between VSS and VDDB or VDDPA | 1.95 V | - |
+| pa_ctrl's output buffers and its input on BIAS_OK | not in a row | DRV_EN's buffer 1.976 V (ss_hot, VDDB 1.92); pa_boost's BIAS_OK at pa_ctrl's input 2.10 V (ss_cold, VDDB 1.92); BIAS_EN's buffer 1.945 V | 1.95 V | over (signoff/pending) |
 
 VG2 now stands 0.38-0.43 V above VDDPA, where the previous design held it at 0.99 VDDPA. M2's
 drain-gate peak is 1.1 V lower than it was then. X stands higher with VG2, and M1's worst peak
-rose by 0.2 V. The pre-driver's 4 mV is the thinnest margin. It is the gate of MBX, the switch
-that pulls the pre-driver's bias mirror down when BIAS_EN is low, at ss_cold with VDDB at 1.92 V:
-its gate follows BIAS_EN's inverse on VDDB, with the tone and the edge's overshoot on top. The
-pump's peak is MDP1's gate at the disable edge, where the discharge level shifter is kicked under
-VSS.
+rose by 0.2 V. The pump's peak is MDP1's gate at the disable edge, where the discharge level
+shifter is kicked under VSS.
+
+The thin devices on VDDB have the least margin, because VDDB at 1.92 V with the 20 mV tone on
+top already puts 1.94 V across any device that spans it. The pre-driver's worst is 6 mV from
+the rating, and the reference's 8 mV, where MDVG1 holds VG1 at VSS under ENB at VDDB while EN is
+low. That figure is the rails and the tone alone, and no reference device goes higher at the
+enable edges.
+The reference's switches take BIAS_EN through an RC of ~3 ns (BEN), since a logic buffer's 100 ps
+edges overshoot the rails by 20-40 mV. The drawn block also parts every weakly held switching net
+and BIAS_OK from its neighbours with VSS shields (doc/notes/pa_ref-enable-stress.md). No row
+judges pa_ctrl's buffers. In the onoff runs, DRV_EN's buffer and pa_ctrl's input on pa_boost's
+BIAS_OK go over 1.95 V at their edges, and both are listed in signoff/pending.
 
 The pump's bench has the row boost_stress, and onoff_stop at ff_hot has rows of its own, where CLK
 stops with EN high and EN then falls for 2 us (rows stop_m1, stop_m2, stop_boost, and stop_vg2,
@@ -431,7 +440,9 @@ drawn and carry estimated wire loads.
   pitch alone hold it above 0.92 pF, and pa_load is tuned for the drawn cell.
 - The bias rejection of VDDB (stretch) is 33.2 dB at worst against 40 dB.
 - One of the ten mismatch samples at ss, 85 C gives 12.998 dBm against 13 dBm (full run).
-- The pre-driver's thin devices keep only 4 mV of margin (MBX at ss_cold, VDDB 1.92 V).
+- The thin devices on VDDB keep 6 mV (pre-driver) and 8 mV (reference) of margin at VDDB 1.92 V
+  with the tone. pa_ctrl's DRV_EN buffer and its input on BIAS_OK go over 1.95 V at their edges
+  (signoff/pending).
 - Rail tones on VDDB below about 1 MHz were near or above -45 dBc at 20 mV in the previous
   design, and have not been run on this one. The specification's row is at 20 MHz.
 - The model's spectra and the tone check have not been run on this design. The range crossings
