@@ -14,7 +14,8 @@ with its best figure) or **not yet run** (the part is not built). "Full run" is
 and the rest is schematic, at the five corners with VDDB at both ends, and with the
 specification's mismatch samples. Every figure here is from the last full run (CI's, on clean
 clones of b845a48 and 86fdbbd, which printed the same figures, with the pa bench at 8 ps steps)
-unless it says otherwise. A run written ``BENCH C vddb V`` is
+unless it says otherwise. Figures that the reference's revision for its enable stress moved (F1)
+are from CI's run of 868de1e. A run written ``BENCH C vddb V`` is
 ``signoff sim signoff/pa.toml BENCH --corner C --samples 0 --at vddb=V``.
 
 First round, R1-R12
@@ -38,7 +39,7 @@ First round, R1-R12
      - pa bench: pout_dbm, pdc_mw, load_dc_drop_v at ss_cold
      - met at the corner points: Pout 13.06 dBm worst (ss_hot VDDB 1.62), 14.96 dBm and 88.5 mW at
        tt, with Ropt chosen again at 52.6-58.9 ohm (loadz, R24) and load_dc_drop_v 111-155 mV;
-       pout_mc 12.994 dBm in one ss_hot sample (pending)
+       pout_mc 13.021 dBm worst (ss_hot sample 5)
    * - R2 ripple sidebands
      - The pre-driver's delay moves 65-100 ps/V on VDDB, giving -36 to -40 dBc against -45.
      - high
@@ -66,7 +67,7 @@ First round, R1-R12
      - high
      - An AC-coupled ~200 ohm res_high_po at IN holds it near +-0.6 V.
      - pa bench s11_db; onoff predrv_v_pk (row predrv_stress)
-     - met: s11_db -14.7 dB worst (ss_hot, the row's own VDDB); predrv_v_pk 1.946 V worst (ss_cold VDDB
+     - met: s11_db -14.7 dB worst (ss_hot, the row's own VDDB); predrv_v_pk 1.944 V worst (tt VDDB
        1.92), thin devices within 1.95 V after CRT and CFF (doc/notes/predrv-rt-kick.md,
        doc/notes/predrv-fbd-kick.md)
    * - R6 enable kick through Cc
@@ -82,7 +83,7 @@ First round, R1-R12
        a planted fault that stops the start-up.
      - startup at every corner and VDDB end, 20 mismatch samples at ss_cold and ff_hot;
        tests/faults/ref_startup_dead.patch in the faults check
-     - met: settle_us 1.37-1.93 us with the pump (R26), 1.935 us worst of 80 mismatch samples;
+     - met: settle_us 1.37-1.93 us with the pump (R26), 1.940 us worst of 80 mismatch samples;
        ref_startup_dead draws the start-up device too small in the schematic and the layout alike
        and is caught by ref_settle; the layout fault of pa_ref.toml is caught by LVS
    * - R8 opposite rails
@@ -113,8 +114,8 @@ First round, R1-R12
      - .ci/run's minutes per part
      - open: met before the fourth revision (.ci/run 26 minutes and 133 core-minutes once the
        pre-driver's 90 unit instances became three, doc/notes/mismatch-mult.md); with pa_boost
-       and the revision's benches .ci/run took 62 minutes and 297 core-minutes at best, 83 and
-       392 in the next run (pending ci-time, doc/notes/ci-time.md)
+       and the revision's benches .ci/run took 62 minutes and 297 core-minutes on b845a48, 83 and
+       392 on 86fdbbd, and 54 minutes on 868de1e (pending ci-time, doc/notes/ci-time.md)
    * - R12 logic in the run
      - Decks tied EN to both enables, a sequence the product never has.
      - medium
@@ -226,8 +227,8 @@ Second round, R13-R18
      - No mirror ratio above ~10 from a reference of the same unit; a unit's copies carry the kit's
        mismatch of their number (mult).
      - pout_mc and pae_mc (10 samples at ss_cold and ss_hot)
-     - met for the mirrors: every sample switches, Pout 12.99-14.00 dBm and PAE 29.8-34.7% over
-       the 20 samples (pae_mc met; pout_mc open, 12.994 dBm in ss_hot sample 5)
+     - met: every sample switches, Pout 13.02-13.96 dBm and PAE 29.7-34.7% over the 20 samples
+       (pout_mc 13.021 dBm in ss_hot sample 5)
 
 Third round, R19-R23
 --------------------
@@ -277,7 +278,7 @@ Third round, R19-R23
      - high
      - A dummy load draws the chain's running current from BIAS_EN until DRV_EN.
      - onoff predrv_v_pk at ff_hot and tt, VDDB 1.92 (project row predrv_stress)
-     - met: predrv_v_pk 1.946 V worst (ss_cold VDDB 1.92), 1.942 at ff_hot VDDB 1.92; VDR comes up
+     - met: predrv_v_pk 1.944 V worst (tt VDDB 1.92), 1.942 at ff_hot VDDB 1.92; VDR comes up
        late at ss_cold (pending vdr-late-at-ss-cold)
 
 Fourth round, R24-R28
@@ -320,7 +321,7 @@ figures below are from the full run (CI's) unless the run is named.
        REFOK and a VG2-good detector; READY takes BIAS_OK as it comes, so it falls with no clock.
      - startup settle_us with the pump at 32 MHz; onoff_stop ready_drop_us (clock stopped with
        EN high)
-     - met: settle_us 1.93 us worst (ss_cold VDDB 1.92), 1.935 us in 80 mismatch samples; READY falls
+     - met: settle_us 1.93 us worst (ss_cold VDDB 1.92), 1.940 us in 80 mismatch samples; READY falls
        0.46 us after the clock stops (ff_hot)
    * - R27 disable with VBST charged
      - After a burst, EN low left VBST charged and the VG2 leg floating up to 3.8 V, X to 3.2 V.
@@ -329,7 +330,7 @@ figures below are from the full run (CI's) unless the run is named.
        divider's foot (thick) opens ~40 ns later; every device of pa_boost is thick-oxide.
      - onoff_stop at ff_hot (EN low 2 us): m1_v_pk, vg2_rise_mv, boost_v_pk; boost bench
        boost_v_pk at the five corners
-     - met: m1_v_pk 1.73 V, VG2 0.055 mV over its on-window peak, boost_v_pk 3.59 V; VG2 and VBST
+     - met: m1_v_pk 1.73 V, VG2 0.078 mV over its on-window peak, boost_v_pk 3.59 V; VG2 and VBST
        at VDDPA at the end
    * - R28 spur window and CI time
      - A pump has no operating point; a 100 ns window cannot read a 32 MHz spur; CI time.
@@ -338,8 +339,8 @@ figures below are from the full run (CI's) unless the run is named.
        (whole periods of 2.4 GHz, 20 MHz and 32 MHz); spur row <= -60 dBc; the measure's test
        (-60 dBc at 32 MHz beside -48 dBc at 20 MHz, in both orders).
      - pa spur_dbc (row spur); tests/test_pameas.py; doc/notes/ci-time.md
-     - met for the spur: -71.4 dBc worst (ss_hot VDDB 1.62); open for CI time: 62 minutes and
-       297 core-minutes at best (doc/notes/ci-time.md)
+     - met for the spur: -71.4 dBc worst (ss_hot VDDB 1.62); open for CI time: 54 minutes on
+       868de1e, 62 minutes and 297 core-minutes on b845a48 (doc/notes/ci-time.md)
 
 Found in a run of the drawn core
 --------------------------------

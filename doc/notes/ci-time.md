@@ -112,3 +112,8 @@ runs 161 core-minutes against 113, the pa bench's 35 runs 82 against 66, onoff_s
 against 1151 s alone on the machine), so this machine's speed varies between runs by that much.
 onoff_stop again started last among the benches (41 minutes in, after every bench with a locked row
 had started) and ran alone for most of its 27 minutes, before the faults' 8 minutes.
+
+**The run of 868de1e.** .ci/run on a clean clone with an empty HOME took 54 minutes (3222 s),
+51 of them in signoff/pa.toml; its user and system time were not measured. It ended with exit 1
+on a pending row (pout_mc) under which nothing failed any more. onoff now also writes pa_ref's
+22 nets for the row ref_stress.

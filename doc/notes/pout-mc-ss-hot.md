@@ -24,3 +24,8 @@ driving stage gave 0.19 dB more at ss_hot but took vdr_reject to 24.6 dB, under 
 (doc/notes/predrv-output-stage.md, runs 5-8), and a lower Ropt takes the network's loss over the
 1.0 dB of load_loss (doc/notes/load-merged-feed.md, the Ropt sweep). The row stays open with its
 best figure, 12.998 dBm.
+
+**Status.** CI's run of 868de1e gives 13.021 dBm in ss_hot sample 5, and at least 13.03 dBm in
+the other nine, so the row is met there. That run is the first after pa_ref's revision for its
+enable stress (doc/notes/pa_ref-enable-stress.md). The nominal ss_hot figure is unchanged at
+13.06 dBm. Which of that revision's changes moved sample 5 was not run apart.
