@@ -3,7 +3,10 @@
 **What failed.** With the drawn core and BIAS_EN from a buf_2-sized buffer on VDDB, devices
 inside pa_ref reached 2.20 V at ss_cold with VDDB 1.92 V (MENP's Vds as BIAS_EN fell, ENB at
 -0.28 V) and 2.11 V as it rose (ENB at VDDB + 0.17 V). No bench read pa_ref's own devices, so
-onoff and startup passed. Every enable and disable did it, with or without the carrier.
+onoff and startup passed. Every enable and disable did it, with or without the carrier. The row
+ref_stress, which onoff now reads from every MOS device of the extracted pa_ref, gives 2.2195 V
+(MENP's Vds) on the previous pa_ref at ss_cold, VDDB 1.92 (`signoff sim` onoff on a copy of
+f39d3bf with the row added).
 
 **Cause.** There were four causes, and each was found once the one before it was gone.
 - The met3 spine and the met2 channel tracks ran BIAS_EN beside ENB, VOK and BIAS_OK beside OKB,
@@ -43,7 +46,7 @@ tt, ss_hot and ff_hot, all at VDDB 1.92 V.
    restores the load.
 
 With all six, `signoff sim signoff/pa.toml onoff` at the five corners and both VDDB ends (core
-extracted) gives ref_v_pk 1.9415-1.9421 V at VDDB 1.92. The worst is MDVG1's Vgd with EN low,
+extracted) gives ref_v_pk 1.9415-1.9421 V at VDDB 1.92, as CI's run of 868de1e does. The worst is MDVG1's Vgd with EN low,
 which is ENB at VDDB over VG1 at VSS at the tone's peak. The same run gives 1.6417-1.643 V at VDDB
 1.62. predrv_v_pk is 1.9436 V at worst (tt, VDDB 1.92), against 1.946 V before. Against the
 previous full run, the on-window output moved by at most 0.003 dB and M1's, M2's and the MIMs'
