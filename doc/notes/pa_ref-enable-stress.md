@@ -37,7 +37,7 @@ tt, ss_hot and ff_hot, all at VDDB 1.92 V.
 4. **VSS shields.** Every track and spine line of ENB, S, KS, OKB, BEN and BIAS_OK now has a VSS
    shield on each side that is not a rail. This gave 1.942-1.962 V. BEN still took 14 mV from
    BIAS_OK, through the 1.15 fF between their device stubs in the rows. Moving BIAS_OK's spine
-   line and growing CS to 0.2 pF left 1.953 V.
+   line and growing CS to 0.2 pF left 1.943-1.954 V.
 5. **Rows parted, BEN stiffer.** BIAS_OK's inverters now stand apart from the switches on BEN,
    and BEN is 10 kohm with a 0.2 pF MIM (CBEN). This gave 1.942-1.943 V at ss_cold, ff_cold and
    ff_hot.
