@@ -117,3 +117,7 @@ had started) and ran alone for most of its 27 minutes, before the faults' 8 minu
 51 of them in signoff/pa.toml; its user and system time were not measured. It ended with exit 1
 on a pending row (pout_mc) under which nothing failed any more. onoff now also writes pa_ref's
 22 nets for the row ref_stress.
+
+**The run of fe7022d.** .ci/run on a clean clone with an empty HOME passed (exit 0) in 55 minutes
+(3325 s) and 265 core-minutes (user and system time from /usr/bin/time), 53 of the minutes in
+signoff/pa.toml. Its results table equals that of 868de1e's run.
