@@ -40,7 +40,7 @@ RL rfout 0 50
 + v(vddb) v(xpa.dbias) v(xpa.in) v(xpa.vdr) v(xpa.xdrv.an) v(xpa.xdrv.ap) v(xpa.xdrv.benb)
 + v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.xdrv.dm) v(xpa.xdrv.enb) v(xpa.xdrv.enbr) v(xpa.xdrv.enr)
 + v(xpa.xdrv.fbd) v(xpa.xdrv.ncb) v(xpa.xdrv.pg) v(xpa.xdrv.pm) v(xpa.xdrv.ref) v(xpa.xdrv.rt)
-+ v(xpa.xdrv.s1) v(xpa.xdrv.s2) v(xpa.xdrv.sa) v(xpa.xdrv.sb) v(xpa.xdrv.vcb) v(xpa.xdrv.gp) v(xpa.xdrv.gn)
++ v(xpa.xdrv.s1) v(xpa.xdrv.s2) v(xpa.xdrv.sa) v(xpa.xdrv.sb) v(xpa.xdrv.vcb) v(xpa.xdrv.gp) v(xpa.xdrv.gn) v(xpa.xdrv.bj)
 + i(VPA) i(VB)
 + v(clk) v(bias_ok) v(vddpa) v(xpa.xcore.ndiv) v(xpa.xcore.refok) v(xpa.xcore.vbst) v(xpa.xcore.vxt)
 + v(xpa.xcore.xbst.b1) v(xpa.xcore.xbst.b2) v(xpa.xcore.xbst.ckn) v(xpa.xcore.xbst.ckp) v(xpa.xcore.xbst.dg)
@@ -76,7 +76,7 @@ wrdata onoff.dat v(rfout) v(xpa.xcore.xpc.x) v(xpa.xcore.xpc.g1) v(xpa.d) v(xpa.
 + v(xpa.dbias) v(xpa.in) v(xpa.vdr) v(xpa.xdrv.an) v(xpa.xdrv.ap) v(xpa.xdrv.benb) v(xpa.xdrv.c1)
 + v(xpa.xdrv.c2) v(xpa.xdrv.dm) v(xpa.xdrv.enb) v(xpa.xdrv.enbr) v(xpa.xdrv.enr) v(xpa.xdrv.fbd)
 + v(xpa.xdrv.ncb) v(xpa.xdrv.pg) v(xpa.xdrv.pm) v(xpa.xdrv.ref) v(xpa.xdrv.rt) v(xpa.xdrv.s1)
-+ v(xpa.xdrv.s2) v(xpa.xdrv.sa) v(xpa.xdrv.sb) v(xpa.xdrv.vcb) v(xpa.xdrv.gp) v(xpa.xdrv.gn) ipa ib
++ v(xpa.xdrv.s2) v(xpa.xdrv.sa) v(xpa.xdrv.sb) v(xpa.xdrv.vcb) v(xpa.xdrv.gp) v(xpa.xdrv.gn) v(xpa.xdrv.bj) ipa ib
 + v(clk) v(bias_ok) v(vddpa) v(xpa.xcore.ndiv) v(xpa.xcore.refok) v(xpa.xcore.vbst) v(xpa.xcore.vxt)
 + v(xpa.xcore.xbst.b1) v(xpa.xcore.xbst.b2) v(xpa.xcore.xbst.ckn) v(xpa.xcore.xbst.ckp) v(xpa.xcore.xbst.dg)
 + v(xpa.xcore.xbst.dgb) v(xpa.xcore.xbst.enb) v(xpa.xcore.xbst.fg) v(xpa.xcore.xbst.gs) v(xpa.xcore.xbst.lsn)

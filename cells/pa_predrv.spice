@@ -8,8 +8,14 @@
 * with its drain at VSS would see as 2.0 V across its gate.
 XMPI ENB DRV_EN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNI ENB DRV_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPJ BENB BIAS_EN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNJ BENB BIAS_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RBJ, CBJ: BENB's inverter takes BIAS_EN through 10 kohm res_high_po (w 0.69, 20.7 um) and a
+* 10 x 10 um MIM (~0.2 pF), ~2 ns. From the pin's ~100 ps rise, MPJ's and MNJ's Cgd had kicked
+* BENB 35 mV over VDDB before the inverter switched (MBX's and MPRS's gates at 1.955 V,
+* bias_pulse, ss_cold, VDDB 1.92).
+XRBJ BIAS_EN BJ VSS sky130_fd_pr__res_high_po w=0.69 l=20.7
+XCBJ BJ VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMPJ BENB BJ VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNJ BENB BJ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPK ENBR DRV_EN VDR VDR sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNK ENBR DRV_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPL ENR ENBR VDR VDR sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,9 +48,10 @@ XCFF VDR FBD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ---- amplifier bias from DBIAS: 20 uA into a diode of ten units (2 uA each); unit nfet_01v8
 * 2/2. A set of units on the same nets is one instance: m copies the unit and mult gives the
 * kit's mismatch of that many units (sigma / sqrt(mult)), what their separate draws average to.
-* Off, BENB pulls the mirror's gate to VSS.
+* Off, BENB pulls the mirror's gate to VSS through MBX, at L 1 so that DBIAS falls over ~25 ns:
+* at L 0.15 it fell in ~13 ns, and the tails' gate capacitance pulled S1 and S2 down with it.
 XMB DBIAS DBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
-XMBX DBIAS BENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBX DBIAS BENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- error amplifier: low-Vt nfet pair in weak inversion, an 80 uA tail (forty units) on each
 * source and the sources bridged by RBR (no DC across it), cascoded low-Vt pfet mirror.
@@ -63,6 +70,20 @@ XMN1 PM FBD S1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=8.7 as=11.6 pd=4
 XMN2 PG REF S2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=8.7 as=11.6 pd=48.7 ps=64.9
 XRBR S1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=13
 XCBR S1 S2 sky130_fd_pr__cap_mim_m3_1 w=75 l=75
+* ---- off hold of the pair's sources
+* After a short enable (~100 ns) the pair is still off when BIAS_EN falls, so nothing held S1 and
+* S2, and the tails' gate capacitance dragged them to -0.27 V as DBIAS fell, with PM and PG at
+* VDDB (MN1 and MN2 at 2.21 V, bias_pulse, ss_cold, VDDB 1.92). MSX1 and MSX2 hold them on VSS
+* while BENB is high. MSXE joins them, since a disable in the loop's start-up leaves ~0.2 V across
+* CBR, and the higher source then pulled the other under VSS (-44 mV without MSXE, 400 ns pulse).
+* CS1 and CS2 (~4 pF each) take the switches' charge as BENB falls with the tails still off (a
+* ~2 mV dip, 17-20 mV without them). In the loop they add to CBR's ~22 pF in each half circuit,
+* so the bridge's zero moves ~15% lower.
+XMSX1 S1 BENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSX2 S2 BENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSXE S1 BENB S2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCS1 S1 VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XCS2 S2 VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * MD1, MD2: open only on a large error (start-up), so that the tails' full 160 uA then reaches
 * the pass gate instead of what RBR passes
 XMD1 S1 S1 S2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -140,5 +161,5 @@ XMND DRV GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 
 XRD1 VDR DRV VSS sky130_fd_pr__res_high_po w=0.35 l=10
 XRD2 DRV VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10
 
-XW IN AP AN GP GN SA SB FB DRV PG PM REF TA S1 S2 FBD VDR VSS pa_predrv_wires
+XW IN AP AN GP GN SA SB FB DRV PG PM REF TA S1 S2 FBD VDR BENB BJ VSS pa_predrv_wires
 .ends pa_predrv

@@ -362,3 +362,11 @@ Found in a run of the drawn core
        (doc/notes/pa_ref-enable-stress.md).
      - onoff ref_v_pk (row ref_stress)
      - met: 1.942 V worst
+   * - F2 short enable
+     - BIAS_EN falling 100 ns after rising left the pair's sources floating under VSS, at 2.21 V
+       across MN1.
+     - high
+     - Source switches and 4 pF, slower DBIAS, RC before BENB
+       (doc/notes/predrv-short-enable.md).
+     - bias_pulse (row predrv_pulse_stress)
+     - met: 1.946 V worst

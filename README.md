@@ -181,7 +181,7 @@ because the 3f0 trap's capacitance also sits at D at 2f0.
 | rtl/ | pa_ctrl (SystemVerilog) and its Icarus build |
 | model/ | the model of the output (pamodel.py), its block runs (blocks.py, decks/), its bench (bench.py) and long records (spectra.py) |
 | flow/ | pa_ctrl through OpenROAD-flow-scripts on sky130hd: config, SDC, run.sh, timing and antenna scripts |
-| meas/ | pameas.py, the project's measurements (power at f0, sidebands, S11, PAE, settle time, peaks); the device lists of the pump's and the reference's stress figures (boost_devices.args, ref_devices.args, on the extracted pa_ref's nets) |
+| meas/ | pameas.py, the project's measurements (power at f0, sidebands, S11, PAE, settle time, peaks); the device lists of the stress figures of the pre-driver, the pump and the reference (predrv_devices.args, boost_devices.args, ref_devices.args, on the extracted pa_ref's nets) |
 | design/ | gmid.py (device tables), loadnet.py (load network model), crossings.toml (the range crossings' corners), model_points.toml (the model's seven corners), tone_check.toml, datasheet_tables.py (the datasheet's results table) |
 | layout/ | core.py (the drawn core, gdstk), compact.py (merges extracted devices into m= instances, mult= for their mismatch), plot.py |
 | signoff/ | pa.limits.toml (locked copy), pa.toml (the whole PA), pa_ref.toml, pa_decap.toml, pa_pcell.toml (the drawn blocks), pending (what is not met yet) |
