@@ -14,9 +14,9 @@ with its best figure) or **not yet run** (the part is not built). "Full run" is
 and the rest is schematic, at the five corners with VDDB at both ends, and with the
 specification's mismatch samples. Every figure here is from the last full run (CI's, on clean
 clones of b845a48 and 86fdbbd, which printed the same figures, with the pa bench at 8 ps steps)
-unless it says otherwise. Figures that the reference's revision for its enable stress moved (F1)
-are from CI's run of 868de1e. A run written ``BENCH C vddb V`` is
-``signoff sim signoff/pa.toml BENCH --corner C --samples 0 --at vddb=V``.
+unless it says otherwise. Figures that the revisions of the reference and the pre-driver for
+their enable stress moved (F1, F2) are from CI's run of b5c0e1e. A run written
+``BENCH C vddb V`` is ``signoff sim signoff/pa.toml BENCH --corner C --samples 0 --at vddb=V``.
 
 First round, R1-R12
 -------------------
@@ -39,14 +39,14 @@ First round, R1-R12
      - pa bench: pout_dbm, pdc_mw, load_dc_drop_v at ss_cold
      - met at the corner points: Pout 13.06 dBm worst (ss_hot VDDB 1.62), 14.96 dBm and 88.5 mW at
        tt, with Ropt chosen again at 52.6-58.9 ohm (loadz, R24) and load_dc_drop_v 111-155 mV;
-       pout_mc 13.021 dBm worst (ss_hot sample 5)
+       pout_mc 13.012 dBm worst (ss_hot sample 3)
    * - R2 ripple sidebands
      - The pre-driver's delay moves 65-100 ps/V on VDDB, giving -36 to -40 dBc against -45.
      - high
      - The pre-driver runs from a quiet regulated rail VDR (R13, R19-R23).
      - pa bench sideband_dbc at every corner and VDDB end; g1_dtau_ps_per_v in the same run
-     - met: sideband_dbc -57.1 dBc worst (ss_hot VDDB 1.62), -59.5 at tt VDDB 1.62;
-       g1_dtau_ps_per_v -4.9..+6.2 ps/V (row predrv_dtau)
+     - met: sideband_dbc -57.3 dBc worst (ss_hot VDDB 1.62), -59.4 at tt VDDB 1.62;
+       g1_dtau_ps_per_v -5.0..+6.3 ps/V (row predrv_dtau)
    * - R3 drain capacitance and the 2f0 open
      - M2's drain capacitance limits a Q-15 coil's 2f0 open; wide M2 and a high 2f0 open fight.
      - medium
@@ -67,8 +67,8 @@ First round, R1-R12
      - high
      - An AC-coupled ~200 ohm res_high_po at IN holds it near +-0.6 V.
      - pa bench s11_db; onoff predrv_v_pk (row predrv_stress)
-     - met: s11_db -14.7 dB worst (ss_hot, the row's own VDDB); predrv_v_pk 1.944 V worst (tt VDDB
-       1.92), thin devices within 1.95 V after CRT and CFF (doc/notes/predrv-rt-kick.md,
+     - met: s11_db -14.7 dB worst (ss_hot, the row's own VDDB); predrv_v_pk 1.942 V worst (ff_hot
+       VDDB 1.92), thin devices within 1.95 V after CRT and CFF (doc/notes/predrv-rt-kick.md,
        doc/notes/predrv-fbd-kick.md)
    * - R6 enable kick through Cc
      - With DRV held low while off, G1 reaches ~2.0-2.2 V when the driver starts.
@@ -201,7 +201,7 @@ Second round, R13-R18
      - No current source on the supply side of a timing path; the chain runs from a voltage
        rail with a large decap.
      - pa bench g1_dtau_ps_per_v (row predrv_dtau)
-     - met: -4.9..+6.2 ps/V against +-20
+     - met: -5.0..+6.3 ps/V against +-20
    * - R16 amplitude at the slow corner
      - At ss_cold the stage turned 1 dB of G1 swing into ~4 dB of output: the sideband was at
        least 58% amplitude.
@@ -263,22 +263,22 @@ Third round, R19-R23
      - Every pfet well of the chain on VDR; the target filter ends in >= 30 pF; the pass
        device's gate follows VDDB above the loop's band.
      - pa bench g1_dtau_ps_per_v and g1_amp_db_per_v, the tone on VDDB only
-     - met: -4.9..+6.2 ps/V and -0.30..+0.30 dB/V
+     - met: -5.0..+6.3 ps/V and -0.30..+0.23 dB/V
    * - R22 regulator above its band
      - Above its band a pfet regulator in triode rejects only ~2 dB.
      - high
      - Pass device saturated at the dropout, its gate following VDDB above the band; stability
        by loop gain and a load step's ring-down.
      - pa bench vdr_reject_db; vdr_step vdr_ring_ratio; regloop pm_deg (project row reg_loop)
-     - met: reg_loop 64.3-68.9 degrees; vdr_ring_ratio 0.040-0.045 at the five corners (vdr_step,
-       signoff sim; no row, so not in the full run); the planted fault predrv_cbr_small takes
-       reg_loop to 29.6-35.8 degrees
+     - met: reg_loop 65.0-67.5 degrees; vdr_ring_ratio 0.041-0.046 at the five corners
+       (vdr_step, signoff sim on b5c0e1e; no row, so not in the full run); the planted fault
+       predrv_cbr_small takes reg_loop to 40.9-44.2 degrees (regloop on a patched copy, ten points)
    * - R23 enable from an idle rail
      - An idle rail floats to 1.86-1.92 V and overshoots the chain at enable.
      - high
      - A dummy load draws the chain's running current from BIAS_EN until DRV_EN.
      - onoff predrv_v_pk at ff_hot and tt, VDDB 1.92 (project row predrv_stress)
-     - met: predrv_v_pk 1.944 V worst (tt VDDB 1.92), 1.942 at ff_hot VDDB 1.92; VDR comes up
+     - met: predrv_v_pk 1.942 V worst (ff_hot VDDB 1.92), 1.941 at tt VDDB 1.92; VDR comes up
        late at ss_cold (pending vdr-late-at-ss-cold)
 
 Fourth round, R24-R28
@@ -330,7 +330,7 @@ figures below are from the full run (CI's) unless the run is named.
        divider's foot (thick) opens ~40 ns later; every device of pa_boost is thick-oxide.
      - onoff_stop at ff_hot (EN low 2 us): m1_v_pk, vg2_rise_mv, boost_v_pk; boost bench
        boost_v_pk at the five corners
-     - met: m1_v_pk 1.73 V, VG2 0.078 mV over its on-window peak, boost_v_pk 3.59 V; VG2 and VBST
+     - met: m1_v_pk 1.72 V, VG2 0.015 mV under its on-window peak, boost_v_pk 3.59 V; VG2 and VBST
        at VDDPA at the end
    * - R28 spur window and CI time
      - A pump has no operating point; a 100 ns window cannot read a 32 MHz spur; CI time.
@@ -339,8 +339,8 @@ figures below are from the full run (CI's) unless the run is named.
        (whole periods of 2.4 GHz, 20 MHz and 32 MHz); spur row <= -60 dBc; the measure's test
        (-60 dBc at 32 MHz beside -48 dBc at 20 MHz, in both orders).
      - pa spur_dbc (row spur); tests/test_pameas.py; doc/notes/ci-time.md
-     - met for the spur: -71.4 dBc worst (ss_hot VDDB 1.62); open for CI time: 54 minutes on
-       868de1e, 62 minutes and 297 core-minutes on b845a48 (doc/notes/ci-time.md)
+     - met for the spur: -68.0 dBc worst (ff_cold VDDB 1.92); open for CI time: 58 minutes and
+       281 core-minutes on b5c0e1e, 62 and 297 on b845a48 (doc/notes/ci-time.md)
 
 Found in a run of the drawn core
 --------------------------------

@@ -9,7 +9,7 @@ with EN through its own sequencing logic (pa_ctrl). The core (power cell, refere
 is drawn and extracted. At typical it gives 14.98 dBm at 34.5% PAE and draws 88.4 mW, and at the
 worst corner (ss, 85 C, both rails at 1.62 V) it still gives 13.07 dBm (full run, core extracted).
 Output power, PAE, the rail sidebands, the clock spur and every stress row hold at every corner,
-and so do the mismatch samples there (13.02 dBm at worst, CI). The 2f0 and 3f0 drain
+and so do the mismatch samples there (13.01 dBm at worst, CI). The 2f0 and 3f0 drain
 impedance targets and the drawn power cell's drain capacitance are still open (signoff/pending).
 A Python model fitted from block runs at each corner follows the transistors' output power
 within 0.04 dB at the five corners (full run). The datasheet is
@@ -35,9 +35,10 @@ RFIN--[pa_inmatch]--IN--[pa_predrv]--DRV--Cc--+--G1    |           +------------
 ## Results
 
 "Full run" is `signoff run signoff/pa.toml` (here started on commit 656868d, pa bench at 4 ps
-steps; CI's run of 868de1e, at 8 ps, moved Pout by at most 0.02 dB, gave 13.06 dBm at
-ss_hot with VDDB 1.62 and 13.021 dBm in the worst mismatch sample, and is the datasheet's table;
-the rows that the reference's revision for its enable stress moved quote that run, marked CI):
+steps; CI's run of b5c0e1e, at 8 ps, moved Pout by at most 0.02 dB, gave 13.06 dBm at
+ss_hot with VDDB 1.62 and 13.012 dBm in the worst mismatch sample, and is the datasheet's table;
+the rows that the revisions of the reference and the pre-driver for their enable stress moved
+quote that run, marked CI):
 pa_pcell, pa_ref and pa_decap are extracted from their layout (Magic, C parasitics) and the rest is
 schematic, at five corners with VDDB at 1.62 and 1.92 V and the specification's mismatch samples.
 "tt" is VDDPA = 1.8 V at 25 C with VDDB 1.62 / 1.92 V, and [1.8] marks VDDB 1.8 V. "Worst" is the
@@ -54,27 +55,28 @@ of those names. The datasheet gives every row with its least, typical and larges
 | M1 peak abs Vds / Vgs / Vgd | <= 1.95 V | 1.51 / 1.43 / 1.54 | 1.61 / 1.52 / 1.73 | full, onoff | met |
 | M2 peak Vdg | <= 5.0 V | 2.01 / 2.65 | 3.00 (ff_cold, VDDB 1.92) | full, onoff | met |
 | VG1 and VG2 settled to 1% | <= 2.0 us | 1.59 / 1.59 | 1.93 (ss_cold, VDDB 1.92); 1.94 in 80 mismatch samples | full, startup | met |
-| sidebands, 20 mV 20 MHz on VDDB | <= -45 dBc | -63.7 [1.8]; -59.5 / -66.1 | -57.1 (ss_hot, VDDB 1.62) | full, pa | met |
-| spur at the pump clock's offset, 32 MHz (project) | <= -60 dBc | -89.5 [1.8]; -91.7 / -89.4 | -71.1 (ss_hot, VDDB 1.62) | full, pa | met |
-| Pout in mismatch (slow corners) | >= 13 dBm | - | 13.02 (ss_hot sample 5), the rest 13.03 or more | CI, pa | met |
-| PAE in mismatch (slow corners) | >= 25 % | - | 29.7 (ss_hot sample 1) | CI, pa | met |
+| sidebands, 20 mV 20 MHz on VDDB | <= -45 dBc | -63.7 [1.8]; -59.4 / -66.0 | -57.3 (ss_hot, VDDB 1.62) | CI, pa | met |
+| spur at the pump clock's offset, 32 MHz (project) | <= -60 dBc | -89.1 [1.8]; -91.0 / -89.8 | -68.0 (ff_cold, VDDB 1.92) | CI, pa | met |
+| Pout in mismatch (slow corners) | >= 13 dBm | - | 13.01 (ss_hot sample 3), the rest 13.03 or more | CI, pa | met |
+| PAE in mismatch (slow corners) | >= 25 % | - | 29.7 (ss_hot sample 9) | CI, pa | met |
 | reference loop, peak gain under unity | >= 3 dB | 7.77 / 7.83 | 7.53 (ff_hot, VDDB 1.62) | CI, refloop | met |
 | pre-driver loop phase margin | >= 45 deg | 96.4 / 97.4 | 93.6 (ss_hot, VDDB 1.62) | full, drvloop | met |
 | S11 (stretch) | <= -10 dB | -17.9 [1.8] | -14.8 (ss_hot) | full, pa | met |
 | bias rejection of VDDB, DC-20 MHz (stretch) | >= 40 dB | 33.5 / 33.6 | 33.2 (ss_cold, VDDB 1.62) | full, psrr | missed (stretch) |
 | MIM peak voltage (project) | <= 5.0 V | 2.78 / 3.51 | 4.33 (ff_cold, VDDB 1.92) | full, onoff | met |
-| pre-driver's largest terminal voltage (project) | <= 1.95 V | 1.64 / 1.94 | 1.944 (tt, VDDB 1.92) | CI, onoff | met |
-| reference's largest terminal voltage (project) | <= 1.95 V | 1.642 / 1.942 | 1.942 (ss_hot and ff_hot, VDDB 1.92) | CI, onoff | met |
-| pump's largest terminal voltage in onoff (project) | <= 5.0 V | 3.75 / 3.78 | 4.00 (ff_cold, VDDB 1.92) | CI, onoff | met |
+| pre-driver's largest terminal voltage (project) | <= 1.95 V | 1.641 / 1.941 | 1.942 (ff_hot, VDDB 1.92) | CI, onoff | met |
+| the same when BIAS_EN falls 100 ns after rising (project) | <= 1.95 V | 1.644 / 1.943 | 1.946 (ff_cold, VDDB 1.92) | CI, bias_pulse | met |
+| reference's largest terminal voltage (project) | <= 1.95 V | 1.651 / 1.942 | 1.942 (ss_hot and ff_hot, VDDB 1.92) | CI, onoff | met |
+| pump's largest terminal voltage in onoff (project) | <= 5.0 V | 3.72 / 3.73 | 3.96 (ff_cold, VDDB 1.92) | CI, onoff | met |
 | load network loss at f0 (project) | <= 1.0 dB | 0.949 | 0.964 (ff) | full, pa | met |
 | VDR's rejection of the tone (project) | >= 26 dB | 29.3 [1.8]; 28.7 / 29.7 | 26.2 (ff_hot, VDDB 1.62) | full, pa | met |
 | G1's delay against VDDB (project) | within +-20 ps/V | 5.4 / 2.5 | 6.2 (ss_hot, VDDB 1.62) | full, pa | met |
-| regulator loop phase margin (project) | >= 45 deg | 66.3 / 66.9 | 64.3 (ff_hot, VDDB 1.62) | full, regloop | met |
+| regulator loop phase margin (project) | >= 45 deg | 66.1 / 65.8 | 65.0 (ff_hot, VDDB 1.62) | CI, regloop | met |
 | drain Z(f0) angle (project) | within +-15 deg | -3.6 | -13.0 (ss_hot) | full, loadz | met |
 | drain Z(2f0) / Ropt (project) | >= 3 | 1.84 | 1.34 (ss_hot) | full, loadz | open, pending |
 | drain Z(3f0) / Ropt (project) | <= 0.1 | 0.120 | 0.222 (ff_hot) | full, loadz | open, pending |
-| pump's largest terminal voltage, boost bench (project) | <= 5.0 V | 3.76 | 3.95 (ff_cold) | CI, boost | met |
-| clock stopped with EN high, then EN low 2 us, at ff_hot (project) | READY low within 0.7 us; VG2 <= 10 mV over its on level; M1, M2 and pump peaks in their ratings | - | READY low after 0.46 us; VG2 0.078 mV over; M1 1.73, M2 2.78, pump 3.59 V | CI, onoff_stop | met |
+| pump's largest terminal voltage, boost bench (project) | <= 5.0 V | 3.69 | 3.90 (ff_cold) | CI, boost | met |
+| clock stopped with EN high, then EN low 2 us, at ff_hot (project) | READY low within 0.7 us; VG2 <= 10 mV over its on level; M1, M2 and pump peaks in their ratings | - | READY low after 0.46 us; VG2 0.015 mV under; M1 1.72, M2 2.78, pump 3.59 V | CI, onoff_stop | met |
 | pa_pcell's drain capacitance (pa_pcell.toml) | <= 0.92 pF | 1.043 | 1.064 (ss_cold) | `signoff run signoff/pa_pcell.toml` | open, pending |
 | model against the transistors, Pout (model_pout) | <= 0.5 dB | 0.029 | 0.039 (ff_cold) | full, model | met |
 | pa_ctrl's bench, Icarus and Verilator (logic_bench) / unknown outputs after reset (logic_reset) | 0 / 0 | 0 / 0 | - | logic | met |
@@ -186,4 +188,4 @@ because the 3f0 trap's capacitance also sits at D at 2f0.
 | layout/ | core.py (the drawn core, gdstk), compact.py (merges extracted devices into m= instances, mult= for their mismatch), plot.py |
 | signoff/ | pa.limits.toml (locked copy), pa.toml (the whole PA), pa_ref.toml, pa_decap.toml, pa_pcell.toml (the drawn blocks), pending (what is not met yet) |
 | tests/ | tests of the measurements, the tables script, the compactor, the model's fit, the flow's and the logic bench's report readers, the datasheet table, the kit's mismatch of m= copies and noise of res_high_po; rtl/ (pa_ctrl's benches), cases/, fixtures/, faults/ |
-| doc/ | datasheet.md, model_spectra.md (make spectra), design_review.rst (the review table, R1-R28, the second read's cases and F1, found in a run), crossings.md (make crossings), notes/ (design failures), plots |
+| doc/ | datasheet.md, model_spectra.md (make spectra), design_review.rst (the review table, R1-R28, the second read's cases and F1-F2, found in runs), crossings.md (make crossings), notes/ (design failures), plots |

@@ -121,3 +121,8 @@ on a pending row (pout_mc) under which nothing failed any more. onoff now also w
 **The run of fe7022d.** .ci/run on a clean clone with an empty HOME passed (exit 0) in 55 minutes
 (3325 s) and 265 core-minutes (user and system time from /usr/bin/time), 53 of the minutes in
 signoff/pa.toml. Its results table equals that of 868de1e's run.
+
+**The run of b5c0e1e.** .ci/run on a clean clone with an empty HOME passed (exit 0) in 58 minutes
+(3461 s) and 281 core-minutes (user and system time from /usr/bin/time), 55 of the minutes in
+signoff/pa.toml. It adds the bench bias_pulse, whose ten runs of 0.8 us took about 30 s each
+(from the times of their files).

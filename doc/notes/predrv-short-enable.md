@@ -40,11 +40,20 @@ otherwise. Step 4's pulse lengths come from copies of the bench with BIAS_EN hig
    enable and ~6 mV at the disable, and stay above VSS after a 400 or 600 ns pulse (ss_cold,
    ff_cold). That is the design now.
 
-**Figures now.** bias_pulse gives 1.9416-1.9460 V at VDDB 1.92 (ff_cold worst, MN1's Vds with S1 at
--6 mV), and 1.6411-1.6439 V at VDDB 1.62. Pulses of 20, 50, 200, 300, 400, 600 and 800 ns at
-ss_cold and ff_cold with VDDB 1.92 give 1.9413-1.9456 V. The least margin is MN1's Vds or MPOFM's
-Vgd, which hold VDDB's crest with the tone (1.94 V) plus a few millivolts of the edge. In regloop
-at ff_hot and ss_hot (both VDDB ends) the phase margin is 65.0-65.2 degrees, against 64.3-66.6
-before. At ss_hot and ff_hot with VDDB 1.62, Pout moved by at most 0.001 dB, vdr_reject by 0.1 dB
-and the sideband by 0.14 dB. onoff at tt with VDDB 1.92 gives predrv_v_pk 1.9412 V (1.9436 V
-before).
+**Figures now.** In CI's run of b5c0e1e, bias_pulse gives 1.9416-1.9460 V at VDDB 1.92 (ff_cold
+worst, MPOFM's Vgd as BIAS_EN undershoots VSS at its fall, with MN1's Vds 0.2 mV under it) and
+1.6411-1.6439 V at VDDB 1.62. In scratch copies of the bench, pulses of 20, 50, 200, 300, 400, 600
+and 800 ns at ss_cold and ff_cold with VDDB 1.92 gave 1.9413-1.9456 V. The least margin is held by
+devices that carry VDDB's crest with the tone (1.94 V) plus a few millivolts of the edges. onoff's
+predrv_v_pk is now 1.9418 V at worst (ff_hot, VDDB 1.92), against 1.9436 V before.
+
+**What else moved (CI's run of b5c0e1e against that of fe7022d).** reg_loop is 65.0-67.5 degrees
+(64.3-68.9 before). At ss_hot with VDDB 1.62, Pout is 13.061 dBm (13.062), the sideband -57.27 dBc
+(-57.13) and vdr_reject 27.57 dB (27.47). vdr_reject's worst is 26.17 dB at ff_hot, VDDB 1.62
+(26.20). The worst mismatch sample gives 13.012 dBm (13.021). The spur and the sideband at ff_cold,
+VDDB 1.92 got worse, from -72.1 to -68.0 dBc and from -69.6 to -67.3 dBc (the pa bench on 7964fb6
+and on b5c0e1e at that point). That is now the spur's worst point, against the -60 dBc row. In
+copies run at that point, the design without CS1 and CS2 gave -70.6 and -68.5 dBc, and CS1 and CS2
+without the three switches gave -69.6 and -67.3 dBc, so both parts take a share. The planted fault
+predrv_cbr_small, with CS beside the bridge, now gives 40.9-44.2 degrees at the ten points, against
+29.6-35.8 before, and it is still caught.
