@@ -83,9 +83,15 @@ EN is high. Without it VBST and VG2 droop, BIAS_OK falls and READY follows (see 
 | load | 50 ohm | | |
 | tone on VDDB (the logic's ripple), rated | | | 20 mV at 20 MHz |
 | CLK, running while EN is high | | 32 MHz | |
+| VDDPA feed that the figures were taken with | 0.2 ohm, no series inductance (0.5 ohm in startup, boost and psrr, which run no carrier) | | |
+| VDDB feed that the figures were taken with | 0.5 ohm, no series inductance | | |
+| VDDPA decoupling | at the IP's pin, required: the load's f0 and 2f0 currents return through VDDPA | | |
 
 Every bench drives CLK at 32 MHz with 200 ps edges from 50 ohm. No other clock frequency was
-run.
+run. The load network returns its f0 and 2f0 currents through L2 || C2 into VDDPA, and the IP
+has no decoupling of its own on VDDPA, so the supply's impedance at the pin is part of the
+output match. No feed with more impedance than the one above was run, such as a bond wire with
+no capacitor at the pin. The loop benches (regloop and drvloop) run from ideal rails.
 
 ## Electrical characteristics
 
