@@ -1,24 +1,22 @@
-* bias_pulse: pa_top with BIAS_EN high for 100 ns and then low, the enable that an EN pulse of
-* under ~200 ns leaves (pa_ctrl clears BIAS_EN at once when EN falls and holds only its low time)
-*
-* Timeline: from an operating point with BIAS_EN low, BIAS_EN rises at 0.10 us and falls at
-* 0.20 us; the run ends at 0.80 us, 0.6 us into the off time. 100 ns after the rise VDR, FBD and
-* REF are still near VSS, so the disable meets the pre-driver's bias half started. DRV_EN stays
-* low. Peaks are taken over the whole run.
-* Drive: BIAS_EN and DRV_EN from two inverters sized as a sky130hd buf_2 on VDDB (pa_ctrl_io's
-* output buffer) with 200 ps edges at their input; VDDB carries the 20 mV, 20 MHz tone through
-* 0.5 ohm, VDDPA 0.2 ohm; CLK 32 MHz with 200 ps edges from 50 ohm; RFIN on 50 ohm (no carrier);
-* RFOUT into 50 ohm; BIAS_OK into a minimum logic input.
+* bias_pulse: pa_top with BIAS_EN high for 100 ns, then low
 .include $ROOT/cells/pa_core.spice
 .include $ROOT/cells/pa_top.spice
+
+* rails through their source impedance, the 20 mV, 20 MHz tone on VDDB
 VPA pa_src 0 {vdd}
 RPA pa_src vddpa 0.2
 VB b_src 0 dc {vddb} sin({vddb} 0.02 20meg 0 0 0)
 RB b_src vddb 0.5
+
+* no carrier: RFIN on 50 ohm, RFOUT into 50 ohm; CLK 32 MHz from 50 ohm
 RS rfin 0 50
 RL rfout 0 50
 VCK ck_src 0 pulse(0 {vddb} 5n 200p 200p 15.425n 31.25n)
 RCK ck_src clk 50
+
+* BIAS_EN from a buf_2-sized buffer on VDDB, high from 0.10 to 0.20 us: pa_ctrl clears BIAS_EN
+* as soon as EN falls, so an EN pulse of under ~200 ns leaves this, and the pre-driver's
+* regulator has not started when it falls
 VBE b_bias_en 0 pwl(0 0 0.1u 0 0.1002u {vddb} 0.2u {vddb} 0.2002u 0)
 XMN1B i_bias_en b_bias_en 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMP1B i_bias_en b_bias_en vddb vddb sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,6 +27,7 @@ XMN1D i_drv_en 0 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 p
 XMP1D i_drv_en 0 vddb vddb sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2D drv_en i_drv_en 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMP2D drv_en i_drv_en vddb vddb sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* BIAS_OK into a minimum logic input
 XLN okl bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XLP okl bias_ok vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA rfin rfout vddpa vddb 0 bias_en drv_en bias_ok clk pa_top
@@ -41,6 +40,7 @@ XPA rfin rfout vddpa vddb 0 bias_en drv_en bias_ok clk pa_top
 .option klu
 .control
 set num_threads=1
+* to 0.8 us, 0.6 us into the off time; the post step takes the peaks over the whole run
 tran 5p 0.8u 0 20p
 set wr_singlescale
 set wr_vecnames

@@ -71,14 +71,11 @@ XMN2 PG REF S2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=8.7 as=11.6 pd=4
 XRBR S1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=13
 XCBR S1 S2 sky130_fd_pr__cap_mim_m3_1 w=75 l=75
 * ---- off hold of the pair's sources
-* After a short enable (~100 ns) the pair is still off when BIAS_EN falls, so nothing held S1 and
-* S2, and the tails' gate capacitance dragged them to -0.27 V as DBIAS fell, with PM and PG at
-* VDDB (MN1 and MN2 at 2.21 V, bias_pulse, ss_cold, VDDB 1.92). MSX1 and MSX2 hold them on VSS
-* while BENB is high. MSXE joins them, since a disable in the loop's start-up leaves ~0.2 V across
-* CBR, and the higher source then pulled the other under VSS (-44 mV without MSXE, 400 ns pulse).
-* CS1 and CS2 (~4 pF each) take the switches' charge as BENB falls with the tails still off (a
-* ~2 mV dip, 17-20 mV without them). In the loop they add to CBR's ~22 pF in each half circuit,
-* so the bridge's zero moves ~15% lower.
+* After a ~100 ns enable the pair is still off when BIAS_EN falls, and the tails' gate capacitance
+* dragged the floating S1 and S2 to -0.27 V as DBIAS fell, with PM and PG at VDDB (MN1 and MN2 at
+* 2.21 V). MSX1 and MSX2 hold them on VSS while off. MSXE joins them, since a disable in the
+* loop's start-up leaves ~0.2 V across CBR. CS1 and CS2 (~4 pF) take the switches' charge as BENB
+* falls with the tails still off, and lower the bridge's zero by ~15%.
 XMSX1 S1 BENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSX2 S2 BENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSXE S1 BENB S2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
