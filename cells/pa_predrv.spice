@@ -3,7 +3,7 @@
 
 * ---- enables: ENB = not DRV_EN, BENB = not BIAS_EN (VDDB logic, DC only), and ENBR = not DRV_EN
 * at VDR's level for the chain's switches, so that no gate of the chain carries VDDB's tone.
-* The devices whose gates take DRV_EN or BIAS_EN are thick-oxide: the enables come from logic
+* The enable inverters (BIAS_EN's through BJ) are thick-oxide: the enables come from logic
 * outputs that overshoot VDDB (DRV_EN reached 1.99 V at VDDB 1.92 in onoff), which a thin device
 * with its drain at VSS would see as 2.0 V across its gate.
 XMPI ENB DRV_EN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -213,8 +213,8 @@ row at every corner and sample, with 65 ns to spare at ss_cold.
 
 Peaks are taken over the whole onoff run (enable, running with the 20 mV tone on VDDB, and
 disable) at every corner and both VDDB ends (transistors, core extracted, CI). The bench
-bias_pulse adds the disable that a short EN pulse leaves, with BIAS_EN low again 100 ns after it
-rose, while the pre-driver's regulator is still starting.
+bias_pulse, in the same run, adds the disable that a short EN pulse leaves, with BIAS_EN low
+again 100 ns after it rose, while the pre-driver's regulator is still starting.
 
 | device class | quantity | worst peak | rating | margin |
 |---|---|---|---|---|
@@ -234,15 +234,15 @@ drain-gate peak is 1.1 V lower than it was then. X stands higher with VG2, and M
 rose by 0.2 V. The pump's peak is MDP1's gate at the disable edge, where the discharge level
 shifter is kicked under VSS.
 
-The thin devices on VDDB have the least margin, because VDDB at 1.92 V with the 20 mV tone on
-top already puts 1.94 V across any device that spans it. The pre-driver's worst is 4 mV from
-the rating, after a 100 ns enable, where MPOFM holds PM at VDDB and its gate sees BIAS_EN's
-undershoot as it falls. While off, the pre-driver holds its error amplifier's sources on VSS,
-so that a disable before the regulator has started leaves no node floating (runs of 20 ns to
-800 ns enables gave 1.941-1.946 V, doc/notes/predrv-short-enable.md). The reference's worst is
-8 mV from the rating, where MDVG1 holds VG1 at VSS under ENB at VDDB while EN is low. That
-figure is the rails and the tone alone, and no reference device goes higher at the enable
-edges.
+The thin devices on VDDB have the least margin, because VDDB at 1.92 V with the 20 mV tone on top
+already puts 1.94 V across any device that spans it. The pre-driver's worst is 4 mV from the
+rating, after a 100 ns enable, where MPOFM holds PM at VDDB and its gate sees BIAS_EN's undershoot
+as it falls. While off, the pre-driver holds its error amplifier's sources on VSS, so that a
+disable before the regulator has started finds them held (copies of bias_pulse with 20 ns to 800 ns
+enables, transistors, core extracted, at ss_cold and ff_cold with VDDB 1.92, gave 1.941-1.946 V,
+doc/notes/predrv-short-enable.md). The reference's worst is 8 mV from the rating, where MDVG1 holds
+VG1 at VSS under ENB at VDDB while EN is low. That figure is the rails and the tone alone, and no
+reference device goes higher at the enable edges.
 The reference's switches and the pre-driver's BENB inverter take BIAS_EN through an RC of 2-3 ns
 (BEN and BJ), since a logic buffer's 100 ps edges overshoot the rails by 20-40 mV. The drawn
 reference also parts every weakly held switching net and BIAS_OK from its neighbours with VSS

@@ -126,3 +126,7 @@ signoff/pa.toml. Its results table equals that of 868de1e's run.
 (3461 s) and 281 core-minutes (user and system time from /usr/bin/time), 55 of the minutes in
 signoff/pa.toml. It adds the bench bias_pulse, whose ten runs of 0.8 us took about 30 s each
 (from the times of their files).
+
+**The run of f166899.** Circuits as in b5c0e1e, with comments and documents changed. .ci/run on
+a clean clone with an empty HOME passed (exit 0) in 58 minutes (3492 s) and 287 core-minutes,
+and its spec/values.csv equals that of b5c0e1e's run.
