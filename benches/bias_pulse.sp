@@ -31,17 +31,25 @@ XMP2D drv_en i_drv_en vddb vddb sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=
 XLN okl bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XLP okl bias_ok vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA rfin rfout vddpa vddb 0 bias_en drv_en bias_ok clk pa_top
-* every pre-driver node (device peaks, meas/predrv_devices.args)
+* every pre-driver and reference node (device peaks, meas/predrv_devices.args, ref_devices.args)
 .save v(bias_en) v(drv_en) v(vddb) v(xpa.dbias) v(xpa.in) v(xpa.vdr) v(xpa.drv)
 + v(xpa.xdrv.an) v(xpa.xdrv.ap) v(xpa.xdrv.benb) v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.xdrv.dm)
 + v(xpa.xdrv.enb) v(xpa.xdrv.enbr) v(xpa.xdrv.enr) v(xpa.xdrv.fbd) v(xpa.xdrv.ncb) v(xpa.xdrv.pg)
 + v(xpa.xdrv.pm) v(xpa.xdrv.ref) v(xpa.xdrv.rt) v(xpa.xdrv.s1) v(xpa.xdrv.s2) v(xpa.xdrv.sa)
 + v(xpa.xdrv.sb) v(xpa.xdrv.vcb) v(xpa.xdrv.gp) v(xpa.xdrv.gn)
++ v(xpa.xcore.vg1) v(xpa.xcore.refok) v(xpa.xcore.xref.vp) v(xpa.xcore.xref.xb_pa1)
++ v(xpa.xcore.xref.xb_vn) v(xpa.xcore.xref.xb_vcp) v(xpa.xcore.xref.xb_na1) v(xpa.xcore.xref.xb_vcn)
++ v(xpa.xcore.xref.xb_nb2) v(xpa.xcore.xref.xb_ns) v(xpa.xcore.xref.xb_pb2) v(xpa.xcore.xref.xb_ncn)
++ v(xpa.xcore.xref.xb_nc4) v(xpa.xcore.xref.xb_ncp) v(xpa.xcore.xref.xb_pr) v(xpa.xcore.xref.xb_pb)
++ v(xpa.xcore.xref.xb_pk) v(xpa.xcore.xref.xb_vok) v(xpa.xcore.xref.xb_okb) v(xpa.xcore.xref.xb_s)
++ v(xpa.xcore.xref.xb_ks) v(xpa.xcore.xref.xb_enb) v(xpa.xcore.xref.xb_ben) i(VB)
 .option klu
 .control
 set num_threads=1
 * to 0.8 us, 0.6 us into the off time; the post step takes the peaks over the whole run
 tran 5p 0.8u 0 20p
+* VDDB's current in uA, for the EN-low means before the pulse and late in the off time
+let ib_ua = -i(VB) * 1e6
 set wr_singlescale
 set wr_vecnames
 set numdgt=8
@@ -50,5 +58,11 @@ wrdata bias_pulse.dat v(bias_en) v(drv_en) v(vddb) v(xpa.dbias) v(xpa.in) v(xpa.
 + v(xpa.xdrv.enb) v(xpa.xdrv.enbr) v(xpa.xdrv.enr) v(xpa.xdrv.fbd) v(xpa.xdrv.ncb) v(xpa.xdrv.pg)
 + v(xpa.xdrv.pm) v(xpa.xdrv.ref) v(xpa.xdrv.rt) v(xpa.xdrv.s1) v(xpa.xdrv.s2) v(xpa.xdrv.sa)
 + v(xpa.xdrv.sb) v(xpa.xdrv.vcb) v(xpa.xdrv.gp) v(xpa.xdrv.gn)
++ v(xpa.xcore.vg1) v(xpa.xcore.refok) v(xpa.xcore.xref.vp) v(xpa.xcore.xref.xb_pa1)
++ v(xpa.xcore.xref.xb_vn) v(xpa.xcore.xref.xb_vcp) v(xpa.xcore.xref.xb_na1) v(xpa.xcore.xref.xb_vcn)
++ v(xpa.xcore.xref.xb_nb2) v(xpa.xcore.xref.xb_ns) v(xpa.xcore.xref.xb_pb2) v(xpa.xcore.xref.xb_ncn)
++ v(xpa.xcore.xref.xb_nc4) v(xpa.xcore.xref.xb_ncp) v(xpa.xcore.xref.xb_pr) v(xpa.xcore.xref.xb_pb)
++ v(xpa.xcore.xref.xb_pk) v(xpa.xcore.xref.xb_vok) v(xpa.xcore.xref.xb_okb) v(xpa.xcore.xref.xb_s)
++ v(xpa.xcore.xref.xb_ks) v(xpa.xcore.xref.xb_enb) v(xpa.xcore.xref.xb_ben) ib_ua
 .endc
 .end

@@ -8,9 +8,9 @@
 * Start-up: S is held at VDDB while BIAS_EN is low (and follows VDDB through CS on a supply ramp);
 * on enable MK pulls the mirror's gate line VP down, every leg runs at several I, until VG1 nears
 * its level and MSNS discharges S; after that the start-up draws nothing.
-* Power-down (BIAS_EN low, taken through an RC as BEN): mirror gates to VDDB, NMOS gates, the
-* NMOS cascodes' sources and VG1 to VSS, the divider's foot open (pa_boost's switch at NDIV), the
-* start-up path open: every current ~0 and M1 off.
+* Power-down (BIAS_EN low, taken through an RC as BEN): the PMOS mirror's gates and drains to
+* VDDB, NMOS gates, the NMOS cascodes' sources and VG1 to VSS, the divider's foot open (pa_boost's
+* switch at NDIV), the start-up path open: every node held, every current ~0 and M1 off.
 *
 * The circuit is pa_ref_core (cells/pa_ref_core.spice); pa_ref ties its mirror's diode node VP to
 * MP1's gate, the one tie that the refloop bench opens to measure the beta multiplier's loop gain.

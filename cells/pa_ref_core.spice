@@ -121,13 +121,22 @@ XMENP ENB BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 XMDVP VP BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDVPG VPG BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDVCP VCP BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* NMOS gate lines to VSS.
+* NMOS gate lines to VSS. MDVCN is 0.42/1, so VCN falls over tens of ns: a fast fall drags NB2
+* under VSS through MNC2's Cgs while MDVB's gate is already at VDDB.
 XMDVN VN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDVCN VCN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDVCN VCN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The NMOS cascodes' sources to VSS: left floating, VN's fall would leave them ~0.2 V under VSS
-* while VP sits at VDDB across MNC2.
+* while VP sits at VDDB across MNC2. MDVB is a 0.42/1 keeper: through a stiff switch MNC2 can sink
+* VP, and MP3 then holds VCN up, so a disable in mid-kick leaves the core latched on at ~1 mA.
 XMDVA NA1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMDVB NB2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMDVB NB2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The PMOS mirror's drains to VDDB: with mirror and cascode both off they float, and the gate
+* lines' rise at the disable leaves them over VDDB.
+XMDPA1 PA1 BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDPB2 PB2 BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDPR PR BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDPB PB BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDPK PK BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * VG1 to VSS: 3/0.15 discharges VG1's ~23 pF in tens of ns; M1 off.
 XMDVG1 VG1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 

@@ -499,7 +499,7 @@ def pa_ref():
     n1 = Block("pa_ref_pair")
     cells["pair"] = (n1, mos_row(n1, 0.0, [{"devices": pair, "space": 1.0}, {"devices": [
         ("MDVA", 3.0, 0.15, 1, ("VSS", "NA1", "ENB")),
-        ("MDVB", 3.0, 0.15, 1, ("VSS", "NB2", "ENB"))]}], "n"))
+        ("MDVB", 0.42, 1.0, 1, ("VSS", "NB2", "ENB"))]}], "n"))
 
     # row 2: NMOS cascodes and bias legs (matched pairs between dummies), replica, logic and switches
     half_n = lambda name, nets: (name, 5.0, 1.0, 4, nets)
@@ -512,7 +512,7 @@ def pa_ref():
         ("MSNS", 2.0, 0.5, 1, ("VSS", "S", "VG1")),
         ("MENN", 0.65, 0.15, 1, ("VSS", "ENB", "BEN")),
         ("MDVN", 1.0, 0.15, 1, ("VSS", "VN", "ENB")),
-        ("MDVCN", 1.0, 0.15, 1, ("VSS", "VCN", "ENB")),
+        ("MDVCN", 0.42, 1.0, 1, ("VSS", "VCN", "ENB")),
         ("MDVG1", 3.0, 0.15, 1, ("VSS", "VG1", "ENB"))]},
         {"devices": [
         ("MI1N", 2.0, 0.5, 1, ("VSS", "OKB", "VOK")),
@@ -532,7 +532,7 @@ def pa_ref():
         casc("MPD", 8, ("NCP", "VCP", "VCP")), dummy_p]}], "p"))
 
     # row 4: the PMOS mirror (lvt), MP2 the diode in the middle, dummies at the ends; then the
-    # thin-oxide standard-Vt switches and inverters, kept out of lvtn
+    # thin-oxide standard-Vt switches (gate lines and mirror drains) and inverters, kept out of lvtn
     p2 = Block("pa_ref_mirror")
     cells["mirror"] = (p2, mos_row(p2, 0.0, [
         {"lvt": True, "space": 2.0, "devices": [
@@ -544,7 +544,12 @@ def pa_ref():
             ("MENP", 1.0, 0.15, 1, ("VDDB", "ENB", "BEN")),
             ("MDVP", 1.0, 0.15, 1, ("VDDB", "VP", "BEN")),
             ("MDVPG", 1.0, 0.15, 1, ("VDDB", "VP", "BEN")),
-            ("MDVCP", 1.0, 0.15, 1, ("VDDB", "VCP", "BEN"))]},
+            ("MDVCP", 1.0, 0.15, 1, ("VDDB", "VCP", "BEN")),
+            ("MDPA1", 1.0, 0.15, 1, ("VDDB", "PA1", "BEN")),
+            ("MDPB2", 1.0, 0.15, 1, ("VDDB", "PB2", "BEN")),
+            ("MDPR", 1.0, 0.15, 1, ("VDDB", "PR", "BEN")),
+            ("MDPB", 1.0, 0.15, 1, ("VDDB", "PB", "BEN")),
+            ("MDPK", 1.0, 0.15, 1, ("VDDB", "PK", "BEN"))]},
         {"devices": [
             ("MI1P", 0.42, 2.0, 1, ("VDDB", "OKB", "VSS")),
             ("MI2P", 4.0, 0.15, 1, ("VDDB", "BIAS_OK", "OKB"))]}], "p"))
