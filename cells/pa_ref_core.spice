@@ -130,8 +130,8 @@ XMDVCN VCN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.12
 * VP, and MP3 then holds VCN up, so a disable in mid-kick leaves the core latched on at ~1 mA.
 XMDVA NA1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMDVB NB2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The PMOS mirror's drains to VDDB: with mirror and cascode both off they float, and the gate
-* lines' rise at the disable leaves them over VDDB.
+* The PMOS mirror's drains to VDDB: with mirror and cascode both off they float, up to ~50 mV
+* over VDDB after a disable.
 XMDPA1 PA1 BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDPB2 PB2 BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDPR PR BEN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -15,7 +15,7 @@ and the rest is schematic, at the five corners with VDDB at both ends, and with 
 specification's mismatch samples. Every figure here is from the last full run (CI's, on clean
 clones of b845a48 and 86fdbbd, which printed the same figures, with the pa bench at 8 ps steps)
 unless it says otherwise. Figures that the revisions of the reference and the pre-driver for
-their enable stress moved (F1, F2) are from CI's run of b5c0e1e. A run written
+their enable stress moved (F1-F3) are from CI's run of 0652cc5. A run written
 ``BENCH C vddb V`` is ``signoff sim signoff/pa.toml BENCH --corner C --samples 0 --at vddb=V``.
 
 First round, R1-R12
@@ -39,7 +39,7 @@ First round, R1-R12
      - pa bench: pout_dbm, pdc_mw, load_dc_drop_v at ss_cold
      - met at the corner points: Pout 13.06 dBm worst (ss_hot VDDB 1.62), 14.96 dBm and 88.5 mW at
        tt, with Ropt chosen again at 52.6-58.9 ohm (loadz, R24) and load_dc_drop_v 111-155 mV;
-       pout_mc 13.012 dBm worst (ss_hot sample 3)
+       pout_mc 12.988 dBm worst (ss_hot sample 3, CI's run of 0652cc5), open on signoff/pending
    * - R2 ripple sidebands
      - The pre-driver's delay moves 65-100 ps/V on VDDB, giving -36 to -40 dBc against -45.
      - high
@@ -227,8 +227,8 @@ Second round, R13-R18
      - No mirror ratio above ~10 from a reference of the same unit; a unit's copies carry the kit's
        mismatch of their number (mult).
      - pout_mc and pae_mc (10 samples at ss_cold and ss_hot)
-     - met: every sample switches, Pout 13.02-13.96 dBm and PAE 29.7-34.7% over the 20 samples
-       (pout_mc 13.021 dBm in ss_hot sample 5)
+     - met: every sample switches, Pout 12.99-13.95 dBm and PAE 29.7-34.6% over the 20 samples
+       (CI's run of 0652cc5; pout_mc's 12.988 dBm in ss_hot sample 3 is on signoff/pending)
 
 Third round, R19-R23
 --------------------
@@ -339,8 +339,9 @@ figures below are from the full run (CI's) unless the run is named.
        (whole periods of 2.4 GHz, 20 MHz and 32 MHz); spur row <= -60 dBc; the measure's test
        (-60 dBc at 32 MHz beside -48 dBc at 20 MHz, in both orders).
      - pa spur_dbc (row spur); tests/test_pameas.py; doc/notes/ci-time.md
-     - met for the spur: -68.0 dBc worst (ff_cold VDDB 1.92); open for CI time: 58 minutes and
-       281 core-minutes on b5c0e1e, 62 and 297 on b845a48 (doc/notes/ci-time.md)
+     - met for the spur: -71.4 dBc worst (ff_cold VDDB 1.92, CI's run of 0652cc5); open for CI
+       time: 59 minutes and 286 core-minutes on 0652cc5, 62 and 297 on b845a48
+       (doc/notes/ci-time.md)
 
 Found in a run of the drawn core
 --------------------------------
@@ -370,3 +371,9 @@ Found in a run of the drawn core
        (doc/notes/predrv-short-enable.md).
      - bias_pulse (row predrv_pulse_stress)
      - met: 1.946 V worst
+   * - F3 reference after a short enable
+     - A disable in mid-kick left pa_ref latched on with BIAS_EN low, at 0.57-1.15 mA.
+     - high
+     - NB2 keeper, slower VCN, mirror-drain switches (doc/notes/pa_ref-latch-after-disable.md).
+     - bias_pulse (rows ref_pulse_stress, idle_vddb_*)
+     - met: 1.9465 V, 3.6 uA worst

@@ -8,9 +8,9 @@ on a small charge pump clocked by the transceiver's 32 MHz logic clock. The PA s
 with EN through its own sequencing logic (pa_ctrl). The core (power cell, reference, decoupling)
 is drawn and extracted. At typical it gives 14.98 dBm at 34.5% PAE and draws 88.4 mW, and at the
 worst corner (ss, 85 C, both rails at 1.62 V) it still gives 13.07 dBm (full run, core extracted).
-Output power, PAE, the rail sidebands, the clock spur and every stress row hold at every corner,
-and so do the mismatch samples there (13.01 dBm at worst, CI). The 2f0 and 3f0 drain
-impedance targets and the drawn power cell's drain capacitance are still open (signoff/pending).
+Output power, PAE, the rail sidebands, the clock spur and every stress row hold at every corner.
+One mismatch sample there gives 12.99 dBm, 0.01 dB under its row (CI). That row, the 2f0 and 3f0
+drain impedance targets and the drawn power cell's drain capacitance are open (signoff/pending).
 A Python model fitted from block runs at each corner follows the transistors' output power
 within 0.04 dB at the five corners (full run). The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
@@ -35,8 +35,8 @@ RFIN--[pa_inmatch]--IN--[pa_predrv]--DRV--Cc--+--G1    |           +------------
 ## Results
 
 "Full run" is `signoff run signoff/pa.toml` (here started on commit 656868d, pa bench at 4 ps
-steps; CI's run of b5c0e1e, at 8 ps, moved Pout by at most 0.02 dB, gave 13.06 dBm at
-ss_hot with VDDB 1.62 and 13.012 dBm in the worst mismatch sample, and is the datasheet's table;
+steps; CI's run of 0652cc5, at 8 ps, moved Pout by at most 0.02 dB, gave 13.06 dBm at
+ss_hot with VDDB 1.62 and 12.988 dBm in the worst mismatch sample, and is the datasheet's table;
 the rows that the revisions of the reference and the pre-driver for their enable stress moved
 quote that run, marked CI):
 pa_pcell, pa_ref and pa_decap are extracted from their layout (Magic, C parasitics) and the rest is
@@ -56,17 +56,19 @@ of those names. The datasheet gives every row with its least, typical and larges
 | M2 peak Vdg | <= 5.0 V | 2.01 / 2.65 | 3.00 (ff_cold, VDDB 1.92) | full, onoff | met |
 | VG1 and VG2 settled to 1% | <= 2.0 us | 1.59 / 1.59 | 1.93 (ss_cold, VDDB 1.92); 1.94 in 80 mismatch samples | full, startup | met |
 | sidebands, 20 mV 20 MHz on VDDB | <= -45 dBc | -63.7 [1.8]; -59.4 / -66.0 | -57.3 (ss_hot, VDDB 1.62) | CI, pa | met |
-| spur at the pump clock's offset, 32 MHz (project) | <= -60 dBc | -89.1 [1.8]; -91.0 / -89.8 | -68.0 (ff_cold, VDDB 1.92) | CI, pa | met |
-| Pout in mismatch (slow corners) | >= 13 dBm | - | 13.01 (ss_hot sample 3), the rest 13.03 or more | CI, pa | met |
-| PAE in mismatch (slow corners) | >= 25 % | - | 29.7 (ss_hot sample 9) | CI, pa | met |
-| reference loop, peak gain under unity | >= 3 dB | 7.77 / 7.83 | 7.53 (ff_hot, VDDB 1.62) | CI, refloop | met |
+| spur at the pump clock's offset, 32 MHz (project) | <= -60 dBc | -89.1 [1.8]; -91.0 / -89.8 | -71.4 (ff_cold, VDDB 1.92) | CI, pa | met |
+| Pout in mismatch (slow corners) | >= 13 dBm | - | 12.99 (ss_hot sample 3), the rest 13.02 or more | CI, pa | open, pending |
+| PAE in mismatch (slow corners) | >= 25 % | - | 29.7 (ss_hot sample 2) | CI, pa | met |
+| reference loop, peak gain under unity | >= 3 dB | 7.78 / 7.84 | 7.53 (ff_hot, VDDB 1.62) | CI, refloop | met |
 | pre-driver loop phase margin | >= 45 deg | 96.4 / 97.4 | 93.6 (ss_hot, VDDB 1.62) | full, drvloop | met |
 | S11 (stretch) | <= -10 dB | -17.9 [1.8] | -14.8 (ss_hot) | full, pa | met |
 | bias rejection of VDDB, DC-20 MHz (stretch) | >= 40 dB | 33.5 / 33.6 | 33.2 (ss_cold, VDDB 1.62) | full, psrr | missed (stretch) |
 | MIM peak voltage (project) | <= 5.0 V | 2.78 / 3.51 | 4.33 (ff_cold, VDDB 1.92) | full, onoff | met |
 | pre-driver's largest terminal voltage (project) | <= 1.95 V | 1.641 / 1.941 | 1.942 (ff_hot, VDDB 1.92) | CI, onoff | met |
-| the same when BIAS_EN falls 100 ns after rising (project) | <= 1.95 V | 1.644 / 1.943 | 1.946 (ff_cold, VDDB 1.92) | CI, bias_pulse | met |
-| reference's largest terminal voltage (project) | <= 1.95 V | 1.651 / 1.942 | 1.942 (ss_hot and ff_hot, VDDB 1.92) | CI, onoff | met |
+| the same when BIAS_EN falls 100 ns after rising (project) | <= 1.95 V | 1.643 / 1.944 | 1.946 (ff_cold, VDDB 1.92) | CI, bias_pulse | met |
+| reference's largest terminal voltage (project) | <= 1.95 V | 1.642 / 1.942 | 1.942 (ss_hot and ff_hot, VDDB 1.92) | CI, onoff | met |
+| the same when BIAS_EN falls 100 ns after rising (project) | <= 1.95 V | 1.643 / 1.942 | 1.9465 (ss_cold, VDDB 1.92) | CI, bias_pulse | met |
+| VDDB current with BIAS_EN low, before and 0.5 us after that pulse (project) | <= 10 uA | < 0.1 / < 0.1 | 3.6 (ff_hot, VDDB 1.92) | CI, bias_pulse | met |
 | pump's largest terminal voltage in onoff (project) | <= 5.0 V | 3.72 / 3.73 | 3.96 (ff_cold, VDDB 1.92) | CI, onoff | met |
 | load network loss at f0 (project) | <= 1.0 dB | 0.949 | 0.964 (ff) | full, pa | met |
 | VDR's rejection of the tone (project) | >= 26 dB | 29.3 [1.8]; 28.7 / 29.7 | 26.2 (ff_hot, VDDB 1.62) | full, pa | met |
@@ -83,8 +85,10 @@ of those names. The datasheet gives every row with its least, typical and larges
 | pa_ctrl routed: setup / hold slack, slow and fast, 5% derate; violations | >= 0 ns / >= 0 ns; 0 | - | 3.35 (BIAS_OK to READY, slow) / 0.157 ns; 0 | flow | met |
 
 With EN low the PA draws 13.0-20.5 uA from VDDPA (mostly the 3f0 trap capacitors' balancing
-divider) and 3.8-6.0 uA from VDDB, the means over two EN-low windows, before the first enable and
-150-250 ns after EN falls (onoff idle_vddpa_ua and idle_vddb_ua, full run). The pump's own power
+divider) and, from VDDB, 0.2-4.1 uA before the first enable and 17-250 uA 150-250 ns after EN
+falls, still falling then, as means over those two windows (onoff idle_vddpa_ua and idle_vddb_ua,
+CI). With no carrier, VDDB draws at most 3.6 uA with BIAS_EN low, before a 100 ns enable and
+0.5 us after it (bias_pulse, CI). The pump's own power
 with CLK running is 0.27-0.87 mW (0.50 mW at tt, pa_boost schematic in a plain deck,
 doc/notes/boost-first-cut.md).
 
@@ -188,4 +192,4 @@ because the 3f0 trap's capacitance also sits at D at 2f0.
 | layout/ | core.py (the drawn core, gdstk), compact.py (merges extracted devices into m= instances, mult= for their mismatch), plot.py |
 | signoff/ | pa.limits.toml (locked copy), pa.toml (the whole PA), pa_ref.toml, pa_decap.toml, pa_pcell.toml (the drawn blocks), pending (what is not met yet) |
 | tests/ | tests of the measurements, the tables script, the compactor, the model's fit, the flow's and the logic bench's report readers, the datasheet table, the kit's mismatch of m= copies and noise of res_high_po; rtl/ (pa_ctrl's benches), cases/, fixtures/, faults/ |
-| doc/ | datasheet.md, model_spectra.md (make spectra), design_review.rst (the review table, R1-R28, the second read's cases and F1-F2, found in runs), crossings.md (make crossings), notes/ (design failures), plots |
+| doc/ | datasheet.md, model_spectra.md (make spectra), design_review.rst (the review table, R1-R28, the second read's cases and F1-F3, found in runs), crossings.md (make crossings), notes/ (design failures), plots |

@@ -130,3 +130,9 @@ signoff/pa.toml. It adds the bench bias_pulse, whose ten runs of 0.8 us took abo
 **The run of f166899.** Circuits as in b5c0e1e, with comments and documents changed. .ci/run on
 a clean clone with an empty HOME passed (exit 0) in 58 minutes (3492 s) and 287 core-minutes,
 and its spec/values.csv equals that of b5c0e1e's run.
+
+**The run of 0652cc5.** .ci/run on a clean clone with an empty HOME took 59 minutes (3555 s) and
+286 core-minutes (user and system time from /usr/bin/time), 56 of the minutes in signoff/pa.toml.
+bias_pulse now also writes pa_ref's nets and VDDB's current. The run ended with exit 1 on pout_mc,
+whose worst sample the added pa_ref devices redrew (doc/notes/pout-mc-ss-hot.md); the row is on
+signoff/pending again.

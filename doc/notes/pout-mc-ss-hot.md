@@ -29,3 +29,11 @@ best figure, 12.998 dBm.
 the other nine, so the row is met there. That run is the first after pa_ref's revision for its
 enable stress (doc/notes/pa_ref-enable-stress.md). The nominal ss_hot figure is unchanged at
 13.06 dBm. Which of that revision's changes moved sample 5 was not run apart.
+
+CI's run of 0652cc5, where pa_ref gained five switches and two of its switches were resized, gives
+12.988 dBm in ss_hot sample 3 (13.012 on cda4c03) and 13.023-13.099 dBm in the other nine, with
+the nominal ss_hot figure unchanged at 13.061 dBm. Each instance's mismatch draw follows the
+netlist's order, so devices added to pa_ref redraw the samples, and the worst of ten falls within
+~0.01 dB of the row either way. With another seed (`signoff sim signoff/pa.toml pa --corner ss_hot
+--samples 10 --seed 2`) the pa_ref of cda4c03 gives 13.000-13.107 dBm and that of 0652cc5
+12.991-13.132 dBm. The row is open again with 12.988 dBm.
