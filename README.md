@@ -87,7 +87,8 @@ of those names. The datasheet gives every row with its least, typical and larges
 With EN low the PA draws 13.0-20.5 uA from VDDPA (mostly the 3f0 trap capacitors' balancing
 divider) and, from VDDB, 0.2-4.1 uA before the first enable and 17-250 uA 150-250 ns after EN
 falls, still falling then, as means over those two windows (onoff idle_vddpa_ua and idle_vddb_ua,
-CI). With no carrier, VDDB draws at most 3.6 uA with BIAS_EN low, before a 100 ns enable and
+CI); the latter is the pre-driver regulator's input pair, whose gates discharge with the
+regulator's target filter and VDR (doc/datasheet.md). With no carrier, VDDB draws at most 3.6 uA with BIAS_EN low, before a 100 ns enable and
 0.5 us after it (bias_pulse, CI). The pump's own power
 with CLK running is 0.27-0.87 mW (0.50 mW at tt, pa_boost schematic in a plain deck,
 doc/notes/boost-first-cut.md).
@@ -131,7 +132,8 @@ temperature, the noise estimate, outside CI, into doc/model_spectra.md and doc/m
 `make tone-check` (the pa bench with the rail tone at 1 MHz), `make flow` and `make flow-plot`
 (pa_ctrl through the stock OpenROAD flow, and its picture), `make signoff` (the whole
 sign-off), and `bash .ci/run` (CI: install, build, tests, then `signoff run` on every
-configuration in signoff/; doc/notes/ci-time.md has its time on 8 cores).
+configuration in signoff/; doc/notes/ci-time.md has its time on 8 cores; it needs 10 GB free,
+since the runs' waveforms take about 9.3 GB under build/signoff).
 
 Tools the project needs: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys
 (with read_slang), OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, Magic and

@@ -175,7 +175,12 @@ The EN-low currents are the means over the bench's two EN-low windows, 0.8-0.9 u
 first enable) and 3.10-3.20 us (150-250 ns after EN falls), with the carrier and the rail tone
 present. The row figure is the larger of the two, and the VDDB split between them was read from
 CI's onoff waveforms. VDDB's current after the disable is still falling (4-126 uA over 250-300 ns
-after EN falls), and which node draws it was not broken down. With no carrier, VDDB draws only
+after EN falls). It is the pre-driver regulator's input pair, MN1 and MN2: the off hold ties
+their sources to VSS while their gates, the filtered target REF and VDR's sense FBD, fall with
+the target filter and VDR's discharge, and MPOFF and MPOFM feed their drains from VDDB. At tt
+with VDDB 1.62, the two devices in a dc deck at REF's, PG's and VDR's levels from those
+waveforms (FBD taken as 0.56 VDR) carry 197, 71 and 21 uA 150, 200 and 250 ns after EN falls,
+where VDDB's current averaged over 50 ns is 129, 59 and 23 uA. With no carrier, VDDB draws only
 leakage with BIAS_EN low, from the operating point and 0.5 us after a 100 ns enable (bias_pulse's
 rows idle_vddb_before_pulse and idle_vddb_after_pulse), and after 20 ns to 1.5 us enables in
 copies of that bench (doc/notes/pa_ref-latch-after-disable.md). The VDDPA current flows mostly in the balancing divider of the 3f0 trap's two
