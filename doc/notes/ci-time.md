@@ -136,3 +136,10 @@ and its spec/values.csv equals that of b5c0e1e's run.
 bias_pulse now also writes pa_ref's nets and VDDB's current. The run ended with exit 1 on pout_mc,
 whose worst sample the added pa_ref devices redrew (doc/notes/pout-mc-ss-hot.md); the row is on
 signoff/pending again.
+
+**The runs of 3092be7 and 6081b17.** Circuits and benches as in 0652cc5, with documents, the
+pending list and .ci/run's disk check changed. .ci/run on a clean clone with an empty HOME passed
+(exit 0) in 63 minutes (3782 s) and 314 core-minutes on 3092be7, and in 55 minutes (3306 s) and
+270 core-minutes on 6081b17, 53 of them in signoff/pa.toml; both spec/values.csv equal that of
+0652cc5's run. Their build/ took 9.3 GB on disk; a run of 3092be7 on a disk with 4 GB free
+stopped part-way.
