@@ -88,9 +88,9 @@ With EN low the PA draws 13.0-20.5 uA from VDDPA (mostly the 3f0 trap capacitors
 divider) and, from VDDB, 0.2-4.1 uA before the first enable and 17-250 uA 150-250 ns after EN
 falls, still falling then, as means over those two windows (onoff idle_vddpa_ua and idle_vddb_ua,
 CI); the latter is the pre-driver regulator's input pair, whose gates discharge with the
-regulator's target filter and VDR (doc/datasheet.md). With no carrier, VDDB draws at most 3.6 uA with BIAS_EN low, before a 100 ns enable and
-0.5 us after it (bias_pulse, CI). The pump's own power
-with CLK running is 0.27-0.87 mW (0.50 mW at tt, pa_boost schematic in a plain deck,
+regulator's target filter and VDR (doc/datasheet.md). With no carrier, VDDB draws at most 3.6 uA
+with BIAS_EN low, before a 100 ns enable and 0.5 us after it (bias_pulse, CI). The pump's own
+power with CLK running is 0.27-0.87 mW (0.50 mW at tt, pa_boost schematic in a plain deck,
 doc/notes/boost-first-cut.md).
 
 ![pa bench at tt: drain, gate and output waveforms, and the output spectrum with the rail tone's sidebands](doc/pa_tt.png)

@@ -183,8 +183,8 @@ waveforms (FBD taken as 0.56 VDR) carry 197, 71 and 21 uA 150, 200 and 250 ns af
 where VDDB's current averaged over 50 ns is 129, 59 and 23 uA. With no carrier, VDDB draws only
 leakage with BIAS_EN low, from the operating point and 0.5 us after a 100 ns enable (bias_pulse's
 rows idle_vddb_before_pulse and idle_vddb_after_pulse), and after 20 ns to 1.5 us enables in
-copies of that bench (doc/notes/pa_ref-latch-after-disable.md). The VDDPA current flows mostly in the balancing divider of the 3f0 trap's two
-capacitors (about 100 kohm). With BIAS_EN low the VXT divider's foot is open and VBST is tied to
+copies of that bench (doc/notes/pa_ref-latch-after-disable.md). The VDDPA current flows mostly in
+the balancing divider of the 3f0 trap's two capacitors (about 100 kohm). With BIAS_EN low the VXT divider's foot is open and VBST is tied to
 VDDPA, so the pump and its leg draw almost nothing.
 
 ## Enable timing
