@@ -178,8 +178,8 @@ CI's onoff waveforms. VDDB's current after the disable is still falling (4-126 u
 after EN falls). It is the pre-driver regulator's input pair, MN1 and MN2: the off hold ties
 their sources to VSS while their gates, the filtered target REF and VDR's sense FBD, fall with
 the target filter and VDR's discharge, and MPOFF and MPOFM feed their drains from VDDB. At tt
-with VDDB 1.62, the two devices in a dc deck at REF's, PG's and VDR's levels from those
-waveforms (FBD taken as 0.56 VDR) carry 197, 71 and 21 uA 150, 200 and 250 ns after EN falls,
+with VDDB 1.62, the two devices in a dc deck at REF's, PG's and VDR's levels from the onoff
+waveforms of CI's run of 3092be7 (core extracted, pre-driver schematic; FBD taken as 0.56 VDR) carry 197, 71 and 21 uA 150, 200 and 250 ns after EN falls,
 where VDDB's current averaged over 50 ns is 129, 59 and 23 uA. With no carrier, VDDB draws only
 leakage with BIAS_EN low, from the operating point and 0.5 us after a 100 ns enable (bias_pulse's
 rows idle_vddb_before_pulse and idle_vddb_after_pulse), and after 20 ns to 1.5 us enables in

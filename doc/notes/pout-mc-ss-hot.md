@@ -36,4 +36,7 @@ the nominal ss_hot figure unchanged at 13.061 dBm. Each instance's mismatch draw
 netlist's order, so devices added to pa_ref redraw the samples, and the worst of ten falls within
 ~0.01 dB of the row either way. With another seed (`signoff sim signoff/pa.toml pa --corner ss_hot
 --samples 10 --seed 2`) the pa_ref of cda4c03 gives 13.000-13.107 dBm and that of 0652cc5
-12.991-13.132 dBm. The row is open again with 12.988 dBm.
+12.991-13.132 dBm. The row is open again with 12.988 dBm. In that sample the pa bench reads VDR at
+1.403 V against 1.423 V nominal and G1's fundamental at 0.710 V against 0.723 V (post logs of
+CI's run of 3092be7, whose figures equal 0652cc5's): the low sample is the pre-driver's rail, set
+by its regulator's dividers and error amplifier, which the change to pa_ref did not touch.
