@@ -36,7 +36,7 @@ XPA rfin rfout vddpa vddb 0 bias_en drv_en bias_ok clk pa_top
 + v(xpa.xdrv.an) v(xpa.xdrv.ap) v(xpa.xdrv.benb) v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.xdrv.dm)
 + v(xpa.xdrv.enb) v(xpa.xdrv.enbr) v(xpa.xdrv.enr) v(xpa.xdrv.fbd) v(xpa.xdrv.ncb) v(xpa.xdrv.pg)
 + v(xpa.xdrv.pm) v(xpa.xdrv.ref) v(xpa.xdrv.rt) v(xpa.xdrv.s1) v(xpa.xdrv.s2) v(xpa.xdrv.sa)
-+ v(xpa.xdrv.sb) v(xpa.xdrv.vcb) v(xpa.xdrv.gp) v(xpa.xdrv.gn)
++ v(xpa.xdrv.sb) v(xpa.xdrv.vcb) v(xpa.xdrv.gp) v(xpa.xdrv.gn) v(xpa.xdrv.bj)
 + v(xpa.xcore.vg1) v(xpa.xcore.refok) v(xpa.xcore.xref.vp) v(xpa.xcore.xref.xb_pa1)
 + v(xpa.xcore.xref.xb_vn) v(xpa.xcore.xref.xb_vcp) v(xpa.xcore.xref.xb_na1) v(xpa.xcore.xref.xb_vcn)
 + v(xpa.xcore.xref.xb_nb2) v(xpa.xcore.xref.xb_ns) v(xpa.xcore.xref.xb_pb2) v(xpa.xcore.xref.xb_ncn)
@@ -57,7 +57,7 @@ wrdata bias_pulse.dat v(bias_en) v(drv_en) v(vddb) v(xpa.dbias) v(xpa.in) v(xpa.
 + v(xpa.xdrv.an) v(xpa.xdrv.ap) v(xpa.xdrv.benb) v(xpa.xdrv.c1) v(xpa.xdrv.c2) v(xpa.xdrv.dm)
 + v(xpa.xdrv.enb) v(xpa.xdrv.enbr) v(xpa.xdrv.enr) v(xpa.xdrv.fbd) v(xpa.xdrv.ncb) v(xpa.xdrv.pg)
 + v(xpa.xdrv.pm) v(xpa.xdrv.ref) v(xpa.xdrv.rt) v(xpa.xdrv.s1) v(xpa.xdrv.s2) v(xpa.xdrv.sa)
-+ v(xpa.xdrv.sb) v(xpa.xdrv.vcb) v(xpa.xdrv.gp) v(xpa.xdrv.gn)
++ v(xpa.xdrv.sb) v(xpa.xdrv.vcb) v(xpa.xdrv.gp) v(xpa.xdrv.gn) v(xpa.xdrv.bj)
 + v(xpa.xcore.vg1) v(xpa.xcore.refok) v(xpa.xcore.xref.vp) v(xpa.xcore.xref.xb_pa1)
 + v(xpa.xcore.xref.xb_vn) v(xpa.xcore.xref.xb_vcp) v(xpa.xcore.xref.xb_na1) v(xpa.xcore.xref.xb_vcn)
 + v(xpa.xcore.xref.xb_nb2) v(xpa.xcore.xref.xb_ns) v(xpa.xcore.xref.xb_pb2) v(xpa.xcore.xref.xb_ncn)

@@ -16,7 +16,8 @@
 *   3.8625 us  DRV_EN rises again
 *   4.0825 us  both fall 30 ns before a crest, so that BIAS_OK's fall, which kicks pa_ref's own
 *              BIAS_OK output (REFOK) over VDDB, lands on the crest at ff_cold (28.5 ns after
-*              BIAS_EN's fall there; 35.6 ns at ss_cold, ~40 at tt, 52.4 at ss_hot)
+*              BIAS_EN's fall there; 35.7 ns at ss_cold, 39.9 at tt, 48.7 at ff_hot and 52.4 at
+*              ss_hot, printed as ok_fall2_ns)
 * The run ends 0.3 us later. Peaks are taken over the whole run.
 * Drivers as the transceiver's logic: BIAS_EN and DRV_EN each from a sky130_fd_sc_hd__buf_2 on
 * VDDB (its devices typed in below, A -> a -> X), fed by 100 ps edges; CLK 32 MHz through a

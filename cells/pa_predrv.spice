@@ -8,12 +8,22 @@
 * with its drain at VSS would see as 2.0 V across its gate.
 XMPI ENB DRV_EN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNI ENB DRV_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CENB: 0.8 pF (20 um square) beside MNDUM's ~0.2 pF of gate. DRV_EN's 100 ps rise kicks ENB
+* through MPI's and MNI's gate-drain capacitance before the inverter switches; against MNDUM's
+* gate alone that was 20 mV over VDDB, which on the tone's crest put MNDUM at 1.957 V. With CENB
+* ENB stays within 3 mV of VDDB, and falls in 6-10 ns (edge_crest, ff_cold and ss_cold). DRV_EN
+* takes the inverter directly, so the pin's load is the one its buffer sees in every bench.
+XCENB ENB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * RBJ, CBJ: BENB's inverter takes BIAS_EN through 10 kohm res_high_po (w 0.69, 20.7 um) and a
 * 10 x 10 um MIM (~0.2 pF), ~2 ns. From the pin's ~100 ps rise, MPJ's and MNJ's Cgd had kicked
 * BENB 35 mV over VDDB before the inverter switched (MBX's and MPRS's gates at 1.955 V,
 * bias_pulse, ss_cold, VDDB 1.92).
+* BJ also takes MPOFF's and MPOFM's gates (below).
 XRBJ BIAS_EN BJ VSS sky130_fd_pr__res_high_po w=0.69 l=20.7
 XCBJ BJ VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* CBE: a 2 um square MIM (~12 fF) on the pin, the gate load that MPOFF and MPOFM would put there:
+* BIAS_EN's buffer undershoots VSS at its rise by less with more load on its output
+XCBE BIAS_EN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XMPJ BENB BJ VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNJ BENB BJ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPK ENBR DRV_EN VDR VDR sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -109,9 +119,10 @@ XMPASS VDR PG VDDB VDDB sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=8.7 as=11.6 
 * would slow the gate's start-up
 XCPG PG VDDB sky130_fd_pr__cap_mim_m3_1 w=62 l=62
 * MPOFF lifts the pass gate within ~0.1 us, so that VDDB stops feeding the dummy load soon after
-* BIAS_EN falls
-XMPOFF PG BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPOFM PM BIAS_EN VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* BIAS_EN falls. MPOFF and MPOFM take BIAS_EN behind RBJ and CBJ (BJ, ~2 ns): the pin itself
+* undershoots VSS by ~11 mV at its rise, which on the tone's crest put 1.951 V across them.
+XMPOFF PG BJ VDDB VDDB sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOFM PM BJ VDDB VDDB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- dummy load: the chain's running current while DRV_EN is low (VDR neither floats up while
 * idle nor steps when the chain starts); with BIAS_EN low it also discharges VDR
@@ -158,5 +169,5 @@ XMND DRV GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 
 XRD1 VDR DRV VSS sky130_fd_pr__res_high_po w=0.35 l=10
 XRD2 DRV VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10
 
-XW IN AP AN GP GN SA SB FB DRV PG PM REF TA S1 S2 FBD VDR BENB BJ VSS pa_predrv_wires
+XW IN AP AN GP GN SA SB FB DRV PG PM REF TA S1 S2 FBD VDR BENB BJ ENB VSS pa_predrv_wires
 .ends pa_predrv

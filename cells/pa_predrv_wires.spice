@@ -1,6 +1,6 @@
 * pa_predrv_wires: estimated wire loads of pa_predrv until it is drawn (then this cell is dropped).
 * Plain C to VSS, met1-met3 at ~0.1 fF/um.
-.subckt pa_predrv_wires IN AP AN GP GN SA SB FB DRV PG PM REF TA S1 S2 FBD VDR BENB BJ VSS
+.subckt pa_predrv_wires IN AP AN GP GN SA SB FB DRV PG PM REF TA S1 S2 FBD VDR BENB BJ ENB VSS
 * IN: input pin to the four stage-1 gates and RFC, ~50 um of met2
 CIN IN VSS 5f
 * AP, AN: the input stage's drains to the gate stage, ~40 um each of met1/met2
@@ -31,8 +31,11 @@ CS2 S2 VSS 4f
 CFBD FBD VSS 3f
 * BENB: the bias enable's inverter to MPRS, MBX and the pair's switches, ~100 um of met1/met2
 CBENB BENB VSS 10f
-* BJ: RBJ and CBJ to the inverter's gates, ~10 um of met1
-CBJ BJ VSS 1f
+* BJ: RBJ and CBJ to the inverter's gates and on to MPOFF and MPOFM at the pass device's gate
+* strap, ~80 um of met1/met2
+CBJ BJ VSS 8f
+* ENB: the enable inverter to MNDUM's ten cells beside RDUM, ~60 um of met1/met2
+CENB ENB VSS 6f
 * VDR: the rail's own strap is part of pa_decap's MOS caps; ~200 um of wide met3 to the chain
 CVDR VDR VSS 40f
 .ends pa_predrv_wires
