@@ -15,8 +15,8 @@ and the rest is schematic, at the five corners with VDDB at both ends, and with 
 specification's mismatch samples. Every figure here is from the last full run (CI's, on clean
 clones of b845a48 and 86fdbbd, which printed the same figures, with the pa bench at 8 ps steps)
 unless it says otherwise. Figures that the revisions of the reference and the pre-driver for
-their enable stress moved (F1-F3) are from CI's run of 0652cc5. A run written
-``BENCH C vddb V`` is ``signoff sim signoff/pa.toml BENCH --corner C --samples 0 --at vddb=V``.
+their enable stress moved (F1-F3) are from CI's run of 0652cc5, and F4's from CI's run of
+551725c. A run written ``BENCH C vddb V`` is ``signoff sim signoff/pa.toml BENCH --corner C --samples 0 --at vddb=V``.
 
 First round, R1-R12
 -------------------
@@ -39,7 +39,7 @@ First round, R1-R12
      - pa bench: pout_dbm, pdc_mw, load_dc_drop_v at ss_cold
      - met at the corner points: Pout 13.06 dBm worst (ss_hot VDDB 1.62), 14.96 dBm and 88.5 mW at
        tt, with Ropt chosen again at 52.6-58.9 ohm (loadz, R24) and load_dc_drop_v 111-155 mV;
-       pout_mc 12.988 dBm worst (ss_hot sample 3, CI's run of 0652cc5), open on signoff/pending
+       pout_mc 13.010 dBm worst (ss_hot sample 8, CI's run of 551725c)
    * - R2 ripple sidebands
      - The pre-driver's delay moves 65-100 ps/V on VDDB, giving -36 to -40 dBc against -45.
      - high
@@ -227,8 +227,8 @@ Second round, R13-R18
      - No mirror ratio above ~10 from a reference of the same unit; a unit's copies carry the kit's
        mismatch of their number (mult).
      - pout_mc and pae_mc (10 samples at ss_cold and ss_hot)
-     - met: every sample switches, Pout 12.99-13.95 dBm and PAE 29.7-34.6% over the 20 samples
-       (CI's run of 0652cc5; pout_mc's 12.988 dBm in ss_hot sample 3 is on signoff/pending)
+     - met: every sample switches, Pout 13.01-13.96 dBm and PAE 29.7-34.7% over the 20 samples
+       (CI's run of 551725c)
 
 Third round, R19-R23
 --------------------
@@ -377,3 +377,10 @@ Found in a run of the drawn core
      - NB2 keeper, slower VCN, mirror-drain switches (doc/notes/pa_ref-latch-after-disable.md).
      - bias_pulse (rows ref_pulse_stress, idle_vddb_*)
      - met: 1.9465 V, 3.6 uA worst
+   * - F4 enable edge on VDDB's crest
+     - Edges on VDDB's crest: DRV_EN kicked ENB over VDDB, BIAS_EN undershot VSS. MNDUM 1.957 V,
+       MPOFF 1.951 V.
+     - medium
+     - 0.8 pF on ENB; MPOFF, MPOFM behind BJ (doc/notes/predrv-enable-crest.md).
+     - edge_crest (row predrv_crest_stress)
+     - met: 1.9482 V

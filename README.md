@@ -9,7 +9,7 @@ with EN through its own sequencing logic (pa_ctrl). The core (power cell, refere
 is drawn and extracted. At typical it gives 14.98 dBm at 34.5% PAE and draws 88.4 mW, and at the
 worst corner (ss, 85 C, both rails at 1.62 V) it still gives 13.07 dBm (full run, core extracted).
 Output power, PAE, the rail sidebands, the clock spur and every stress row hold at every corner.
-One mismatch sample there gives 12.99 dBm, 0.01 dB under its row (CI). That row, the 2f0 and 3f0
+Its worst mismatch sample there gives 13.01 dBm, 0.01 dB over its row (CI). The 2f0 and 3f0
 drain impedance targets and the drawn power cell's drain capacitance are open (signoff/pending).
 A Python model fitted from block runs at each corner follows the transistors' output power
 within 0.04 dB at the five corners (full run). The datasheet is
@@ -57,7 +57,7 @@ of those names. The datasheet gives every row with its least, typical and larges
 | VG1 and VG2 settled to 1% | <= 2.0 us | 1.59 / 1.59 | 1.93 (ss_cold, VDDB 1.92); 1.94 in 80 mismatch samples | full, startup | met |
 | sidebands, 20 mV 20 MHz on VDDB | <= -45 dBc | -63.7 [1.8]; -59.4 / -66.0 | -57.3 (ss_hot, VDDB 1.62) | CI, pa | met |
 | spur at the pump clock's offset, 32 MHz (project) | <= -60 dBc | -89.1 [1.8]; -91.0 / -89.8 | -71.4 (ff_cold, VDDB 1.92) | CI, pa | met |
-| Pout in mismatch (slow corners) | >= 13 dBm | - | 12.99 (ss_hot sample 3), the rest 13.02 or more | CI, pa | open, pending |
+| Pout in mismatch (slow corners) | >= 13 dBm | - | 13.01 (ss_hot sample 8), the rest 13.03 or more | CI, pa | met |
 | PAE in mismatch (slow corners) | >= 25 % | - | 29.7 (ss_hot sample 2) | CI, pa | met |
 | reference loop, peak gain under unity | >= 3 dB | 7.78 / 7.84 | 7.53 (ff_hot, VDDB 1.62) | CI, refloop | met |
 | pre-driver loop phase margin | >= 45 deg | 96.4 / 97.4 | 93.6 (ss_hot, VDDB 1.62) | full, drvloop | met |
@@ -66,8 +66,10 @@ of those names. The datasheet gives every row with its least, typical and larges
 | MIM peak voltage (project) | <= 5.0 V | 2.78 / 3.51 | 4.33 (ff_cold, VDDB 1.92) | full, onoff | met |
 | pre-driver's largest terminal voltage (project) | <= 1.95 V | 1.641 / 1.941 | 1.942 (ff_hot, VDDB 1.92) | CI, onoff | met |
 | the same when BIAS_EN falls 100 ns after rising (project) | <= 1.95 V | 1.643 / 1.944 | 1.946 (ff_cold, VDDB 1.92) | CI, bias_pulse | met |
+| the same with every enable edge on VDDB's tone crest, VDDB 1.92 (project) | <= 1.95 V | - / 1.946 | 1.948 (ss_cold) | CI, edge_crest | met |
 | reference's largest terminal voltage (project) | <= 1.95 V | 1.642 / 1.942 | 1.942 (ss_hot and ff_hot, VDDB 1.92) | CI, onoff | met |
 | the same when BIAS_EN falls 100 ns after rising (project) | <= 1.95 V | 1.643 / 1.942 | 1.9465 (ss_cold, VDDB 1.92) | CI, bias_pulse | met |
+| the same with every enable edge, and BIAS_OK's fall at ff_cold, on the crest, VDDB 1.92 (project) | <= 1.95 V | - / 1.944 | 1.9486 (ff_cold) | CI, edge_crest | met |
 | VDDB current with BIAS_EN low, before and 0.5 us after that pulse (project) | <= 10 uA | < 0.1 / < 0.1 | 3.6 (ff_hot, VDDB 1.92) | CI, bias_pulse | met |
 | pump's largest terminal voltage in onoff (project) | <= 5.0 V | 3.72 / 3.73 | 3.96 (ff_cold, VDDB 1.92) | CI, onoff | met |
 | load network loss at f0 (project) | <= 1.0 dB | 0.949 | 0.964 (ff) | full, pa | met |

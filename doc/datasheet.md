@@ -11,9 +11,9 @@ supply, so a small charge pump (pa_boost) clocked by the 32 MHz logic clock lift
 sequences the bias and the driver from EN.
 
 It meets its output power, efficiency, stress, sideband, spur and settling rows at every corner
-(13.07 dBm at worst against 13 dBm, full run, core extracted). One of the ten mismatch samples
-at ss, 85 C gives 12.99 dBm, 0.01 dB under its row, and the other nine 13.02 dBm or more (CI). It
-does not meet that mismatch row, the 2f0 and 3f0 drain impedance targets, the drawn power cell's
+(13.07 dBm at worst against 13 dBm, full run, core extracted). The worst of the ten mismatch
+samples at ss, 85 C gives 13.01 dBm, 0.01 dB over its row, and the other nine 13.03 dBm or more
+(CI). It does not meet the 2f0 and 3f0 drain impedance targets, the drawn power cell's
 drain capacitance, or the bias rejection stretch row. The results table below shows every row with its status.
 
 ```
@@ -230,7 +230,12 @@ Peaks are taken over the whole onoff run (enable, running with the 20 mV tone on
 disable) at every corner and both VDDB ends (transistors, core extracted, CI). The bench
 bias_pulse, in the same run, adds the disable that a short EN pulse leaves, with BIAS_EN low
 again 100 ns after it rose, while the pre-driver's regulator is still starting and the
-reference's start-up kick is still running.
+reference's start-up kick is still running. Both benches start VDDB's tone at one phase, and
+their enable edges fall near its trough or its mean. The bench edge_crest, at VDDB 1.92 V and
+the five corners, puts every edge of BIAS_EN and DRV_EN on a crest of the tone. Each pin is
+driven by a buf_2 on VDDB. BIAS_OK's fall after the second disable lands on a crest at ff_cold,
+28.5 ns after BIAS_EN falls, and 6-22 ns after a crest at the other corners (`signoff sim` on
+551725c).
 
 | device class | quantity | worst peak | rating | margin |
 |---|---|---|---|---|
@@ -239,12 +244,14 @@ reference's start-up kick is still running.
 | cap_mim_m3_1 under the drain swing and Cc | across the plates | 4.33 V (ff_cold, VDDB 1.92) | 5.0 V | 0.67 V |
 | pre-driver thin devices and VDR's MOS decap | largest terminal pair | 1.942 V (MPASS's Vds, ff_hot, VDDB 1.92) | 1.95 V | 8 mV |
 | the same after a 100 ns enable (bias_pulse) | largest terminal pair | 1.946 V (MPOFM's Vgd, ff_cold, VDDB 1.92) | 1.95 V | 4 mV |
+| the same with every enable edge on the tone's crest (edge_crest) | largest terminal pair | 1.9482 V (MBX's Vgs, ss_cold, VDDB 1.92) | 1.95 V | 1.8 mV |
 | pre-driver thick enable inverters | largest terminal pair | 2.01 V (MPK) | 5.0 V | 2.99 V |
 | reference (pa_ref), every MOS thin-oxide | largest terminal pair | 1.942 V (MDVG1's Vgd with EN low, ss_hot and ff_hot, VDDB 1.92) | 1.95 V | 8 mV |
 | the same after a 100 ns enable (bias_pulse) | largest terminal pair | 1.9465 V (MPCB's Vds during the kick, ss_cold, VDDB 1.92) | 1.95 V | 3.5 mV |
+| the same with every enable edge on the tone's crest (edge_crest) | largest terminal pair | 1.9486 V (MI2N's Vds as BIAS_OK falls on the crest, ff_cold, VDDB 1.92) | 1.95 V | 1.4 mV |
 | pa_boost, every device thick-oxide, and its MIMs | largest terminal pair | 3.96 V (MDP1's Vgs, ff_cold, VDDB 1.92) | 5.0 V | 1.04 V |
 | pa_boost in its own bench (ramp, disable, re-enable, stopped clock, VDDPA ramp) | largest terminal pair | 3.90 V (ff_cold, CI, boost) | 5.0 V | 1.10 V |
-| pa_ctrl's output buffers and its input on BIAS_OK | not in a row | DRV_EN's buffer 1.977 V (ss_cold, VDDB 1.92); pa_boost's BIAS_OK at pa_ctrl's input 2.10 V (ss_cold, VDDB 1.92); BIAS_EN's buffer 1.944 V | 1.95 V | over (signoff/pending) |
+| pa_ctrl's output buffers and its input on BIAS_OK | not in a row | onoff: DRV_EN's buffer 1.977 V (ss_cold, VDDB 1.92), BIAS_EN's 1.944 V; pa_boost's BIAS_OK at pa_ctrl's input 2.10 V (ss_cold, VDDB 1.92); edge_crest, edges on the tone's crest: a buf_2 on DRV_EN 1.9944 V (tt), on BIAS_EN 1.9517 V (ss_cold) | 1.95 V | over (signoff/pending) |
 
 VG2 now stands 0.38-0.43 V above VDDPA, where the previous design held it at 0.99 VDDPA. M2's
 drain-gate peak is 1.1 V lower than it was then. X stands higher with VG2, and M1's worst peak
@@ -252,11 +259,17 @@ rose by 0.2 V. The pump's peak is MDP1's gate at the disable edge, where the dis
 shifter is kicked under VSS.
 
 The thin devices on VDDB have the least margin, because VDDB at 1.92 V with the 20 mV tone on top
-already puts 1.94 V across any device that spans it. The pre-driver's worst is 4 mV from the
-rating, after a 100 ns enable, where MPOFM holds PM at VDDB and its gate sees BIAS_EN's undershoot
-as it falls. While off, the pre-driver holds its error amplifier's sources on VSS, so that a
-disable before the regulator has started finds them held (copies of bias_pulse with 20 ns to 800 ns
-enables, transistors, core extracted, at ss_cold and ff_cold with VDDB 1.92, gave 1.941-1.946 V,
+already puts 1.94 V across any device that spans it. With an enable edge on the tone's crest the
+pre-driver's worst is 1.8 mV from the rating, MBX's gate BENB kicked as BIAS_EN's rise reaches its
+inverter, and the reference's is 1.4 mV from it, MI2N as BIAS_OK's fall kicks the reference's
+BIAS_OK output over VDDB (edge_crest). Both pins' edges kick what they drive directly. ENB, the
+thick inverter's output on DRV_EN and MNDUM's gate, carries a 0.8 pF MIM, so that DRV_EN's rise
+moves it by under 3 mV. MPOFF and MPOFM take BIAS_EN behind BENB's RC, since the pin itself
+undershoots VSS by ~11 mV at its rise (doc/notes/predrv-enable-crest.md). After a 100 ns enable the
+pre-driver's worst is 4 mV from the rating, where MPOFM holds PM at VDDB as BIAS_EN falls. While
+off, the pre-driver holds its error amplifier's sources on VSS, so that a disable before the
+regulator has started finds them held (copies of bias_pulse with 20 ns to 800 ns enables,
+transistors, core extracted, at ss_cold and ff_cold with VDDB 1.92, gave 1.941-1.946 V,
 doc/notes/predrv-short-enable.md). The reference's worst is 8 mV from the rating, where MDVG1 holds
 VG1 at VSS under ENB at VDDB while EN is low. That figure is the rails and the tone alone, and no
 reference device goes higher at the enable edges. After a 100 ns enable the reference's worst is
@@ -266,12 +279,13 @@ NMOS cascodes' sources on VSS. NB2's hold is a 0.42/1 keeper and VCN's switch is
 core cannot stay on after a disable in mid-kick, and NB2 does not dip under VSS as VCN falls
 (copies of bias_pulse with 20 ns to 1.5 us enables gave 1.9418-1.9465 V, transistors, core
 extracted, `signoff sim` on 0652cc5 at ss_cold, ff_cold and tt with VDDB 1.92,
-doc/notes/pa_ref-latch-after-disable.md).
-The reference's switches and the pre-driver's BENB inverter take BIAS_EN through an RC of 2-3 ns
-(BEN and BJ), since a logic buffer's 100 ps edges overshoot the rails by 20-40 mV. The drawn
-reference also parts every weakly held switching net and BIAS_OK from its neighbours with VSS
-shields (doc/notes/pa_ref-enable-stress.md). No row judges pa_ctrl's buffers. In the onoff runs, DRV_EN's buffer and pa_ctrl's input on pa_boost's
-BIAS_OK go over 1.95 V at their edges, and both are listed in signoff/pending.
+doc/notes/pa_ref-latch-after-disable.md). The reference's switches, the pre-driver's BENB inverter
+and its MPOFF and MPOFM take BIAS_EN through an RC of 2-3 ns (BEN and BJ), since a logic buffer's
+100 ps edges overshoot the rails by 20-40 mV. The drawn reference also parts every weakly held
+switching net and BIAS_OK from its neighbours with VSS shields (doc/notes/pa_ref-enable-stress.md).
+No row judges pa_ctrl's buffers. In the onoff runs, DRV_EN's buffer and pa_ctrl's input on
+pa_boost's BIAS_OK go over 1.95 V at their edges, and in edge_crest BIAS_EN's buffer does too, with
+its rise on the crest (1.952 V); all are listed in signoff/pending.
 
 The pump's bench has the row boost_stress, and onoff_stop at ff_hot has rows of its own, where CLK
 stops with EN high and EN then falls for 2 us (rows stop_m1, stop_m2, stop_boost, and stop_vg2,
@@ -481,11 +495,13 @@ drawn and carry estimated wire loads.
 - pa_pcell's drain capacitance is 1.02-1.06 pF against 0.92 pF. The li columns of its finger
   pitch alone hold it above 0.92 pF, and pa_load is tuned for the drawn cell.
 - The bias rejection of VDDB (stretch) is 33.2 dB at worst against 40 dB.
-- The worst mismatch sample at ss, 85 C gives 12.99 dBm, 0.01 dB under its row (CI). Each
+- The worst mismatch sample at ss, 85 C gives 13.01 dBm, 0.01 dB over its row (CI). Each
   instance's draw follows the netlist's order, so that figure moves by a few hundredths of a dB
   whenever devices are added (doc/notes/pout-mc-ss-hot.md).
-- The thin devices on VDDB keep 4 mV (pre-driver, after a 100 ns enable), 3.5 mV (reference,
-  after a 100 ns enable) and 8 mV (reference, otherwise) of margin at VDDB 1.92 V with the tone. pa_ctrl's DRV_EN buffer and its input on BIAS_OK go over 1.95 V at their edges
+- The thin devices on VDDB keep 1.8 mV (pre-driver) and 1.4 mV (reference) of margin at VDDB
+  1.92 V with an enable edge on the tone's crest, 4 mV (pre-driver) and 3.5 mV (reference) after
+  a 100 ns enable, and 8 mV otherwise. pa_ctrl's DRV_EN buffer and its input on BIAS_OK go over
+  1.95 V at their edges, and BIAS_EN's buffer does too with its rise on the crest (1.952 V)
   (signoff/pending).
 - Rail tones of 20 mV on VDDB below about 1 MHz give sidebands above -45 dBc (-41.6 dBc at
   1 MHz, tone-check). The specification's row is at 20 MHz.
