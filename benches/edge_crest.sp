@@ -1,27 +1,4 @@
 * edge_crest: pa_top with every enable edge on the crest of VDDB's tone
-*
-* VDDB carries the rated 20 mV, 20 MHz tone, whose crests fall at 12.5 ns + k 50 ns. A logic
-* buffer's edge kicks the pins and the nodes behind them by a few to tens of mV; on the crest,
-* where VDDB's tone already puts ~1.94 V across the devices tied to VDDB (at VDDB 1.92 V), that
-* kick is the margin. onoff and bias_pulse start the tone at one phase, and their edges fall near
-* its trough or its mean; this bench places each edge on a crest instead. The tone is
-* asynchronous to the enables in the product, so any phase may happen.
-*
-* Timeline, in pa_ctrl's order (DRV_EN 1.25 us after BIAS_EN; both cleared together on EN's fall;
-* at least 1 us off), each pin edge within ~0.1 ns of a crest:
-*   0.1125 us  BIAS_EN rises
-*   1.3625 us  DRV_EN rises
-*   1.6125 us  DRV_EN and BIAS_EN fall
-*   2.6125 us  BIAS_EN rises again
-*   3.8625 us  DRV_EN rises again
-*   4.0825 us  both fall 30 ns before a crest, so that BIAS_OK's fall, which kicks pa_ref's own
-*              BIAS_OK output (REFOK) over VDDB, lands on the crest at ff_cold (28.5 ns after
-*              BIAS_EN's fall there; 35.7 ns at ss_cold, 39.9 at tt, 48.7 at ff_hot and 52.4 at
-*              ss_hot, printed as ok_fall2_ns)
-* The run ends 0.3 us later. Peaks are taken over the whole run.
-* Drivers as the transceiver's logic: BIAS_EN and DRV_EN each from a sky130_fd_sc_hd__buf_2 on
-* VDDB (its devices typed in below, A -> a -> X), fed by 100 ps edges; CLK 32 MHz through a
-* clkbuf_4 on VDDB; BIAS_OK into a buf_1's input; no carrier, RFIN and RFOUT on 50 ohm.
 .include $ROOT/cells/pa_core.spice
 .include $ROOT/cells/pa_top.spice
 
@@ -31,17 +8,24 @@ RPA pa_src vddpa 0.2
 VB b_src 0 dc {vddb} sin({vddb} 0.02 20meg 0 0 0)
 RB b_src vddb 0.5
 
+* no carrier; CLK through a clkbuf_4, BIAS_OK into a buf_1's input
 RS rfin 0 50
 RL rfout 0 50
 
-* the buffers' inputs lead the pin by the buffer's delay (~60 ps), so the pins switch on the crest
+* enables in pa_ctrl's order, every pin edge within ~0.1 ns of a crest of the tone (12.5 ns +
+* k 50 ns): BIAS_EN rises at 0.1125 us, DRV_EN at 1.3625 us, both fall at 1.6125 us, and after
+* 1 us off the same again. The second fall is 30 ns before a crest, so that BIAS_OK's fall, which
+* kicks pa_ref's own BIAS_OK output (REFOK) over VDDB, lands on the crest at ff_cold (28.5 ns
+* after BIAS_EN there; 35.7 at ss_cold, 39.9 at tt, 48.7 at ff_hot, 52.4 at ss_hot). The sources
+* lead the pins by the buffer's ~60 ps.
 VBE a_bias_en 0 pwl(0 0 0.11245u 0 0.11255u {vddb} 1.61245u {vddb} 1.61255u 0
 + 2.61245u 0 2.61255u {vddb} 4.08245u {vddb} 4.08255u 0)
 VDE a_drv_en 0 pwl(0 0 1.36245u 0 1.36255u {vddb} 1.61245u {vddb} 1.61255u 0
 + 3.86245u 0 3.86255u {vddb} 4.08245u {vddb} 4.08255u 0)
 VCK a_clk 0 pulse(0 {vddb} 5n 100p 100p 15.525n 31.25n)
 
-* buf_2 (A -> a: p hvt 0.64, n 0.42; a -> X: p hvt 2 x 1.0, n 2 x 0.65)
+* BIAS_EN and DRV_EN each from a sky130_fd_sc_hd__buf_2 on VDDB, its devices typed in
+* (A -> a: p hvt 0.64, n 0.42; a -> X: p hvt 2 x 1.0, n 2 x 0.65)
 XBP1 i_bias_en a_bias_en vddb vddb sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9
 XBN1 i_bias_en a_bias_en 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBP2 bias_en i_bias_en vddb vddb sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2

@@ -8,11 +8,10 @@
 * with its drain at VSS would see as 2.0 V across its gate.
 XMPI ENB DRV_EN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNI ENB DRV_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* CENB: 0.8 pF (20 um square) beside MNDUM's ~0.2 pF of gate. DRV_EN's 100 ps rise kicks ENB
-* through MPI's and MNI's gate-drain capacitance before the inverter switches; against MNDUM's
-* gate alone that was 20 mV over VDDB, which on the tone's crest put MNDUM at 1.957 V. With CENB
-* ENB stays within 3 mV of VDDB, and falls in 6-10 ns (edge_crest, ff_cold and ss_cold). DRV_EN
-* takes the inverter directly, so the pin's load is the one its buffer sees in every bench.
+* CENB: 0.8 pF beside MNDUM's ~0.2 pF of gate, so that DRV_EN's 100 ps rise, coupled through
+* MPI's and MNI's Cgd before they switch, lifts ENB by under 3 mV over VDDB (20 mV without it, and
+* MNDUM is thin). ENB falls in 6-10 ns. An RC before MPI and MNI would take their gate load off
+* the pin and raise its buffer's own overshoot.
 XCENB ENB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * RBJ, CBJ: BENB's inverter takes BIAS_EN through 10 kohm res_high_po (w 0.69, 20.7 um) and a
 * 10 x 10 um MIM (~0.2 pF), ~2 ns. From the pin's ~100 ps rise, MPJ's and MNJ's Cgd had kicked

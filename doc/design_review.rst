@@ -339,8 +339,8 @@ figures below are from the full run (CI's) unless the run is named.
        (whole periods of 2.4 GHz, 20 MHz and 32 MHz); spur row <= -60 dBc; the measure's test
        (-60 dBc at 32 MHz beside -48 dBc at 20 MHz, in both orders).
      - pa spur_dbc (row spur); tests/test_pameas.py; doc/notes/ci-time.md
-     - met for the spur: -71.4 dBc worst (ff_cold VDDB 1.92, CI's run of 0652cc5); open for CI
-       time: 59 minutes and 286 core-minutes on 0652cc5, 62 and 297 on b845a48
+     - met for the spur: -71.3 dBc worst (ff_cold VDDB 1.92, CI's run of 551725c); open for CI
+       time: 55 minutes and 264 core-minutes on 1757e88, 93 and not finished on 551725c
        (doc/notes/ci-time.md)
 
 Found in a run of the drawn core

@@ -35,10 +35,10 @@ RFIN--[pa_inmatch]--IN--[pa_predrv]--DRV--Cc--+--G1    |           +------------
 ## Results
 
 "Full run" is `signoff run signoff/pa.toml` (here started on commit 656868d, pa bench at 4 ps
-steps; CI's run of 0652cc5, at 8 ps, moved Pout by at most 0.02 dB, gave 13.06 dBm at
-ss_hot with VDDB 1.62 and 12.988 dBm in the worst mismatch sample, and is the datasheet's table;
-the rows that the revisions of the reference and the pre-driver for their enable stress moved
-quote that run, marked CI):
+steps; CI's run of 551725c, at 8 ps, moved Pout by at most 0.02 dB, gave 13.06 dBm at
+ss_hot with VDDB 1.62 and 13.01 dBm in the worst mismatch sample, and is the datasheet's table;
+the rows marked CI quote that run, but for onoff_stop's, whose run there timed out and which come
+from `signoff sim` of that bench on df54de5, the same circuits):
 pa_pcell, pa_ref and pa_decap are extracted from their layout (Magic, C parasitics) and the rest is
 schematic, at five corners with VDDB at 1.62 and 1.92 V and the specification's mismatch samples.
 "tt" is VDDPA = 1.8 V at 25 C with VDDB 1.62 / 1.92 V, and [1.8] marks VDDB 1.8 V. "Worst" is the
@@ -55,10 +55,10 @@ of those names. The datasheet gives every row with its least, typical and larges
 | M1 peak abs Vds / Vgs / Vgd | <= 1.95 V | 1.51 / 1.43 / 1.54 | 1.61 / 1.52 / 1.73 | full, onoff | met |
 | M2 peak Vdg | <= 5.0 V | 2.01 / 2.65 | 3.00 (ff_cold, VDDB 1.92) | full, onoff | met |
 | VG1 and VG2 settled to 1% | <= 2.0 us | 1.59 / 1.59 | 1.93 (ss_cold, VDDB 1.92); 1.94 in 80 mismatch samples | full, startup | met |
-| sidebands, 20 mV 20 MHz on VDDB | <= -45 dBc | -63.7 [1.8]; -59.4 / -66.0 | -57.3 (ss_hot, VDDB 1.62) | CI, pa | met |
-| spur at the pump clock's offset, 32 MHz (project) | <= -60 dBc | -89.1 [1.8]; -91.0 / -89.8 | -71.4 (ff_cold, VDDB 1.92) | CI, pa | met |
+| sidebands, 20 mV 20 MHz on VDDB | <= -45 dBc | -63.7 [1.8]; -59.5 / -66.2 | -57.5 (ss_hot, VDDB 1.62) | CI, pa | met |
+| spur at the pump clock's offset, 32 MHz (project) | <= -60 dBc | -89.1 [1.8]; -90.4 / -98.1 | -71.3 (ff_cold, VDDB 1.92) | CI, pa | met |
 | Pout in mismatch (slow corners) | >= 13 dBm | - | 13.01 (ss_hot sample 8), the rest 13.03 or more | CI, pa | met |
-| PAE in mismatch (slow corners) | >= 25 % | - | 29.7 (ss_hot sample 2) | CI, pa | met |
+| PAE in mismatch (slow corners) | >= 25 % | - | 29.7 (ss_hot sample 10) | CI, pa | met |
 | reference loop, peak gain under unity | >= 3 dB | 7.78 / 7.84 | 7.53 (ff_hot, VDDB 1.62) | CI, refloop | met |
 | pre-driver loop phase margin | >= 45 deg | 96.4 / 97.4 | 93.6 (ss_hot, VDDB 1.62) | full, drvloop | met |
 | S11 (stretch) | <= -10 dB | -17.9 [1.8] | -14.8 (ss_hot) | full, pa | met |
@@ -70,8 +70,8 @@ of those names. The datasheet gives every row with its least, typical and larges
 | reference's largest terminal voltage (project) | <= 1.95 V | 1.642 / 1.942 | 1.942 (ss_hot and ff_hot, VDDB 1.92) | CI, onoff | met |
 | the same when BIAS_EN falls 100 ns after rising (project) | <= 1.95 V | 1.643 / 1.942 | 1.9465 (ss_cold, VDDB 1.92) | CI, bias_pulse | met |
 | the same with every enable edge, and BIAS_OK's fall at ff_cold, on the crest, VDDB 1.92 (project) | <= 1.95 V | - / 1.944 | 1.9486 (ff_cold) | CI, edge_crest | met |
-| VDDB current with BIAS_EN low, before and 0.5 us after that pulse (project) | <= 10 uA | < 0.1 / < 0.1 | 3.6 (ff_hot, VDDB 1.92) | CI, bias_pulse | met |
-| pump's largest terminal voltage in onoff (project) | <= 5.0 V | 3.72 / 3.73 | 3.96 (ff_cold, VDDB 1.92) | CI, onoff | met |
+| VDDB current with BIAS_EN low, before and 0.5 us after that pulse (project) | <= 10 uA | < 0.1 / < 0.1 | 3.5 (ff_hot, VDDB 1.92) | CI, bias_pulse | met |
+| pump's largest terminal voltage in onoff (project) | <= 5.0 V | 3.71 / 3.73 | 3.96 (ff_cold, VDDB 1.92) | CI, onoff | met |
 | load network loss at f0 (project) | <= 1.0 dB | 0.949 | 0.964 (ff) | full, pa | met |
 | VDR's rejection of the tone (project) | >= 26 dB | 29.3 [1.8]; 28.7 / 29.7 | 26.2 (ff_hot, VDDB 1.62) | full, pa | met |
 | G1's delay against VDDB (project) | within +-20 ps/V | 5.4 / 2.5 | 6.2 (ss_hot, VDDB 1.62) | full, pa | met |
@@ -79,7 +79,7 @@ of those names. The datasheet gives every row with its least, typical and larges
 | drain Z(f0) angle (project) | within +-15 deg | -3.6 | -13.0 (ss_hot) | full, loadz | met |
 | drain Z(2f0) / Ropt (project) | >= 3 | 1.84 | 1.34 (ss_hot) | full, loadz | open, pending |
 | drain Z(3f0) / Ropt (project) | <= 0.1 | 0.120 | 0.222 (ff_hot) | full, loadz | open, pending |
-| pump's largest terminal voltage, boost bench (project) | <= 5.0 V | 3.69 | 3.90 (ff_cold) | CI, boost | met |
+| pump's largest terminal voltage, boost bench (project) | <= 5.0 V | 3.70 | 3.90 (ff_cold) | CI, boost | met |
 | clock stopped with EN high, then EN low 2 us, at ff_hot (project) | READY low within 0.7 us; VG2 <= 10 mV over its on level; M1, M2 and pump peaks in their ratings | - | READY low after 0.46 us; VG2 0.015 mV under; M1 1.72, M2 2.78, pump 3.59 V | CI, onoff_stop | met |
 | pa_pcell's drain capacitance (pa_pcell.toml) | <= 0.92 pF | 1.043 | 1.064 (ss_cold) | `signoff run signoff/pa_pcell.toml` | open, pending |
 | model against the transistors, Pout (model_pout) | <= 0.5 dB | 0.029 | 0.039 (ff_cold) | full, model | met |
@@ -87,10 +87,10 @@ of those names. The datasheet gives every row with its least, typical and larges
 | pa_ctrl routed: setup / hold slack, slow and fast, 5% derate; violations | >= 0 ns / >= 0 ns; 0 | - | 3.35 (BIAS_OK to READY, slow) / 0.157 ns; 0 | flow | met |
 
 With EN low the PA draws 13.0-20.5 uA from VDDPA (mostly the 3f0 trap capacitors' balancing
-divider) and, from VDDB, 0.2-4.1 uA before the first enable and 17-250 uA 150-250 ns after EN
+divider) and, from VDDB, 0.1-4.1 uA before the first enable and 19-258 uA 150-250 ns after EN
 falls, still falling then, as means over those two windows (onoff idle_vddpa_ua and idle_vddb_ua,
 CI); the latter is the pre-driver regulator's input pair, whose gates discharge with the
-regulator's target filter and VDR (doc/datasheet.md). With no carrier, VDDB draws at most 3.6 uA
+regulator's target filter and VDR (doc/datasheet.md). With no carrier, VDDB draws at most 3.5 uA
 with BIAS_EN low, before a 100 ns enable and 0.5 us after it (bias_pulse, CI). The pump's own
 power with CLK running is 0.27-0.87 mW (0.50 mW at tt, pa_boost schematic in a plain deck,
 doc/notes/boost-first-cut.md).

@@ -40,7 +40,8 @@ Each figure names its source and the run that made it.
 | name | what ran | netlist |
 |---|---|---|
 | full run | `signoff run signoff/pa.toml`: every bench at the five locked corners (tt; ss and ff at -40 and 85 C with both rails at 1.62 or 1.92 V), VDDB at both ends of its range, and the fixed-seed mismatch samples | transistors: pa_pcell, pa_ref and pa_decap extracted from their layout (Magic, C only), the rest schematic with estimated wire loads ("core extracted") |
-| CI | the same `signoff run signoff/pa.toml`, run by .ci/run on a clean clone of 0652cc5, with the pa bench at 8 ps steps | as the full run |
+| CI | the same `signoff run signoff/pa.toml`, run by .ci/run on a clean clone of 551725c, with the pa bench at 8 ps steps | as the full run |
+| stop sim | `signoff sim signoff/pa.toml onoff_stop --corner ff_hot` on df54de5 (the circuits of 551725c), for CI's run of that bench, which timed out | as the full run |
 | logic | the command bench `logic` of the full run (Icarus and Verilator) | RTL |
 | flow | the command bench `flow` of the full run: pa_ctrl through the stock OpenROAD flow on sky130hd | routed layout |
 | pa_pcell | `signoff run signoff/pa_pcell.toml`: DRC, LVS and the drain capacitance of the drawn cell | extracted layout |
@@ -48,9 +49,10 @@ Each figure names its source and the run that made it.
 | spectra | `make spectra`: the model bench at seven corners, then model/spectra.py | the model, fitted from block runs on the full run's netlists |
 | tone-check | `make tone-check`: the pa bench with VDDB's tone at 1 MHz, ss_hot, VDDB 1.62 V | transistors, core extracted |
 
-The results table comes from CI's run of commit 0652cc5 (later commits change documents and
-the pending list only). The other full-run figures come from a full run started on commit 656868d, with the pa bench at 4 ps steps. Against it, CI's run moved
-Pout by at most 0.02 dB and PAE by at most 0.21 points. The spectra and tone-check runs were made
+The results table comes from CI's run of commit 551725c, and its rows of onoff_stop from the
+stop sim. The other full-run figures come from a full run started on commit 656868d, with the pa
+bench at 4 ps steps. Against it, CI's run of 0652cc5 moved Pout by at most 0.02 dB and PAE by at
+most 0.21 points. The spectra and tone-check runs were made
 on the netlists of 86fdbbd, before the revisions of the reference and the pre-driver for their
 enable stress.
 
@@ -163,8 +165,8 @@ Figures from other benches of the full run and from other runs:
 | total DC power at tt, VDDB 1.8 V | 88.4 mW | transistors, core extracted, full run (pa) |
 | output with EN low, below the on-state output | 113.6 dB or more | transistors, core extracted, full run (onoff) |
 | VDDPA current with EN low | 13.0-20.5 uA | transistors, core extracted, CI (onoff) |
-| VDDB current with EN low | 0.2-4.1 uA before the first enable; 17-250 uA 150-250 ns after EN falls | transistors, core extracted, CI (onoff) |
-| VDDB current with BIAS_EN low, no carrier | at most 3.6 uA (ff_hot), before a 100 ns enable and 0.5 us after it | transistors, core extracted, CI (bias_pulse) |
+| VDDB current with EN low | 0.1-4.1 uA before the first enable; 19-258 uA 150-250 ns after EN falls | transistors, core extracted, CI (onoff) |
+| VDDB current with BIAS_EN low, no carrier | at most 3.5 uA (ff_hot), before a 100 ns enable and 0.5 us after it | transistors, core extracted, CI (bias_pulse) |
 | spur at the clock's offset (32 MHz) | -71.4 dBc at worst (ff_cold, VDDB 1.92), -89.1 dBc at tt | transistors, core extracted, CI (pa) |
 | drain network loss at f0 | 0.946-0.964 dB, 0.949 at tt | transistors, core extracted, full run (pa) |
 | VG2 and VBST while running | VG2 2.05 (ss_hot) to 2.30 V (ff_cold), 2.22 V at tt; VBST 2.89 to 3.37 V, 3.21 V at tt | transistors, core extracted, full run (pa) |
@@ -239,9 +241,9 @@ driven by a buf_2 on VDDB. BIAS_OK's fall after the second disable lands on a cr
 
 | device class | quantity | worst peak | rating | margin |
 |---|---|---|---|---|
-| M1, nfet_01v8 (thin) | abs Vds, Vgs, Vgd | 1.73 V (Vgd, ff_hot, VDDB 1.92) | 1.95 V | 0.22 V |
-| M2, nfet_g5v0d10v5 (thick) | drain-gate | 2.99 V (ff_cold, VDDB 1.92) | 5.0 V | 2.0 V |
-| cap_mim_m3_1 under the drain swing and Cc | across the plates | 4.33 V (ff_cold, VDDB 1.92) | 5.0 V | 0.67 V |
+| M1, nfet_01v8 (thin) | abs Vds, Vgs, Vgd | 1.71 V (Vgd, ff_hot, VDDB 1.92) | 1.95 V | 0.24 V |
+| M2, nfet_g5v0d10v5 (thick) | drain-gate | 3.00 V (ff_cold, VDDB 1.92) | 5.0 V | 2.0 V |
+| cap_mim_m3_1 under the drain swing and Cc | across the plates | 4.28 V (ff_cold, VDDB 1.92) | 5.0 V | 0.72 V |
 | pre-driver thin devices and VDR's MOS decap | largest terminal pair | 1.942 V (MPASS's Vds, ff_hot, VDDB 1.92) | 1.95 V | 8 mV |
 | the same after a 100 ns enable (bias_pulse) | largest terminal pair | 1.946 V (MPOFM's Vgd, ff_cold, VDDB 1.92) | 1.95 V | 4 mV |
 | the same with every enable edge on the tone's crest (edge_crest) | largest terminal pair | 1.9482 V (MBX's Vgs, ss_cold, VDDB 1.92) | 1.95 V | 1.8 mV |

@@ -143,3 +143,14 @@ pending list and .ci/run's disk check changed. .ci/run on a clean clone with an 
 270 core-minutes on 6081b17, 53 of them in signoff/pa.toml; both spec/values.csv equal that of
 0652cc5's run. Their build/ took 9.3 GB on disk; a run of 3092be7 on a disk with 4 GB free
 stopped part-way.
+
+**The runs of 2ca4e6a and 1757e88.** They change documents only. .ci/run on a clean clone with
+an empty HOME passed in 53 minutes (3207 s) and 259 core-minutes on 2ca4e6a, and in 55 minutes
+(3278 s) and 264 core-minutes on 1757e88, with spec/values.csv equal to that of 0652cc5's run.
+
+**The run of 551725c.** It adds the bench edge_crest, five runs of 4.4 us at VDDB 1.92, each
+about 12 minutes. .ci/run on a clean clone with an empty HOME was stopped after 93 minutes, in
+the planted faults of signoff/pa.toml, whose rows had taken 87 minutes. onoff_stop's ff_hot run
+had hit its 30 minute time-out after 27 minutes of CPU, and the pout_mc pending row had nothing
+failing under it, so the run would have failed; onoff_stop now has 45 minutes. edge_crest's runs
+started last, 59 minutes in, beside onoff_stop.

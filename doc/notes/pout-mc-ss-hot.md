@@ -40,3 +40,10 @@ netlist's order, so devices added to pa_ref redraw the samples, and the worst of
 1.403 V against 1.423 V nominal and G1's fundamental at 0.710 V against 0.723 V (post logs of
 CI's run of 3092be7, whose figures equal 0652cc5's): the low sample is the pre-driver's rail, set
 by its regulator's dividers and error amplifier, which the change to pa_ref did not touch.
+
+CI's run of 551725c, where pa_predrv gained two MIMs (CENB on ENB and CBE on BIAS_EN, for the
+enable edges on VDDB's crest, doc/notes/predrv-enable-crest.md), gives 13.010 dBm in ss_hot
+sample 8 and 13.034-13.101 dBm in the other nine, with the nominal ss_hot figure at 13.063 dBm.
+The kit's MIM model draws mismatch as well, so the two added instances drew every later sample
+again. The row is met again, by 0.01 dB, and has left signoff/pending; the figure still moves by a
+few hundredths of a dB with each change to the netlist.
