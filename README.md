@@ -80,7 +80,7 @@ of those names. The datasheet gives every row with its least, typical and larges
 | drain Z(2f0) / Ropt (project) | >= 3 | 1.84 | 1.34 (ss_hot) | full, loadz | open, pending |
 | drain Z(3f0) / Ropt (project) | <= 0.1 | 0.120 | 0.222 (ff_hot) | full, loadz | open, pending |
 | pump's largest terminal voltage, boost bench (project) | <= 5.0 V | 3.70 | 3.90 (ff_cold) | CI, boost | met |
-| clock stopped with EN high, then EN low 2 us, at ff_hot (project) | READY low within 0.7 us; VG2 <= 10 mV over its on level; M1, M2 and pump peaks in their ratings | - | READY low after 0.46 us; VG2 0.015 mV under; M1 1.72, M2 2.78, pump 3.59 V | CI, onoff_stop | met |
+| clock stopped with EN high, then EN low 2 us, at ff_hot (project) | READY low within 0.7 us; VG2 <= 10 mV over its on level; M1, M2 and pump peaks in their ratings | - | READY low after 0.46 us; VG2 0.029 mV over; M1 1.71, M2 2.78, pump 3.59 V | `signoff sim` on df54de5, onoff_stop | met |
 | pa_pcell's drain capacitance (pa_pcell.toml) | <= 0.92 pF | 1.043 | 1.064 (ss_cold) | `signoff run signoff/pa_pcell.toml` | open, pending |
 | model against the transistors, Pout (model_pout) | <= 0.5 dB | 0.029 | 0.039 (ff_cold) | full, model | met |
 | pa_ctrl's bench, Icarus and Verilator (logic_bench) / unknown outputs after reset (logic_reset) | 0 / 0 | 0 / 0 | - | logic | met |

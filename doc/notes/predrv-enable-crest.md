@@ -34,10 +34,11 @@ devices; it was 1.9901 and 1.9906 V on DRV_EN and 1.9522 and 1.9489 V on BIAS_EN
    With MPOFF and MPOFM still on BJ, BIAS_EN's overshoot was 1.9529 and 1.9493 V.
 4. **The pin's load kept.** A 2 um square MIM (CBE, ~12 fF) on BIAS_EN stands for the gates that
    left it: BIAS_EN 1.9517 and 1.9485 V. Thick MPOFF and MPOFM on the pin (22/0.5 and 6/0.5, the
-   thin devices' current at ss_cold) gave 1.9493 and 1.9468 V, but change how fast the pass gate
-   is lifted; not taken. Steps 3 and 4 are the design now.
+   thin devices' current at ss_cold) gave 1.9493 and 1.9468 V. They were not taken, because how
+   fast they lift the pass gate at the disable was not run. Steps 3 and 4 are the design now.
 
-**Figures now** (`signoff sim` of 551725c, VDDB 1.92, core extracted).
+**Figures now** (`signoff sim` of 551725c, VDDB 1.92, core extracted; CI's run of 551725c
+gives the same edge_crest figures).
 - edge_crest: the pre-driver 1.9451-1.9482 V (ss_cold worst, MBX's Vgs as BENB is kicked at
   BIAS_EN's rise), against 1.9534-1.9571 V on 1757e88. The reference is unchanged at
   1.9437-1.9486 V (MI2N at ff_cold, where BIAS_OK's fall lands on the crest).
