@@ -152,5 +152,6 @@ an empty HOME passed in 53 minutes (3207 s) and 259 core-minutes on 2ca4e6a, and
 about 12 minutes. .ci/run on a clean clone with an empty HOME was stopped after 93 minutes, in
 the planted faults of signoff/pa.toml, whose rows had taken 87 minutes. onoff_stop's ff_hot run
 had hit its 30 minute time-out after 27 minutes of CPU, and the pout_mc pending row had nothing
-failing under it, so the run would have failed; onoff_stop now has 45 minutes. edge_crest's runs
-started last, 59 minutes in, beside onoff_stop.
+failing under it, so the run would have failed. edge_crest's runs started last, 59 minutes in,
+beside onoff_stop. That ff_hot run took over 32 minutes of CPU alone on a core (`signoff sim` on
+df54de5), so onoff_stop now has 60 minutes.
