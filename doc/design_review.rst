@@ -384,3 +384,10 @@ Found in a run of the drawn core
      - 0.8 pF on ENB; MPOFF, MPOFM behind BJ (doc/notes/predrv-enable-crest.md).
      - edge_crest (row predrv_crest_stress)
      - met: 1.9482 V
+   * - F5 npc at M1's gate bar
+     - npc 0.09 um past the poly contacts at both ends of M1's gate bar, against 0.1 um
+       (licon.15); Magic's DRC passed.
+     - low
+     - npc 0.1 um past the end contacts (doc/notes/pa_pcell-layout-npc.md).
+     - the kit's KLayout deck; tests/test_layout_npc.py
+     - met: 0.1 um, none short

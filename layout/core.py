@@ -248,7 +248,9 @@ def finger_pairs(b, x0, y0, fingers, w, l, per_row, nets, tie=None, tap_x=None, 
             b.square(VIA1, gx + l / 2, c, 0.15)
         bar0, bar1 = x0 + 0.19, x0 + n * pitch + 0.1
         b.rect(POLY, bar0, c - 0.25, bar1, c + 0.25)
-        b.rect(NPC, bar0, c - 0.185, bar1, c + 0.185)
+        # npc 0.1 um past the end cuts (licon.15): past the bar at L 0.15
+        first, last = x0 + 0.29 + l / 2, x0 + 0.29 + (n - 1) * pitch + l / 2
+        b.rect(NPC, min(bar0, first - 0.185), c - 0.185, max(bar1, last + 0.185), c + 0.185)
         b.rect(LI, bar0, c - 0.165, bar1, c + 0.165)
         b.rect(M1, bar0, c - 0.2, bar1, c + 0.2)
         b.rect(M2, x0 - 0.3, c - 0.35, x1 + 0.3, c + 0.35)

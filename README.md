@@ -195,5 +195,5 @@ because the 3f0 trap's capacitance also sits at D at 2f0.
 | design/ | gmid.py (device tables), loadnet.py (load network model), crossings.toml (the range crossings' corners), model_points.toml (the model's seven corners), tone_check.toml, datasheet_tables.py (the datasheet's results table) |
 | layout/ | core.py (the drawn core, gdstk), compact.py (merges extracted devices into m= instances, mult= for their mismatch), plot.py |
 | signoff/ | pa.limits.toml (locked copy), pa.toml (the whole PA), pa_ref.toml, pa_decap.toml, pa_pcell.toml (the drawn blocks), pending (what is not met yet) |
-| tests/ | tests of the measurements, the tables script, the compactor, the model's fit, the flow's and the logic bench's report readers, the datasheet table, the kit's mismatch of m= copies and noise of res_high_po; rtl/ (pa_ctrl's benches), cases/, fixtures/, faults/ |
-| doc/ | datasheet.md, model_spectra.md (make spectra), design_review.rst (the review table, R1-R28, the second read's cases and F1-F3, found in runs), crossings.md (make crossings), notes/ (design failures), plots |
+| tests/ | tests of the measurements, the tables script, the compactor, the model's fit, the flow's and the logic bench's report readers, the datasheet table, the kit's mismatch of m= copies and noise of res_high_po, the npc around the drawn core's poly contacts; rtl/ (pa_ctrl's benches), cases/, fixtures/, faults/ |
+| doc/ | datasheet.md, model_spectra.md (make spectra), design_review.rst (the review table, R1-R28, the second read's cases and F1-F5, found in runs), crossings.md (make crossings), notes/ (design failures), plots |

@@ -488,8 +488,9 @@ The picture is from the flow's final GDS (`make flow-plot`).
 pa_ref as drawn by layout/core.py (`make layout-plot`). pa_pcell and pa_decap are drawn by the
 same script. pa_pcell's drain now rises to met4 between X's met3 columns on narrow met2 straps,
 which brought its drain capacitance from 1.09-1.17 pF down to 1.02-1.06 pF (pa_pcell run,
-doc/notes/pa_pcell-layout-drain-cap.md). pa_boost, pa_predrv, pa_inmatch and pa_load are not
-drawn and carry estimated wire loads.
+doc/notes/pa_pcell-layout-drain-cap.md). npc reaches 0.1 um past every poly contact of the three
+drawn blocks (the kit's licon.15), which tests/test_layout_npc.py checks on the drawing. pa_boost,
+pa_predrv, pa_inmatch and pa_load are not drawn and carry estimated wire loads.
 
 ## Known limits
 
